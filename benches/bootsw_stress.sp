@@ -1,8 +1,13 @@
 bootsw_stress: device stress, on-resistance, boot start-up and hold droop of the bootstrapped switch
-* Two bootsw instances (P and N sides), each loaded by a 5.41 pF cap_cmim standing in for the CDAC
-* top plate (5.4 pF) and the preamp input; a transmission gate between the two loads stands in for
-* the CDAC's equalizer (EQ), on during the last clock before each TRACK, so each track starts from
-* vout near vcm. A third instance (xhold, same input as P, no EQ) holds its sample for the droop.
+* Two bootsw instances (P and N sides) sample onto the top plates of the CDAC itself (cell cdac,
+* bottom plates held in the start state, as during track and DONE) with the comparator on them as
+* in the converter (its own TRACK, CLK 140 MHz through 50 ohm, IBIAS, the logic's input inverter on
+* its outputs). EQ drives the CDAC's own top-plate equalizer as the logic does, during the last
+* clock before each TRACK, so each track starts from what the equalizer left (eq_residue_mv).
+* A third instance (xhold, same input as P, no EQ) holds its sample for the droop; its load stays a
+* 5.41 pF cap_cmim: the droop is the switch's leakage integrated on the held capacitance, which the
+* stand-in equals (CDAC 5.2 pF, top-plate wiring and the preamp's input), and a held plate of its
+* own has no second plate to equalize with.
 * Every node starts at 0 V (uic, supplies and inputs ramp from 0 in 10 ns); TRACK first rises at
 * 20 ns, then every 100 ns (14 clocks of 140 MHz), high for 2 clocks (14.29 ns).
 * P-side input by conversion k (N side mirrored about vcm), changed 10-12 ns after each sampling:
@@ -21,8 +26,12 @@ bootsw_stress: device stress, on-resistance, boot start-up and hold droop of the
 *                 86 ns hold; worse of the 1.15 V sample (input then 0.05 V) and the 0.05 V sample
 *                 (input then 1.15 V); in LSB of 1.81 mV (the CDAC's code width at the top plate: cdac_weights lsb_mv 1.81, every corner)
 *   power_mw      VDD power of the two switches (P and N), conversions 1-4
+*   eq_residue_mv |v(topp) - v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
+*                 conversions 1-4 (each starts after an opposite full-scale or over-range sample)
 
 .include ../spice/bootsw.spice
+.include ../spice/cdac.spice
+.include ../spice/comparator.spice
 
 .param tp = 100n
 .param t0 = 20n
@@ -60,23 +69,40 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 rinh inp_s inh 50
 
-* devices under test; vout through a 0 V meter into the top-plate stand-in
+* devices under test; vout through a 0 V meter onto the CDAC's top plates
 xdutp inp outp trk vdd 0 bootsw
 xdutn inn outn trk vdd 0 bootsw
 vmp outp topp 0
 vmn outn topn 0
-xctp topp 0 cap_cmim w=60u l=60u
-xctn topn 0 cap_cmim w=60u l=60u
 
-* EQ stand-in: transmission gate between the top plates, driven through two inverters
-xe1n eqb eq 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xe1p eqb eq vddh vddh sg13_lv_pmos w=2u l=0.13u ng=1
-xe2n eqt eqb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xe2p eqt eqb vddh vddh sg13_lv_pmos w=8u l=0.13u ng=1
-xeqn topp eqt topn 0 sg13_lv_nmos w=20u l=0.13u ng=4
-xeqp topp eqb topn vddh sg13_lv_pmos w=40u l=0.13u ng=8
+* reference 1.0 V through 50 ohm, ramped with the supplies
+vref vref_s 0 pwl(0 0 10n {vref})
+rref vref_s vref 50
+* CDAC bottom plates in the start state (a halves and LSB units at VREF, b halves and RS at ground),
+* as logic levels through 50 ohm
+vca ca_s 0 pwl(0 0 10n {vdd})
+rca ca_s ctla 50
+vcb cb_s 0 0
+rcb cb_s ctlb 50
+xdac topp topn ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb
++ ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb eq vref vddh 0 cdac
 
-* hold instance: no EQ, its own top-plate stand-in
+* comparator on the top plates, as in the converter: CLK 140 MHz through 50 ohm, 100 ps edges, its
+* falling edges 0.5 ns before TRACK and EQ change (the logic's clock-to-output); IBIAS 10 uA || 1 Mohm || 1 pF
+.param tclk = 7.142857n
+vclk clk_s 0 pulse(0 {vdd} {t0-0.501n-tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_s clk 50
+iib 0 ibias dc 10u
+rib ibias 0 1meg
+cib ibias 0 1p
+xcmp topp topn clk ibias trk q qb vddh 0 comparator
+* the logic's input: one inverter on each output
+xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlqp ql q vddh vddh sg13_lv_pmos w=1u l=0.13u ng=1
+xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlbp qbl qb vddh vddh sg13_lv_pmos w=1u l=0.13u ng=1
+
+* hold instance: no EQ, its own top-plate stand-in (see above)
 xhold inh outh trk vddh 0 bootsw
 xcth outh 0 cap_cmim w=60u l=60u
 
@@ -85,7 +111,7 @@ set num_threads=1
 let ttr = 14.2857e-9
 let ts0 = 20e-9 + ttr
 let tp = 100e-9
-save inp inn outp outn topp topn trk vdd outh i(vdds) i(vmp)
+save inp inn outp outn topp topn trk vdd outh i(vdds) i(vmp) eq
 + xdutp.g xdutp.cbp xdutp.cbn xdutp.p xdutp.k xdutp.n1 xdutp.tb xdutp.t xdutp.d1 xdutp.td xdutp.hl xdutp.n2
 + xdutn.g xdutn.cbp xdutn.cbn xdutn.p xdutn.k xdutn.n1 xdutn.tb xdutn.t xdutn.d1 xdutn.td xdutn.hl xdutn.n2
 tran 5p 520n 0 100p uic
@@ -215,6 +241,20 @@ meas tran iavg avg i(vdds) from=$&p0 to=$&p1
 meas tran vavg avg v(vdd) from=$&p0 to=$&p1
 let power_mw = -iavg * vavg * 1e3
 
+* --- what the equalizer left: top plates' difference as TRACK rises, conversions 1-4 ---
+let vdiff = v(topp) - v(topn)
+let vhalf = vecmax(v(vdd))/2
+let eq_residue_mv = -1
+foreach k 2 3 4 5
+  let rk = 1e9
+  meas tran rk find vdiff when v(trk)=$&vhalf rise=$k
+  if rk gt 1e8
+    let eq_residue_mv = -1e9
+  else
+    let eq_residue_mv = max(eq_residue_mv, abs(rk)*1e3)
+  end
+end
+
 echo "vds_max_v = $&vds_max_v"
 echo "vg_max_v = $&vg_max_v"
 echo "vds_first_v = $&vds_first_v"
@@ -224,5 +264,10 @@ echo "ron_vin_v = $&vinron"
 echo "boot_start_v = $&boot_start_v"
 echo "droop_lsb = $&droop_lsb"
 echo "power_mw = $&power_mw"
+if eq_residue_mv lt 0
+  echo "ERROR: a measure of the equalizer's residue did not run"
+else
+  echo "eq_residue_mv = $&eq_residue_mv"
+end
 .endc
 .end

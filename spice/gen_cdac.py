@@ -28,6 +28,15 @@ BUFFER = {128: (0.6, 1.2), 64: (0.4, 0.8), 32: (0.3, 0.6)}
 BUFFER_SMALL = (0.2, 0.4)
 WIRE_TOP_FF = 40     # estimated top-plate routing over a 23 x 23 unit array (about 75 um across)
 WIRE_BOTTOM_FF = 2   # estimated bottom-plate routing, per group, plus 0.15 fF per unit
+# Top-plate equalizer (review R15): sized at ss_cold, mid-rail, where the transmission gate is weakest
+# (see the comment written beside it below). Odd finger counts keep the two top plates' junctions equal.
+EQ_WN, EQ_NGN = 20, 9   # um, fingers of about 2.2 um
+EQ_WP, EQ_NGP = 80, 21  # um, fingers of about 3.8 um
+EQ_INV1 = (2, 4)        # Wn, Wp of the inverter driving the PMOS gates (cgg 0.57 fF/um, gmid_pmos_ss_cold)
+EQ_INV2 = (1, 2)        # Wn, Wp of the inverter driving the NMOS gates
+# What the tables' conductance, integrated from a 1.1 V difference over 6.8 ns into 2.75 pF, leaves
+# between the plates with these sizes (mV); benches/bootsw_stress.sp measures it (eq_residue_mv).
+EQ_ESTIMATE_MV = {"ss_cold": 40, "ss_hot": 0.8, "tt": 0, "ff_hot": 0}
 CREF_INSTANCES, CREF_SIDE = 4, 40.8  # 4 x cap_cmim 40.8 x 40.8 um = 4 x 2.50 pF = 10 pF (review R9)
 
 
@@ -79,15 +88,23 @@ def main():
         *side("p", "topp", 0),
         *side("n", "topn", 18),
         "* ---- equalizer: shorts TOPP to TOPN during DONE (switches off), so every track starts from vcm ----",
-        "* Transmission gate: the top plates sit anywhere in 0.1..1.1 V when the bottoms return to the start",
-        "* state, so NMOS alone would not pass the top of the range. R about 0.4 kohm (ron tables, tt) with",
-        "* 2.7 pF (the two arrays in series) gives tau 1.1 ns: 6 tau in the 7 ns of DONE.",
-        "xeqi1 eqb eq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ input inverter (VDD domain)",
-        "xeqi2 eqb eq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1",
-        "xeqi3 eqp eqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second inverter: true-polarity gate drive",
-        "xeqi4 eqp eqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1",
-        "xeqn topp eqp topn vss sg13_lv_nmos w=2u l=0.13u ng=2   $ R*W 0.7-1.0 kohm*um near ground",
-        "xeqp topp eqb topn vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ R*W 2.6 kohm*um near VDD",
+        "* Transmission gate. When DONE starts the top plates are back at the last sample (0.05..1.15 V) and",
+        "* converge on vcm (0.6 V), so the tail of the settling is at mid-rail, where at ss_cold (1.08 V)",
+        "* R*W is 43.8 kohm*um (PMOS) and 1.1 Mohm*um (NMOS, Vgs 0.48 V) at 0.6 V, 184 and 138 kohm*um at",
+        "* 0.54 V (ron_pmos_ss_cold, ron_nmos_ss_cold). The difference of the plates decays through R into",
+        "* the two arrays in series (about 2.75 pF with the preamp); EQ is on for one clock (7.1 ns).",
+        "* Integrating the tables' conductance from a 1.1 V difference over 6.8 ns leaves 0.42 V at ss_cold",
+        f"* with a 2/4 um gate; with Wn {EQ_WN} / Wp {EQ_WP} um it leaves "
+        + ", ".join(f"{mv:g} mV at {corner}" for corner, mv in EQ_ESTIMATE_MV.items()) + ";",
+        "* benches/bootsw_stress.sp prints what is left (eq_residue_mv) against the row eq_residue.",
+        "* Odd finger counts: the outer strips are one drain and one source, so both top plates carry the",
+        "* same junction capacitance and its nonlinear charge cancels between the sides.",
+        f"xeqi1 eqb eq vss vss sg13_lv_nmos w={EQ_INV1[0]}u l=0.13u ng=1   $ input inverter (VDD domain): drives the PMOS gates",
+        f"xeqi2 eqb eq vdd vdd sg13_lv_pmos w={EQ_INV1[1]}u l=0.13u ng=1   $ about {0.57 * EQ_WP:.0f} fF of gate; Wn 2 um: 88 ps into 50 fF (inv_delay_ss_cold)",
+        f"xeqi3 eqp eqb vss vss sg13_lv_nmos w={EQ_INV2[0]}u l=0.13u ng=1  $ second inverter: true-polarity NMOS gate drive",
+        f"xeqi4 eqp eqb vdd vdd sg13_lv_pmos w={EQ_INV2[1]}u l=0.13u ng=1  $ about {0.57 * EQ_WN:.0f} fF of gate; Wn 1 um: 53 ps into 10 fF (inv_delay_ss_cold)",
+        f"xeqn topp eqp topn vss sg13_lv_nmos w={EQ_WN}u l=0.13u ng={EQ_NGN}   $ conducts near the low end and at ss_hot (35 kohm*um at 0.54 V)",
+        f"xeqp topp eqb topn vdd sg13_lv_pmos w={EQ_WP}u l=0.13u ng={EQ_NGP}   $ carries mid-rail at ss_cold: 43.8 kohm*um / {EQ_WP} um = {43800/EQ_WP:.0f} ohm at 0.6 V",
         f"* ---- CREF: {CREF_INSTANCES} x cap_cmim {CREF_SIDE} x {CREF_SIDE} um on VREF = 10 pF (review R9) ----",
         *(f"xcref{n} vref vss cap_cmim w={CREF_SIDE}u l={CREF_SIDE}u" for n in range(CREF_INSTANCES)),
         ".ends cdac",
