@@ -1,15 +1,37 @@
-* cdac_settle: a full-scale step from 50 ohm sources, sampled in one 14.3 ns track. The switches first
-* sample -FS (vinp 0.1 V, vinn 1.1 V) and hold; EQ then shorts the top plates for the last clock of the
-* conversion, as the logic does; at 100 ns TRACK rises and the sources step to +FS (100 ps edges) at
-* the same instant; TRACK falls at 114.29 ns, the sampling instant. err_lsb is the differential
-* top-plate error against the sources' differential level at that instant, in LSB; the LSB is
-* measured in the same run as the top-plate step of P's LSB unit (ctl16) at 125 ns. The settled top
-* plates equal the sources (no current flows), so err_lsb may print as 0; err_half_lsb and tau_ns show
-* the margin.
+* cdac_settle: a full-scale step from 50 ohm sources, sampled in one 14.3 ns track, read as the
+* comparator will see it (review R11). The two switches sample onto the CDAC, the comparator (preamp +
+* latch, its own TRACK and CLK, IBIAS from a real source, the logic's input inverter on its outputs)
+* sits on the top plates as in the converter. The timing is the logic's: CLK 140 MHz, TRACK, EQ and
+* the bottom-plate controls change 0.526 ns after a falling CLK edge (F0, F1, ...).
+*   A  F0-F2:   track -FS (vinp 0.1 V, vinn 1.1 V); hold; EQ F13-F14 (the last clock, DONE)
+*   B  F14-F16: the sources step to +FS as TRACK rises (100 ps edges); TRACK falls at F16, 14.3 ns
+*               later; hold; EQ F27-F28
+*   C  F28-F40: a long track (12 clocks, 86 ns) at the same +FS level; hold
+*   F24-F26:    in B's hold, P's LSB unit (ctl16) steps from VREF to ground and back: 1 LSB of the
+*               code, measured here as the change of the top plates' difference averaged over the
+*               clock before (F23-F24) and the clock after (F25-F26) the step. The hold is settled
+*               there: the held difference still moves by about 1 mV over the first 40 ns of a hold
+*               as the comparator's preamp settles after turning on, and within each clock by the
+*               latch's kickback, so one instant early in a hold would not do.
+* The held differential top-plate voltage is read 2.9 ns after TRACK falls: the switches have opened
+* (about 0.3 ns after TRACK), the preamp is on, and the first compare's CLK edge is 3.05 ns after TRACK.
+* Figures (LSB = the measured step of ctl16, differential):
+*   err_lsb        |held after B - held after C|: what the 14.3 ns track left of the step (row
+*                  cdac_settling), with whatever the comparator remembers of a short against a long track
+*   pedestal_lsb   held after C - tracked after C (the tracked value as TRACK crosses VDD/2 falling,
+*                  just before the switch opens), signed: what opening the switch and turning the
+*                  preamp on add to the sample
+*   err_half_lsb   |tracked halfway through B (7.1 ns after the step) - tracked after C|, a margin
+*   tau_ns         settling time constant of B from 3 and 5 ns after the step (TRACK rising), against tracked after C
+*   lsb_mv         1 LSB at the top plates
 .include ../spice/bootsw.spice
 .include ../spice/cdac.spice
+.include ../spice/comparator.spice
 
 .param tclk=7.142857n
+* first falling CLK edge F0 (50 %) and the logic's CLK-fall to output time
+.param tf0=1n
+.param tco=0.526n
 .param fs=1.0
 
 * Supply and reference through their source impedances
@@ -17,61 +39,124 @@ vdd vdds 0 {vdd}
 rdd vdds vdd 0.2
 vref vrefs 0 {vref}
 rref vrefs vref 50
+* IBIAS: 10 uA into the pin from a current source with 1 Mohm || 1 pF
+iib 0 ibias dc 10u
+rib ibias 0 1meg
+cib ibias 0 1p
 
-* Inputs: -FS, then +FS from 100 ns, 100 ps edge, through 50 ohm each
-vinp vps 0 pwl(0 {vcm-fs/2} 100n {vcm-fs/2} 100.1n {vcm+fs/2})
-vinn vns 0 pwl(0 {vcm+fs/2} 100n {vcm+fs/2} 100.1n {vcm-fs/2})
+* CLK 140 MHz, 0..VDD, 100 ps edges, through 50 ohm; falling edges (50 %) at tf0 + n*tclk
+vclk clks 0 pulse(0 {vdd} {tf0-tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+
+* Inputs: -FS, then +FS from TRACK's rise at F14, 100 ps edge, through 50 ohm each
+.param tstep={tf0+14*tclk+tco-25p}
+vinp vps 0 pwl(0 {vcm-fs/2} {tstep} {vcm-fs/2} {tstep+100p} {vcm+fs/2})
+vinn vns 0 pwl(0 {vcm+fs/2} {tstep} {vcm+fs/2} {tstep+100p} {vcm-fs/2})
 rinp vps vinp 50
 rinn vns vinn 50
 
-* Logic levels (0/VDD, 50 ps edges, through 50 ohm) as the SAR logic gives them:
-* TRACK for 2 clocks from 0 and from 100 ns; EQ for the last clock before the second track
-vtrk trks 0 pwl(0 0 0.05n {vdd} {2*tclk} {vdd} {2*tclk+0.05n} 0 100n 0 100.05n {vdd} {100n+2*tclk} {vdd}
-+ {100n+2*tclk+0.05n} 0)
+* Logic levels (0/VDD, 50 ps edges, through 50 ohm), each edge's 50 % at F(n) + tco
+.param ta0={tf0+tco-25p}
+vtrk trks 0 pwl(0 0 {ta0} 0 {ta0+50p} {vdd} {ta0+2*tclk} {vdd} {ta0+2*tclk+50p} 0
++ {ta0+14*tclk} 0 {ta0+14*tclk+50p} {vdd} {ta0+16*tclk} {vdd} {ta0+16*tclk+50p} 0
++ {ta0+28*tclk} 0 {ta0+28*tclk+50p} {vdd} {ta0+40*tclk} {vdd} {ta0+40*tclk+50p} 0)
 rtrk trks track 50
-veq eqs 0 pwl(0 0 {100n-tclk} 0 {100n-tclk+0.05n} {vdd} 100n {vdd} 100.05n 0)
+veq eqs 0 pwl(0 0 {ta0+13*tclk} 0 {ta0+13*tclk+50p} {vdd} {ta0+14*tclk} {vdd} {ta0+14*tclk+50p} 0
++ {ta0+27*tclk} 0 {ta0+27*tclk+50p} {vdd} {ta0+28*tclk} {vdd} {ta0+28*tclk+50p} 0)
 req eqs eq 50
 * Bottom plates in the start state: a halves and LSB units at VREF (ctl high), b halves and RS at
-* ground; P's LSB unit (ctl16) has its own source and falls at 125 ns to measure the LSB
+* ground; P's LSB unit (ctl16) has its own source, low from F24 to F26, to measure the LSB
 vca cas 0 {vdd}
 rca cas ctla 50
 vcb cbs 0 0
 rcb cbs ctlb 50
-vcl cls 0 pwl(0 {vdd} 125n {vdd} 125.05n 0)
+vcl cls 0 pwl(0 {vdd} {ta0+24*tclk} {vdd} {ta0+24*tclk+50p} 0 {ta0+26*tclk} 0 {ta0+26*tclk+50p} {vdd})
 rcl cls ctl16 50
 
 xswp vinp topp track vdd 0 bootsw
 xswn vinn topn track vdd 0 bootsw
 xdac topp topn ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctl16 ctlb
 + ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb eq vref vdd 0 cdac
-* the comparator's input while converting, about 200 fF per side, stands in as the kit's cap_cmim
-xlp topp 0 cap_cmim w=11.5u l=11.5u
-xln topn 0 cap_cmim w=11.5u l=11.5u
+xcmp topp topn clk ibias track q qb vdd 0 comparator
+* the logic's input: one inverter on each comparator output
+xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlqp ql q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlbp qbl qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* the top plates float with the switches off at t = 0: start the operating point from vcm
+* the top plates float with the switches off at t = 0: start the operating point from vcm, and the
+* SR latch from a defined state
 .nodeset v(topp)={vcm} v(topn)={vcm}
+.ic v(q)=0 v(qb)={vdd}
 .control
-save topp topn vps vns track
-tran 0.05n 132n
-meas tran tsam when v(track)=0.6 fall=2
+set num_threads=1
+save topp topn track clk
+tran 0.05n 296n
 let vtd = v(topp) - v(topn)
-let vsd = v(vps) - v(vns)
-meas tran vtop find vtd when v(track)=0.6 fall=2
-meas tran vsrc find vsd when v(track)=0.6 fall=2
-meas tran lb find v(topp) at=124.5n
-meas tran la find v(topp) at=131n
-let lsb_mv = (lb - la)*1e3
-let err_lsb = abs(vtop - vsrc)/(lb - la)
-echo "lsb_mv = $&lsb_mv"
-echo "err_lsb = $&err_lsb"
-* the margin: the error halfway through the track (7.1 ns after the step) and the settling time
-* constant from two points of the tail (103 and 105 ns)
-meas tran vhalf find vtd at=107.14n
-meas tran v103 find vtd at=103n
-meas tran v105 find vtd at=105n
-let err_half_lsb = abs(vhalf - vsrc)/(lb - la)
-let tau_ns = 2/ln((vsrc - v103)/(vsrc - v105))
-echo "err_half_lsb = $&err_half_lsb"
-echo "tau_ns = $&tau_ns"
+let vh = vecmax(v(clk))/2
+let tclk = 7.142857e-9
+let tf0 = 1e-9
+* sentinels: a measure that finds nothing leaves them, and the figures are then not printed
+let trb = -1
+let tb = -1
+let tc = -1
+meas tran trb when v(track)=$&vh rise=2
+meas tran tb when v(track)=$&vh fall=2
+meas tran tc when v(track)=$&vh fall=3
+let ok = (trb gt 100e-9) & (tb gt trb) & (tb lt 120e-9) & (tc gt 280e-9) & (tc lt 295e-9)
+if ok
+  let tbh = tb + 2.9e-9
+  let tch = tc + 2.9e-9
+  let tb3 = trb + 3e-9
+  let tb5 = trb + 5e-9
+  let tbm = trb + tclk
+  let tl0 = tf0 + 23*tclk
+  let tl1 = tf0 + 24*tclk
+  let tl2 = tf0 + 25*tclk
+  let tl3 = tf0 + 26*tclk
+  let hb = 1e9
+  let hc = 1e9
+  let kc = 1e9
+  let vm = 1e9
+  let v3 = 1e9
+  let v5 = 1e9
+  let lb = 1e9
+  let la = 1e9
+  meas tran hb find vtd at=$&tbh
+  meas tran hc find vtd at=$&tch
+  meas tran kc find vtd at=$&tc
+  meas tran vm find vtd at=$&tbm
+  meas tran v3 find vtd at=$&tb3
+  meas tran v5 find vtd at=$&tb5
+  meas tran lb avg vtd from=$&tl0 to=$&tl1
+  meas tran la avg vtd from=$&tl2 to=$&tl3
+  let found = (hb lt 1e8) & (hc lt 1e8) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8)
+  let lsb = lb - la
+  if found & (lsb gt 1e-3) & (lsb lt 3e-3)
+    let lsb_mv = lsb*1e3
+    let err_lsb = abs(hb - hc)/lsb
+    let pedestal_lsb = (hc - kc)/lsb
+    let err_half_lsb = abs(vm - kc)/lsb
+    let held_b_v = hb
+    let held_c_v = hc
+    echo "lsb_mv = $&lsb_mv"
+    echo "err_lsb = $&err_lsb"
+    echo "pedestal_lsb = $&pedestal_lsb"
+    echo "err_half_lsb = $&err_half_lsb"
+    echo "held_b_v = $&held_b_v"
+    echo "held_c_v = $&held_c_v"
+*   the time constant only where the track still approaches its level from below at 3 and 5 ns
+    if ((kc - v3) gt 0) & ((kc - v5) gt 0) & (v3 lt v5)
+      let tau_ns = 2/ln((kc - v3)/(kc - v5))
+      echo "tau_ns = $&tau_ns"
+    else
+      echo "note: the track was not still approaching its level at 3 and 5 ns, so no tau_ns"
+    end
+  else
+    echo "ERROR: cdac_settle: a measure found nothing, or the LSB step is not 1-3 mV"
+  end
+else
+  echo "ERROR: cdac_settle: TRACK did not rise and fall where the bench drives it"
+end
 .endc
 .end
