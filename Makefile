@@ -25,9 +25,39 @@ tables:
 conv7: all
 	signoff sim $(CONFIG) conv7 --corner tt
 
+# Mismatch, outside CI: conv7 at tt over five fixed seeds of the kit's mismatch libraries. No row of
+# conv7 has samples, so `--samples 5` gives the bench a row of its own with seeds 1..5 (signoff sim);
+# the plain tt run comes with it. At most four simulations at once; each run's log is printed.
+conv7-mismatch: all
+	-signoff sim $(CONFIG) conv7 --corner tt --samples 5 -j 4 --out build/conv7-mismatch
+	$(PYTHON) benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
+
+# Crossed corners, outside CI: each block's shortest bench at the crossings of process, supply,
+# temperature and passives that the specification's ranges allow and the four locked corners leave
+# out (crossings/opampfreesar.toml, not under signoff/, so `make check` never runs it). One run a
+# bench and crossing, four at once; signoff judges each row, and crossings/table.py collects the
+# figures, limits, signoff's statuses and margins into build/crossings/table.md, naming the commit.
+CROSS_CONFIG := crossings/opampfreesar.toml
+CROSSINGS := x_sf x_fs x_ff_lowv_hot x_ss_highv_cold x_ss_bcs_cold x_ff_wcs_hot
+CROSS_BENCHES := comp_delay preamp_qin cdac_weights bootsw_stress cdac_settle
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)/$(c).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j 4 $(CROSS_RUNS)
+	$(PYTHON) crossings/table.py $(CROSS_CONFIG) build/crossings \
+	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff crossings || echo ' with uncommitted changes')" \
+	  > build/crossings/table.md; status=$$?; cat build/crossings/table.md; exit $$status
+
+# one crossed run; a missed row does not stop the others (the table reports it)
+build/crossings/%.log:
+	mkdir -p $(dir $@)
+	-signoff sim $(CROSS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 -j 1 \
+	  --out build/crossings/$* > $@ 2>&1
+
 # The README's test command: the project's own tests, then signoff on each configuration, whole.
 check: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
-.PHONY: all tables conv7 check
+.PHONY: all tables conv7 conv7-mismatch crossings check
