@@ -24,7 +24,7 @@ bootsw_stress: device stress, on-resistance, boot start-up and hold droop of the
 *                 at every corner; what moves vout before that is the sampling pedestal) to 0.1 ns before
 *                 the next TRACK (77.6 ns, input step 10-12 ns after sampling included), scaled to the
 *                 86 ns hold; worse of the 1.15 V sample (input then 0.05 V) and the 0.05 V sample
-*                 (input then 1.15 V); in LSB of 1.81 mV (the CDAC's code width at the top plate: cdac_weights lsb_mv 1.81, every corner)
+*                 (input then 1.15 V); in LSB of 1.80 mV (the CDAC's code width at the top plate: cdac_weights lsb_mv 1.793-1.796 over the corners)
 *   power_mw      VDD power of the two switches (P and N), conversions 1-4
 *   eq_residue_mv |v(topp) - v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
 *                 conversions 1-4 (each starts after an opposite full-scale or over-range sample)
@@ -232,7 +232,7 @@ meas tran d3a find v(outh) at=$&h3a
 meas tran d3b find v(outh) at=$&h3b
 meas tran d4a find v(outh) at=$&h4a
 meas tran d4b find v(outh) at=$&h4b
-let droop_lsb = max(abs(d3b - d3a), abs(d4b - d4a)) * 86e-9 / (h3b - h3a) / 1.81e-3
+let droop_lsb = max(abs(d3b - d3a), abs(d4b - d4a)) * 86e-9 / (h3b - h3a) / 1.80e-3
 
 * --- power of the two switches, conversions 1-4 ---
 let p0 = ts0 - ttr + tp
