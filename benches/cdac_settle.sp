@@ -13,6 +13,10 @@
 *               there: the held difference still moves by about 1 mV over the first 40 ns of a hold
 *               as the comparator's preamp settles after turning on, and within each clock by the
 *               latch's kickback, so one instant early in a hold would not do.
+* Power-up: every node starts at 0 V (uic); supplies, reference, inputs and the logic levels that are
+* high ramp up over 10 ns, and F0 is at 30 ns (the boot capacitors charge within 10 ns of the supply,
+* bootsw_stress boot_start_v). An operating point of the floating top plates, the boot latches and
+* the SR latch does not always converge (x_sf: "timestep too small").
 * The held differential top-plate voltage is read 2.9 ns after TRACK falls: the switches have opened
 * (about 0.3 ns after TRACK), the preamp is on, and the first compare's CLK edge is 3.05 ns after TRACK.
 * Figures (LSB = the measured step of ctl16, differential):
@@ -30,14 +34,14 @@
 
 .param tclk=7.142857n
 * first falling CLK edge F0 (50 %) and the logic's CLK-fall to output time
-.param tf0=1n
+.param tf0=30n
 .param tco=0.526n
 .param fs=1.0
 
 * Supply and reference through their source impedances
-vdd vdds 0 {vdd}
+vdd vdds 0 pwl(0 0 10n {vdd})
 rdd vdds vdd 0.2
-vref vrefs 0 {vref}
+vref vrefs 0 pwl(0 0 10n {vref})
 rref vrefs vref 50
 * IBIAS: 10 uA into the pin from a current source with 1 Mohm || 1 pF
 iib 0 ibias dc 10u
@@ -50,8 +54,8 @@ rclk clks clk 50
 
 * Inputs: -FS, then +FS from TRACK's rise at F14, 100 ps edge, through 50 ohm each
 .param tstep={tf0+14*tclk+tco-25p}
-vinp vps 0 pwl(0 {vcm-fs/2} {tstep} {vcm-fs/2} {tstep+100p} {vcm+fs/2})
-vinn vns 0 pwl(0 {vcm+fs/2} {tstep} {vcm+fs/2} {tstep+100p} {vcm-fs/2})
+vinp vps 0 pwl(0 0 10n {vcm-fs/2} {tstep} {vcm-fs/2} {tstep+100p} {vcm+fs/2})
+vinn vns 0 pwl(0 0 10n {vcm+fs/2} {tstep} {vcm+fs/2} {tstep+100p} {vcm-fs/2})
 rinp vps vinp 50
 rinn vns vinn 50
 
@@ -66,11 +70,11 @@ veq eqs 0 pwl(0 0 {ta0+13*tclk} 0 {ta0+13*tclk+50p} {vdd} {ta0+14*tclk} {vdd} {t
 req eqs eq 50
 * Bottom plates in the start state: a halves and LSB units at VREF (ctl high), b halves and RS at
 * ground; P's LSB unit (ctl16) has its own source, low from F24 to F26, to measure the LSB
-vca cas 0 {vdd}
+vca cas 0 pwl(0 0 10n {vdd})
 rca cas ctla 50
 vcb cbs 0 0
 rcb cbs ctlb 50
-vcl cls 0 pwl(0 {vdd} {ta0+24*tclk} {vdd} {ta0+24*tclk+50p} 0 {ta0+26*tclk} 0 {ta0+26*tclk+50p} {vdd})
+vcl cls 0 pwl(0 0 10n {vdd} {ta0+24*tclk} {vdd} {ta0+24*tclk+50p} 0 {ta0+26*tclk} 0 {ta0+26*tclk+50p} {vdd})
 rcl cls ctl16 50
 
 xswp vinp topp track vdd 0 bootsw
@@ -84,18 +88,15 @@ xlqp ql q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* the top plates float with the switches off at t = 0: start the operating point from vcm, and the
-* SR latch from a defined state
-.nodeset v(topp)={vcm} v(topn)={vcm}
-.ic v(q)=0 v(qb)={vdd}
 .control
 set num_threads=1
 save topp topn track clk
-tran 0.05n 296n
+tran 0.05n 325n 0 0.05n uic
 let vtd = v(topp) - v(topn)
 let vh = vecmax(v(clk))/2
 let tclk = 7.142857e-9
-let tf0 = 1e-9
+let tf0 = 30e-9
+let tco = 0.526e-9
 * sentinels: a measure that finds nothing leaves them, and the figures are then not printed
 let trb = -1
 let tb = -1
@@ -103,7 +104,7 @@ let tc = -1
 meas tran trb when v(track)=$&vh rise=2
 meas tran tb when v(track)=$&vh fall=2
 meas tran tc when v(track)=$&vh fall=3
-let ok = (trb gt 100e-9) & (tb gt trb) & (tb lt 120e-9) & (tc gt 280e-9) & (tc lt 295e-9)
+let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9)
 if ok
   let tbh = tb + 2.9e-9
   let tch = tc + 2.9e-9
