@@ -9,10 +9,13 @@
 *   C  F28-F40: a long track (12 clocks, 86 ns) at the same +FS level; hold
 *   F24-F26:    in B's hold, P's LSB unit (ctl16) steps from VREF to ground and back: 1 LSB of the
 *               code, measured here as the change of the top plates' difference averaged over the
-*               clock before (F23-F24) and the clock after (F25-F26) the step. The hold is settled
-*               there: the held difference still moves by about 1 mV over the first 40 ns of a hold
-*               as the comparator's preamp settles after turning on, and within each clock by the
-*               latch's kickback, so one instant early in a hold would not do.
+*               clock before (F23-F24) and the clock after (F25-F26) the step, less the drift of the
+*               held difference (from the clock F22-F23 to F23-F24, times two). The preamp has
+*               settled there: the held difference moves by about 1 mV over the first 40 ns of a hold
+*               as the preamp settles after turning on, and within each clock by the latch's
+*               kickback, so one instant early in a hold would not do. Where a plate sits above VDD
+*               (ff, 1.08 V, 105 C: +FS puts TOPP at 1.1 V) the equalizer's PMOS leaks between the
+*               plates and the held difference drifts; hold_drift_mv_ns prints it.
 * Power-up: every node starts at 0 V (uic); supplies, reference, inputs and the logic levels that are
 * high ramp up over 10 ns, and F0 is at 30 ns (the boot capacitors charge within 10 ns of the supply,
 * bootsw_stress boot_start_v). An operating point of the floating top plates, the boot latches and
@@ -28,6 +31,7 @@
 *   err_half_lsb   |tracked halfway through B (7.1 ns after the step) - tracked after C|, a margin
 *   tau_ns         settling time constant of B from 3 and 5 ns after the step (TRACK rising), against tracked after C
 *   lsb_mv         1 LSB at the top plates
+*   hold_drift_mv_ns  drift of the held +FS difference late in B's hold (F22-F24), mV/ns
 .include ../spice/bootsw.spice
 .include ../spice/cdac.spice
 .include ../spice/comparator.spice
@@ -111,6 +115,7 @@ if ok
   let tb3 = trb + 3e-9
   let tb5 = trb + 5e-9
   let tbm = trb + tclk
+  let tlp = tf0 + 22*tclk
   let tl0 = tf0 + 23*tclk
   let tl1 = tf0 + 24*tclk
   let tl2 = tf0 + 25*tclk
@@ -121,6 +126,7 @@ if ok
   let vm = 1e9
   let v3 = 1e9
   let v5 = 1e9
+  let lp = 1e9
   let lb = 1e9
   let la = 1e9
   meas tran hb find vtd at=$&tbh
@@ -129,10 +135,12 @@ if ok
   meas tran vm find vtd at=$&tbm
   meas tran v3 find vtd at=$&tb3
   meas tran v5 find vtd at=$&tb5
+  meas tran lp avg vtd from=$&tlp to=$&tl0
   meas tran lb avg vtd from=$&tl0 to=$&tl1
   meas tran la avg vtd from=$&tl2 to=$&tl3
-  let found = (hb lt 1e8) & (hc lt 1e8) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8)
-  let lsb = lb - la
+  let found = (hb lt 1e8) & (hc lt 1e8) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8) & (lp lt 1e8)
+  let drift = lb - lp
+  let lsb = lb - la + 2*drift
   if found & (lsb gt 1e-3) & (lsb lt 3e-3)
     let lsb_mv = lsb*1e3
     let err_lsb = abs(hb - hc)/lsb
@@ -146,6 +154,8 @@ if ok
     echo "err_half_lsb = $&err_half_lsb"
     echo "held_b_v = $&held_b_v"
     echo "held_c_v = $&held_c_v"
+    let hold_drift_mv_ns = drift*1e3/(tclk*1e9)
+    echo "hold_drift_mv_ns = $&hold_drift_mv_ns"
 *   the time constant only where the track still approaches its level from below at 3 and 5 ns
     if ((kc - v3) gt 0) & ((kc - v5) gt 0) & (v3 lt v5)
       let tau_ns = 2/ln((kc - v3)/(kc - v5))

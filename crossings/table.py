@@ -19,7 +19,7 @@ import tomllib
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # Figures without a row that a reader of the table needs beside the rows (margins, the LSB).
 EXTRA = {
-    "cdac_settle": ["pedestal_lsb", "err_half_lsb", "tau_ns", "lsb_mv"],
+    "cdac_settle": ["pedestal_lsb", "err_half_lsb", "tau_ns", "lsb_mv", "hold_drift_mv_ns"],
     "bootsw_stress": ["ron_ohm", "boot_start_v"],
     "comp_delay": ["recovery_out_mv"],
     "cdac_weights": ["lsb_mv"],
