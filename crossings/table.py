@@ -100,7 +100,8 @@ def lines_for(bench, crossing, rows, folder):
     table = folder / "spec" / "table.md"
     if not run.is_file() or not table.is_file():
         return [f"| {bench} | {crossing} | (no run) | | | FAIL: no log or table.md in {folder} | |"], False
-    printed = figures(run.read_text(errors="replace"))
+    post = run.with_name("post.log")  # a bench's post script prints its figures there
+    printed = figures(run.read_text(errors="replace") + "\n" + (post.read_text(errors="replace") if post.is_file() else ""))
     status = statuses(table.read_text())
     out, good = [], True
     for row in rows:

@@ -63,6 +63,13 @@ def test_signoffs_status_decides_not_the_margin(tmp_path):
     assert not good and "FAIL" in lines[0]
 
 
+def test_a_post_scripts_figure_is_read(tmp_path):
+    folder = run_folder(tmp_path, "lsb = 1.8\n", [("settling | error", "met on the schematic")])
+    (folder / "spec" / "cdac_settle" / "x_sf" / "post.log").write_text("err_lsb = 0.1\n")
+    lines, good = table.lines_for("cdac_settle", "x_sf", [MAX_ROW], folder)
+    assert good and "| 0.1 LSB | pass" in lines[0]
+
+
 def test_an_unmeasured_row_fails(tmp_path):
     folder = run_folder(tmp_path, "tau_ns = 0.8\n", [("settling | error", "not measured")])
     lines, good = table.lines_for("cdac_settle", "x_sf", [MAX_ROW], folder)
