@@ -138,3 +138,261 @@ signoff/opampfreesar.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`; offset with 
   overload is left at the input against the 0.46 mV residue. (With the bench's LSB later set to the
   CDAC's measured 1.81 mV, the residue is 0.45 mV and the output -0.47 mV, still decided right.) Cause: two poles of about 0.3 ns in
   cascade, the bench's 50 ohm / 5.4 pF input (plus its 0.3 ns ramp) and the preamp.
+
+## CDAC and sampling benches: review repairs R11, R15-R17, crossed corners, mismatch
+
+Runs named here are schematic runs of `signoff sim signoff/opampfreesar.toml BENCH --corner C -j 1`
+unless said otherwise (the crossed corners: `make crossings`; mismatch: `make conv7-mismatch`).
+
+- Top-plate equalizer too weak (review R15): the 2/4 um transmission gate left 23-45 % of the last
+  sample between the top plates when the next track started (conv7's waveforms, review). Cause: the
+  plates converge on vcm = 0.6 V, where at ss_cold (1.08 V) the PMOS has 43.8 kohm*um and the NMOS
+  1.1 Mohm*um (Vgs 0.48 V; ron_*_ss_cold, 0.6 V rows), 184 and 138 kohm*um at 0.54 V: about 11 kohm
+  into the two arrays in series, tau near 30 ns against one clock of EQ. Fix (spice/gen_cdac.py):
+  NMOS 20 um (9 fingers), PMOS 80 um (21 fingers; odd counts give both plates the same junction),
+  inverters 2/4 and 1/2 um for the larger gates. Integrating the tables' conductance from a 1.1 V
+  difference over 6.8 ns predicted 40 mV left at ss_cold (0.42 V with 2/4 um); bootsw_stress, now on
+  the CDAC itself, measured eq_residue_mv 0.009 (tt), 14.9 (ss_cold), 1.07 (ss_hot), 0.0003 (ff_hot)
+  against the row eq_residue's 100 mV. With the planted fault tests/faults/eq_undersized.patch (2/4 um
+  again) the row misses: signoff's own fault run (`signoff run signoff/opampfreesar.toml --only faults`,
+  stopped once the fault's run had ended) printed 184.3 / 373.7 / 335.8 / 30.2 mV at tt / ss_cold /
+  ss_hot / ff_hot, three corners outside. Cost: the gate's junctions and overlap add about 50 fF a
+  side: conv7's fitted gain at tt went from 1.051 to 1.061 x 512 codes/V (code full scale 1.88 Vpp).
+- The stress budget does not depend on the equalizer with this switch: with EQ never on at ff_hot
+  (1.09 V left between the plates; scratch copy of bootsw_stress with veq held at 0) vds_max_v and
+  vg_max_v stayed 1.3935 and 1.4702 V (1.3938 and 1.4706 V equalized); at ss_cold the fault's 374 mV
+  left them at 1.2223 and 1.2239 V. The vin-referred switch's largest stress is not at track start.
+  The row eq_residue therefore keeps the plan's conservative bound (a plate's start offset can add as
+  much to the track-start |Vds|, |Vgd|), not a measured sensitivity.
+- bootsw_stress loads the switches with the CDAC cell (bottoms in the start state, EQ as the logic
+  drives it) and the comparator (its own TRACK, CLK through 50 ohm, IBIAS 10 uA || 1 Mohm || 1 pF, the
+  logic's input inverter), instead of the 5.41 pF stand-ins and the 20/40 um stand-in equalizer. The
+  hold instance keeps its 5.41 pF stand-in (the droop is the switch's leakage on the held
+  capacitance; a lone held plate has nothing to equalize with). Figures, tt / ss_cold / ss_hot /
+  ff_hot: vds_max_v 1.263 / 1.222 / 1.229 / 1.394 V, vg_max_v 1.311 / 1.225 / 1.229 / 1.471 V,
+  ron_ohm 64.7 / 95.2 / 100.4 / 58.0, droop_lsb 0.0018 / 0.0012 / 0.0062 / 0.195 (in LSB of 1.80 mV,
+  cdac_weights' lsb_mv 1.793-1.796 with the new equalizer, was 1.81). About 3 min 10 s of CPU a corner.
+- With the equalizer's junctions on the plates the worst DNL from the weights rose from
+  0.016-0.032 to 0.031-0.062 LSB (cdac_weights, tt / ss_cold / ss_hot / ff_hot: 0.031 / 0.047 / 0.062 /
+  0.045; row cdac_dnl 0.25). The only change was the equalizer; the likely cause, not isolated by a
+  run, is its junction capacitance, which changes over the 0.3 V that a 128-unit step moves a
+  plate. conv7 at every corner after the change: worst error 0.57 / 0.18 / 0.18 / 0.38 LSB, gain
+  1.061 / 1.060 / 1.060 / 1.063.
+- cdac_settle read the top plates 0.33 ns before the switch opened, against the ideal source, with a
+  linear 200 fF for the comparator (review R11): it could only fail for tau above 2 ns. Now the
+  comparator (preamp + latch, its own TRACK, CLK through 50 ohm with 100 ps edges, IBIAS from 10 uA
+  || 1 Mohm || 1 pF, the logic's input inverter) sits on the top plates, and the bench reads the held
+  differential 2.9 ns after TRACK falls (switches open, preamp on, 0.15 ns before the first compare's
+  clock edge), once after the -FS -> +FS step sampled in 14.3 ns and once after an 86 ns track at the
+  same level: err_lsb is their difference; the pedestal (held against tracked as TRACK crosses VDD/2)
+  is printed apart.
+- Its first LSB read 0.60 mV instead of about 1.8 mV: the step of P's LSB unit was read as two
+  instants early in a hold, where the held difference still moves by about 1.2 mV over the first
+  40 ns (the preamp settling after it turns on) and within each clock (the latch's kickback). Fix:
+  the step is made late in the short track's hold (F24-F26) and read as the change of the difference
+  averaged over the clock before and the clock after it, less twice the drift from the clock before
+  that (the drift is printed as hold_drift_mv_ns; see the crossed corners below for why).
+- At the crossing sf the first version stopped in its operating point ("timestep too small" at
+  t = 0: floating top plates, boot latches and the SR latch). Fix: the bench starts from 0 V (uic)
+  with the supplies and levels ramped over 10 ns, F0 at 30 ns.
+- Figures, tt / ss_cold / ss_hot / ff_hot: err_lsb 0.265 / 0.203 / 0.299 / 0.399 (row cdac_settling,
+  <= 0.5), pedestal_lsb -6.10 / -5.42 / -6.26 / -6.41, err_half_lsb 0.13 / 1.82 / 2.24 / 0.028,
+  tau_ns 0.81 / 1.07 / 1.14 / 0.69, lsb_mv 1.794 / 1.793 / 1.802 / 1.802 (at the held +FS level,
+  preamp converting). About 2 min 10 s of CPU a corner. The bench fails for a slow switch: a scratch
+  copy with the step's track cut to 2 ns printed err_lsb 71.3 at tt (row missed; earlier version of
+  the bench, same read instants).
+- Most of err_lsb is not settling but the comparator's memory of the track's length: at ff_hot the
+  track had settled to 0.028 LSB halfway, yet the two held values differ by 0.72 mV (0.40 LSB). The
+  preamp's tail is off while tracking and its IBIAS node recovers slowly: at TRACK's fall it is at
+  0.2696 V after the 14.3 ns track and 0.2744 V after the 86 ns one, and at the read the preamp's
+  common source is at 0.676 V and 0.662 V; the conducting pair device's gate charge follows (a debug
+  copy of the ff_hot run that wrote these nodes). The converter's tracks all have one length, so in
+  conv7 this is a fixed part of the pedestal; in this bench it takes 0.2-0.4 of the row's 0.5 LSB.
+  Left to the comparator (e.g. keep the tail current flowing, steered to VDD, while tracking).
+- The pedestal, -5.5 to -6.4 LSB at +FS, is mostly the preamp turning on: its common source falls
+  from VDD to about 0.6 V and pulls the conducting side's plate down through Cgs. It is a gain term
+  for the model (review R17).
+- Track-mode and converting input capacitance of the comparator (review R17), schematic,
+  `signoff sim ... preamp_qin|comp_noise --corner tt,ss_cold,ss_hot,ff_hot`: qin_lin_ff 67.07 /
+  66.59 / 66.80 / 67.36 fF, cin_ff 212.3 / 221.4 / 194.8 / 193.9 fF (tt / ss_cold / ss_hot / ff_hot).
+  Both are the comparator's alone; the CDAC's own parasitics (now about 50 fF a side more from the
+  equalizer) are the CDAC's, seen in conv7's gain.
+- `make conv7` exits non-zero while model_agreement is unmeasured (review R16): `signoff sim` counts
+  every row of the named bench in its exit status, and has no option to leave one out; `signoff run
+  --only spec` with one row still fails on the pending rows that nothing fails under. Left as it is,
+  with an open item. Its run at tt: 9 min 4 s wall, 8 min 56 s of CPU (one thread), codes 50 231 397
+  512 654 832 970, gain 1.0612, offset +0.17 LSB, worst error 0.57 LSB, 0.174 mW.
+- Mismatch of the whole converter: `make conv7-mismatch` (`signoff sim signoff/opampfreesar.toml
+  conv7 --corner tt --samples 5 -j 4`: no row of conv7 has samples, so signoff gives the bench a
+  sample row of its own, seeds 1-5 of the kit's mismatch libraries, with the plain tt run beside it),
+  schematic, 16 min 8 s wall and 47 min 43 s of CPU for the six runs. Table by benches/conv7_seeds.py:
+
+  | run | codes of the seven levels | gain (x 512 codes/V) | offset (LSB) | worst error (LSB) | power (mW) |
+  |---|---|---|---|---|---|
+  | tt | 50 231 397 512 654 832 970 | 1.0612 | +0.17 | 0.57 | 0.174 |
+  | tt_sample_1 | 50 231 397 513 655 832 970 | 1.0614 | +0.46 | 0.34 | 0.179 |
+  | tt_sample_2 | 49 230 396 511 653 830 968 | 1.0600 | -1.10 | 0.18 | 0.171 |
+  | tt_sample_3 | 49 230 396 511 653 831 969 | 1.0612 | -0.83 | 0.57 | 0.173 |
+  | tt_sample_4 | 49 230 396 512 654 831 969 | 1.0614 | -0.54 | 0.34 | 0.172 |
+  | tt_sample_5 | 48 229 395 511 653 830 968 | 1.0614 | -1.54 | 0.34 | 0.175 |
+
+  No seed failed. The offsets spread by 0.75 LSB (sigma of the five), near the comparator's offset
+  (comp_offset 1.30 mV sigma, 0.72 LSB of 1.80 mV); the gain moves by 0.0014 and the worst error
+  stays at or under 0.57 LSB.
+- Crossed corners (outside CI): `make crossings` runs each block's shortest bench, comp_delay,
+  preamp_qin, cdac_weights, bootsw_stress and cdac_settle, at six crossings of
+  crossings/opampfreesar.toml (sf and fs at 1.2 V, 27 C, typical passives; ff at 1.08 V, 105 C, bcs;
+  ss at 1.32 V, 0 C, wcs; ss with bcs passives at 1.08 V, 0 C; ff with wcs passives at 1.32 V,
+  105 C), one `signoff sim ... --corner X --samples 0` a run, four at once: 9 min 32 s wall, 34 min
+  27 s of CPU for the 30 runs, then 4 min 6 s wall, 12 min 16 s of CPU for cdac_settle's six again
+  after the two fixes below. Every row was met at every crossing (table below). What it found:
+  - cdac_settle stopped in its operating point at sf: mended in the bench (above).
+  - At ff, 1.08 V, 105 C the equalizer leaks between the held plates: +FS puts TOPP at 1.1 V, 20 mV
+    above VDD, so the 80 um PMOS, gate at VDD, is weakly on. A DC run of the device alone (ff,
+    105 C, 1.1 V to 0.1 V, gate and well at 1.08 V) gave 694 nA (253 nA at L 0.18 um, 151 nA at
+    0.25 um; the 20 um NMOS 5.9 nA; the 4 um PMOS of the first build about 35 nA, scaled by width).
+    cdac_settle there: hold_drift_mv_ns -0.148 (at most 0.002 in size at the locked corners), and its first LSB
+    reading took the drift for part of the step (3.78 mV, outside the bench's 1-3 mV check, row not
+    measured); with the drift taken out lsb_mv reads 1.675 (the drift is not quite linear) and
+    err_lsb 0.446, met by 0.054. In the converter a plate stays that high only from sampling to the
+    MSB step (about 3 ns): some 0.45 mV of the held difference, 0.25 LSB, on codes near +FS at that
+    crossing only. Not mended in this window: no node above VDD exists for the PMOS gate, and a
+    longer PMOS cuts the leak only about 2.3x at equal on-resistance (L 0.25 um: 151 nA at 80 um,
+    and it needs about twice the width); a stack of two was not tried. Open item (for the pending list).
+
+  Crossed corners, schematic, `make crossings` (`signoff sim crossings/opampfreesar.toml BENCH --corner CROSSING --samples 0`), tree at commit 0aa6f70 (cdac_settle; the other benches ran at 647710a, whose spice/ and their decks are the same).
+  
+  | bench | crossing | figure | limit | value | status (signoff's) | margin |
+  |---|---|---|---|---|---|---|
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vds (vds_max_v) | <= 1.5 | 1.244 V | pass (met on the schematic) | +0.2562 |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vg (vg_max_v) | <= 1.65 | 1.236 V | pass (met on the schematic) | +0.4142 |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.194 V | pass (met on the schematic) | +0.3063 |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.195 V | pass (met on the schematic) | +0.455 |
+  | bootsw_stress | x_ff_lowv_hot | hold_droop (droop_lsb) | <= 0.25 | 0.1958 LSB | pass (met on the schematic) | +0.05423 |
+  | bootsw_stress | x_ff_lowv_hot | eq_residue (eq_residue_mv) | <= 100 | 0.001365 mV | pass (met on the schematic) | +100 |
+  | bootsw_stress | x_ff_lowv_hot | ron_ohm | | 84.15 | measured | |
+  | bootsw_stress | x_ff_lowv_hot | boot_start_v | | 0.9186 | measured | |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vds (vds_max_v) | <= 1.5 | 1.387 V | pass (met on the schematic) | +0.1126 |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vg (vg_max_v) | <= 1.65 | 1.466 V | pass (met on the schematic) | +0.184 |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.386 V | pass (met on the schematic) | +0.1144 |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.466 V | pass (met on the schematic) | +0.1841 |
+  | bootsw_stress | x_ff_wcs_hot | hold_droop (droop_lsb) | <= 0.25 | 0.1603 LSB | pass (met on the schematic) | +0.08973 |
+  | bootsw_stress | x_ff_wcs_hot | eq_residue (eq_residue_mv) | <= 100 | 0.0003364 mV | pass (met on the schematic) | +100 |
+  | bootsw_stress | x_ff_wcs_hot | ron_ohm | | 55.84 | measured | |
+  | bootsw_stress | x_ff_wcs_hot | boot_start_v | | 1.157 | measured | |
+  | bootsw_stress | x_fs | bootsw_vds (vds_max_v) | <= 1.5 | 1.263 V | pass (met on the schematic) | +0.2368 |
+  | bootsw_stress | x_fs | bootsw_vg (vg_max_v) | <= 1.65 | 1.304 V | pass (met on the schematic) | +0.3458 |
+  | bootsw_stress | x_fs | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.263 V | pass (met on the schematic) | +0.2373 |
+  | bootsw_stress | x_fs | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.304 V | pass (met on the schematic) | +0.3462 |
+  | bootsw_stress | x_fs | hold_droop (droop_lsb) | <= 0.25 | 0.003078 LSB | pass (met on the schematic) | +0.2469 |
+  | bootsw_stress | x_fs | eq_residue (eq_residue_mv) | <= 100 | 0.01855 mV | pass (met on the schematic) | +99.98 |
+  | bootsw_stress | x_fs | ron_ohm | | 61.61 | measured | |
+  | bootsw_stress | x_fs | boot_start_v | | 1.044 | measured | |
+  | bootsw_stress | x_sf | bootsw_vds (vds_max_v) | <= 1.5 | 1.263 V | pass (met on the schematic) | +0.2368 |
+  | bootsw_stress | x_sf | bootsw_vg (vg_max_v) | <= 1.65 | 1.318 V | pass (met on the schematic) | +0.3325 |
+  | bootsw_stress | x_sf | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.262 V | pass (met on the schematic) | +0.2382 |
+  | bootsw_stress | x_sf | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.317 V | pass (met on the schematic) | +0.3327 |
+  | bootsw_stress | x_sf | hold_droop (droop_lsb) | <= 0.25 | 0.0006156 LSB | pass (met on the schematic) | +0.2494 |
+  | bootsw_stress | x_sf | eq_residue (eq_residue_mv) | <= 100 | 0.002944 mV | pass (met on the schematic) | +100 |
+  | bootsw_stress | x_sf | ron_ohm | | 68.08 | measured | |
+  | bootsw_stress | x_sf | boot_start_v | | 1.045 | measured | |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vds (vds_max_v) | <= 1.5 | 1.22 V | pass (met on the schematic) | +0.2796 |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vg (vg_max_v) | <= 1.65 | 1.229 V | pass (met on the schematic) | +0.4209 |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.169 V | pass (met on the schematic) | +0.3314 |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.178 V | pass (met on the schematic) | +0.4723 |
+  | bootsw_stress | x_ss_bcs_cold | hold_droop (droop_lsb) | <= 0.25 | 0.0008557 LSB | pass (met on the schematic) | +0.2491 |
+  | bootsw_stress | x_ss_bcs_cold | eq_residue (eq_residue_mv) | <= 100 | 8.414 mV | pass (met on the schematic) | +91.59 |
+  | bootsw_stress | x_ss_bcs_cold | ron_ohm | | 103.3 | measured | |
+  | bootsw_stress | x_ss_bcs_cold | boot_start_v | | 0.9213 | measured | |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vds (vds_max_v) | <= 1.5 | 1.393 V | pass (met on the schematic) | +0.1066 |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vg (vg_max_v) | <= 1.65 | 1.433 V | pass (met on the schematic) | +0.2167 |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.391 V | pass (met on the schematic) | +0.1088 |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.433 V | pass (met on the schematic) | +0.2174 |
+  | bootsw_stress | x_ss_highv_cold | hold_droop (droop_lsb) | <= 0.25 | 0.0003324 LSB | pass (met on the schematic) | +0.2497 |
+  | bootsw_stress | x_ss_highv_cold | eq_residue (eq_residue_mv) | <= 100 | 0.09787 mV | pass (met on the schematic) | +99.9 |
+  | bootsw_stress | x_ss_highv_cold | ron_ohm | | 52.98 | measured | |
+  | bootsw_stress | x_ss_highv_cold | boot_start_v | | 1.167 | measured | |
+  | cdac_settle | x_ff_lowv_hot | cdac_settling (err_lsb) | <= 0.5 | 0.4465 LSB | pass (met on the schematic) | +0.05354 |
+  | cdac_settle | x_ff_lowv_hot | pedestal_lsb | | -10.18 | measured | |
+  | cdac_settle | x_ff_lowv_hot | err_half_lsb | | 0.1619 | measured | |
+  | cdac_settle | x_ff_lowv_hot | tau_ns | | 0.8268 | measured | |
+  | cdac_settle | x_ff_lowv_hot | lsb_mv | | 1.675 | measured | |
+  | cdac_settle | x_ff_lowv_hot | hold_drift_mv_ns | | -0.1476 | measured | |
+  | cdac_settle | x_ff_wcs_hot | cdac_settling (err_lsb) | <= 0.5 | 0.3763 LSB | pass (met on the schematic) | +0.1237 |
+  | cdac_settle | x_ff_wcs_hot | pedestal_lsb | | -6.667 | measured | |
+  | cdac_settle | x_ff_wcs_hot | err_half_lsb | | 0.111 | measured | |
+  | cdac_settle | x_ff_wcs_hot | tau_ns | | 0.822 | measured | |
+  | cdac_settle | x_ff_wcs_hot | lsb_mv | | 1.812 | measured | |
+  | cdac_settle | x_ff_wcs_hot | hold_drift_mv_ns | | 0.001036 | measured | |
+  | cdac_settle | x_fs | cdac_settling (err_lsb) | <= 0.5 | 0.2826 LSB | pass (met on the schematic) | +0.2174 |
+  | cdac_settle | x_fs | pedestal_lsb | | -6.72 | measured | |
+  | cdac_settle | x_fs | err_half_lsb | | 0.1144 | measured | |
+  | cdac_settle | x_fs | tau_ns | | 0.8053 | measured | |
+  | cdac_settle | x_fs | lsb_mv | | 1.794 | measured | |
+  | cdac_settle | x_fs | hold_drift_mv_ns | | 0.002464 | measured | |
+  | cdac_settle | x_sf | cdac_settling (err_lsb) | <= 0.5 | 0.2465 LSB | pass (met on the schematic) | +0.2535 |
+  | cdac_settle | x_sf | pedestal_lsb | | -5.481 | measured | |
+  | cdac_settle | x_sf | err_half_lsb | | 0.1443 | measured | |
+  | cdac_settle | x_sf | tau_ns | | 0.8132 | measured | |
+  | cdac_settle | x_sf | lsb_mv | | 1.798 | measured | |
+  | cdac_settle | x_sf | hold_drift_mv_ns | | 0.001988 | measured | |
+  | cdac_settle | x_ss_bcs_cold | cdac_settling (err_lsb) | <= 0.5 | 0.2094 LSB | pass (met on the schematic) | +0.2906 |
+  | cdac_settle | x_ss_bcs_cold | pedestal_lsb | | -5.208 | measured | |
+  | cdac_settle | x_ss_bcs_cold | err_half_lsb | | 0.7026 | measured | |
+  | cdac_settle | x_ss_bcs_cold | tau_ns | | 0.9279 | measured | |
+  | cdac_settle | x_ss_bcs_cold | lsb_mv | | 1.784 | measured | |
+  | cdac_settle | x_ss_bcs_cold | hold_drift_mv_ns | | 0.001414 | measured | |
+  | cdac_settle | x_ss_highv_cold | cdac_settling (err_lsb) | <= 0.5 | 0.1666 LSB | pass (met on the schematic) | +0.3334 |
+  | cdac_settle | x_ss_highv_cold | pedestal_lsb | | -4.186 | measured | |
+  | cdac_settle | x_ss_highv_cold | err_half_lsb | | 0.1514 | measured | |
+  | cdac_settle | x_ss_highv_cold | tau_ns | | 0.8307 | measured | |
+  | cdac_settle | x_ss_highv_cold | lsb_mv | | 1.82 | measured | |
+  | cdac_settle | x_ss_highv_cold | hold_drift_mv_ns | | 0.000798 | measured | |
+  | cdac_weights | x_ff_lowv_hot | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.07776 LSB | pass (met on the schematic) | +0.1722 |
+  | cdac_weights | x_ff_lowv_hot | lsb_mv | | 1.793 | measured | |
+  | cdac_weights | x_ff_wcs_hot | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.05895 LSB | pass (met on the schematic) | +0.191 |
+  | cdac_weights | x_ff_wcs_hot | lsb_mv | | 1.796 | measured | |
+  | cdac_weights | x_fs | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.04707 LSB | pass (met on the schematic) | +0.2029 |
+  | cdac_weights | x_fs | lsb_mv | | 1.796 | measured | |
+  | cdac_weights | x_sf | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.04702 LSB | pass (met on the schematic) | +0.203 |
+  | cdac_weights | x_sf | lsb_mv | | 1.796 | measured | |
+  | cdac_weights | x_ss_bcs_cold | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.04705 LSB | pass (met on the schematic) | +0.2029 |
+  | cdac_weights | x_ss_bcs_cold | lsb_mv | | 1.794 | measured | |
+  | cdac_weights | x_ss_highv_cold | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.04686 LSB | pass (met on the schematic) | +0.2031 |
+  | cdac_weights | x_ss_highv_cold | lsb_mv | | 1.797 | measured | |
+  | comp_delay | x_ff_lowv_hot | decision_time (t_dec_ns) | <= 1.5 | 0.6624 ns | pass (met on the schematic) | +0.8376 |
+  | comp_delay | x_ff_lowv_hot | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
+  | comp_delay | x_ff_lowv_hot | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
+  | comp_delay | x_ff_lowv_hot | recovery_out_mv | | -1.483 | measured | |
+  | comp_delay | x_ff_wcs_hot | decision_time (t_dec_ns) | <= 1.5 | 0.4832 ns | pass (met on the schematic) | +1.017 |
+  | comp_delay | x_ff_wcs_hot | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
+  | comp_delay | x_ff_wcs_hot | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
+  | comp_delay | x_ff_wcs_hot | recovery_out_mv | | -0.5166 | measured | |
+  | comp_delay | x_fs | decision_time (t_dec_ns) | <= 1.5 | 0.6214 ns | pass (met on the schematic) | +0.8786 |
+  | comp_delay | x_fs | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
+  | comp_delay | x_fs | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
+  | comp_delay | x_fs | recovery_out_mv | | -1.472 | measured | |
+  | comp_delay | x_sf | decision_time (t_dec_ns) | <= 1.5 | 0.6382 ns | pass (met on the schematic) | +0.8618 |
+  | comp_delay | x_sf | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
+  | comp_delay | x_sf | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
+  | comp_delay | x_sf | recovery_out_mv | | -1.433 | measured | |
+  | comp_delay | x_ss_bcs_cold | decision_time (t_dec_ns) | <= 1.5 | 1.004 ns | pass (met on the schematic) | +0.4964 |
+  | comp_delay | x_ss_bcs_cold | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
+  | comp_delay | x_ss_bcs_cold | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
+  | comp_delay | x_ss_bcs_cold | recovery_out_mv | | -1.822 | measured | |
+  | comp_delay | x_ss_highv_cold | decision_time (t_dec_ns) | <= 1.5 | 0.6077 ns | pass (met on the schematic) | +0.8923 |
+  | comp_delay | x_ss_highv_cold | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
+  | comp_delay | x_ss_highv_cold | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
+  | comp_delay | x_ss_highv_cold | recovery_out_mv | | -0.5991 | measured | |
+  | preamp_qin | x_ff_lowv_hot | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02539 LSB | pass (met on the schematic) | +0.2246 |
+  | preamp_qin | x_ff_lowv_hot | qin_lin_ff | | 69.15 | measured | |
+  | preamp_qin | x_ff_wcs_hot | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02223 LSB | pass (met on the schematic) | +0.2278 |
+  | preamp_qin | x_ff_wcs_hot | qin_lin_ff | | 67.76 | measured | |
+  | preamp_qin | x_fs | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.01926 LSB | pass (met on the schematic) | +0.2307 |
+  | preamp_qin | x_fs | qin_lin_ff | | 67.69 | measured | |
+  | preamp_qin | x_sf | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02452 LSB | pass (met on the schematic) | +0.2255 |
+  | preamp_qin | x_sf | qin_lin_ff | | 66.35 | measured | |
+  | preamp_qin | x_ss_bcs_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02294 LSB | pass (met on the schematic) | +0.2271 |
+  | preamp_qin | x_ss_bcs_cold | qin_lin_ff | | 66.19 | measured | |
+  | preamp_qin | x_ss_highv_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02396 LSB | pass (met on the schematic) | +0.226 |
+  | preamp_qin | x_ss_highv_cold | qin_lin_ff | | 65.06 | measured | |
