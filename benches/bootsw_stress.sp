@@ -86,8 +86,8 @@ let ttr = 14.2857e-9
 let ts0 = 20e-9 + ttr
 let tp = 100e-9
 save inp inn outp outn topp topn trk vdd outh i(vdds) i(vmp)
-+ xdutp.g xdutp.cbp xdutp.cbn xdutp.p xdutp.k xdutp.n1 xdutp.tb xdutp.t xdutp.d1 xdutp.td xdutp.hl xdutp.n2
-+ xdutn.g xdutn.cbp xdutn.cbn xdutn.p xdutn.k xdutn.n1 xdutn.tb xdutn.t xdutn.d1 xdutn.td xdutn.hl xdutn.n2
++ xdutp.g xdutp.cbp xdutp.cbn xdutp.p xdutp.k xdutp.n1 xdutp.tb xdutp.t xdutp.d1 xdutp.td xdutp.hl xdutp.n2 xdutp.q
++ xdutn.g xdutn.cbp xdutn.cbn xdutn.p xdutn.k xdutn.n1 xdutn.tb xdutn.t xdutn.d1 xdutn.td xdutn.hl xdutn.n2 xdutn.q
 tran 5p 520n 0 100p uic
 
 * --- device stress: every terminal pair (d-s; g-s, g-d) of every device of both instances ---
@@ -116,9 +116,10 @@ foreach s p n
   let a13 = v(xdut{$s}.td)
   let a14 = v(xdut{$s}.hl)
   let a15 = v(xdut{$s}.n2)
+  let a16 = v(xdut{$s}.q)
 * drain-source pairs: ms, mb (mbn, mbp), mn, mc, mp, mx, mpn (mr), md, mk (mk2), mc2, mc3, then each
-* inverter's output to both rails (a0 vin, a1 vout, a2 track, a3 vdd, a4 g, a5 cbp, a6 cbn, a7 p,
-* a8 k, a9 n1, a10 tb, a11 t, a12 d1, a13 td, a14 hl, a15 n2; vss is 0)
+* inverter's output to both rails, then mq1, mq2, mqp (a0 vin, a1 vout, a2 track, a3 vdd, a4 g,
+* a5 cbp, a6 cbn, a7 p, a8 k, a9 n1, a10 tb, a11 t, a12 d1, a13 td, a14 hl, a15 n2, a16 q; vss is 0)
   let ds1 = abs(a0 - a1)
   let ds2 = abs(a0 - a6)
   let ds3 = abs(a6)
@@ -144,7 +145,10 @@ foreach s p n
   let ds23 = abs(a14 - a3)
   let ds24 = abs(a9 - a15)
   let ds25 = abs(a15)
-* gate-source and gate-drain pairs not listed above
+  let ds26 = abs(a5 - a16)
+  let ds27 = abs(a16 - a7)
+  let ds28 = abs(a16 - a3)
+* gate-source and gate-drain pairs not listed above (mq1's are ds28 and ds4)
   let gg1 = abs(a4 - a0)
   let gg2 = abs(a4 - a1)
   let gg3 = abs(a4 - a3)
@@ -166,13 +170,16 @@ foreach s p n
   let gg19 = abs(a14 - a0)
   let gg20 = abs(a14 - a15)
   let gg21 = abs(a8 - a15)
-  foreach q 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
+  let gg22 = abs(a10 - a7)
+  let gg23 = abs(a10 - a16)
+  let gg24 = abs(a14 - a16)
+  foreach q 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
     meas tran mw max ds$q from=$&tw to=$&tend
     meas tran mf max ds$q from=0 to=$&tw
     let vds_max_v = max(vds_max_v, mw)
     let vds_first_v = max(vds_first_v, mf)
   end
-  foreach q 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
+  foreach q 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
     meas tran mw max gg$q from=$&tw to=$&tend
     meas tran mf max gg$q from=0 to=$&tw
     let vg_max_v = max(vg_max_v, mw)

@@ -13,7 +13,8 @@
 * (static) and about 2 V (turn-off) across the discharge cascode. Stress limits: |Vds| <= 1.5 V,
 * |Vgs|, |Vgd| <= 1.65 V (benches/bootsw_stress.sp).
 * Power-up: mc charges cbp with g = 0 (the discharged state) and needs no boosted node; md clamps g
-* to 0 while holding, which sets the latch's state.
+* to 0 while holding, which sets the latch's state; mq1/mq2 tie p to cbp while holding, so that this
+* hold state is the only one (benches/bootsw_stuck.sp starts the cell in the other one).
 *
 * Sizes from char/tables: boot_ron_nmos_* (char/boot_ron.py), gmid_*, inv_delay_* (char/sweep.py).
 .subckt bootsw vin vout track vdd vss
@@ -67,6 +68,17 @@ xmr p g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1
 * Kick capacitor, 10 x 10 um cap_cmim (152 fF) against about 8 fF on p: p moves 0.95 VDD when k
 * switches, enough to turn mp fully off (p at cbp) at turn-off. Top plate on p.
 xck p k cap_cmim w=10u l=10u
+* Hold-state reset of p: while holding (tb high) mq1 and mq2 tie p to cbp (up to VDD - Vth), so
+* mp is off and md clamps g to 0 whatever the latch held. Without them the latch has a second hold
+* state (g 0.60 V, cbp 0.66 V, p at cbn, mpn on, current VDD-mc-mp-md-n1) that kept the boost at
+* 0.64 V instead of 1.06 V (tt). mq1, gate VDD, is the cascode that keeps cbp (up to vin + Vb) off
+* mq2; mqp holds q at VDD from hl falling to hl rising (track and turn-off window), so mq1 sees
+* cbp - VDD at most. mq2's gate is tb, which falls first at turn-on: p's kick is not fought (with
+* hl there, the boost lost 17 mV at tt). 0.3 um each (minimum with contacts): the stuck state
+* is left in 2.4 ns (tt) and 4.7 ns (ss_hot) (bootsw_stuck, schematic).
+xmq1 cbp vdd q vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmq2 q tb p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmqp q hl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * --- ground clamp of the gate while holding ---
 * md blocks g (up to vin + Vb) from n1, which is at VDD from the start of track until hl rises
@@ -105,7 +117,6 @@ xhn hl td vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xhp hl td vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xch hl vss cap_cmim w=3.2u l=3.2u
 
-* --- estimated wire loads (schematic only; removed once the cell is drawn) ---
-xwg g vss cparasitic c=5f
-xwb cbp vss cparasitic c=5f
+* No estimated wire loads: the cell is drawn (layout/bootsw.py), and the benches simulate its
+* extraction (build/extracted/bootsw.spice), whose wire capacitance takes their place.
 .ends bootsw

@@ -1,0 +1,63 @@
+bootsw_stuck: the switch started in its second hold state must leave it within one hold
+* Design review R14: the gate latch of bootsw could hold g at 0.60 V with cbp at 0.66 V and p at cbn
+* (mpn on, mp feeding g from cbp against md), drawing current from VDD through mc, mp, md and n1,
+* and the next track then boosted by 0.64 V instead of 1.06 V. This bench starts one bootsw in that
+* state by .ic (g 0.60 V, cbp 0.66 V, p 0.01 V, cbn 0 V; the clock nodes at their hold values:
+* TRACK, t, td, n1, n2 low; tb, k, d1, hl at VDD), with the operating point solved around those
+* values (no uic), holds for one hold (85.7 ns), then tracks once (14.29 ns).
+* The switch loads a 5.41 pF cap_cmim (the CDAC's top plate and the preamp), input at vcm through
+* 50 ohm, TRACK through 50 ohm with 50 ps edges.
+* Figures:
+*   stuck_exit_ns      time from the start until g has fallen below 0.1 V (1000 if it never does)
+*   stuck_margin_ns    the hold (85.71 ns) minus stuck_exit_ns
+*   boost_v            cbp - cbn 0.1 ns before the end of the following track (a normal start
+*                      gives 1.06 V at tt; the review's stuck state gave 0.64 V)
+*   stuck_ivdd_ua      VDD current over the last 10 ns of the hold (28 uA at tt while stuck)
+
+.include ../spice/bootsw.spice
+
+.param thold = 85.714n
+.param ttr = 14.2857n
+
+vdds vdd_s 0 {vdd}
+rdds vdd_s vdd 0.2
+vin vin_s 0 {vcm}
+rin vin_s vin 50
+vtrk trk_s 0 pwl(0 0 {thold} 0 {thold+50p} {vdd} {thold+ttr} {vdd} {thold+ttr+50p} 0)
+rtrk trk_s trk 50
+
+xdut vin vout trk vdd 0 bootsw
+xct vout 0 cap_cmim w=60u l=60u
+
+.ic v(xdut.g)=0.6 v(xdut.cbp)=0.66 v(xdut.p)=0.01 v(xdut.cbn)=0 v(vout)={vcm}
++ v(trk)=0 v(xdut.tb)={vdd} v(xdut.t)=0 v(xdut.k)={vdd} v(xdut.d1)={vdd} v(xdut.td)=0
++ v(xdut.hl)={vdd} v(xdut.n1)=0 v(xdut.n2)=0
+
+.control
+set num_threads=1
+save vin vout trk vdd i(vdds) xdut.g xdut.cbp xdut.cbn xdut.p
+tran 5p 110n 0 50p
+let thold = 85.714e-9
+let ttr = 14.2857e-9
+* sentinels: a measure that does not run leaves these
+let texit = 1e-6
+let boost = -1
+let ivdd = 1
+let gstart = -1
+meas tran gstart find v(xdut.g) at=0
+meas tran texit when v(xdut.g)=0.1 fall=1
+let tb1 = thold + ttr - 0.1e-9
+let vb = v(xdut.cbp) - v(xdut.cbn)
+meas tran boost find vb at=$&tb1
+let ti0 = thold - 10e-9
+meas tran ivdd avg i(vdds) from=$&ti0 to=$&thold
+let stuck_exit_ns = texit * 1e9
+let stuck_margin_ns = thold * 1e9 - stuck_exit_ns
+let stuck_ivdd_ua = -ivdd * 1e6
+echo "g_start_v = $&gstart"
+echo "stuck_exit_ns = $&stuck_exit_ns"
+echo "stuck_margin_ns = $&stuck_margin_ns"
+echo "boost_v = $&boost"
+echo "stuck_ivdd_ua = $&stuck_ivdd_ua"
+.endc
+.end
