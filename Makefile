@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/opampfreesar.toml
 
-all: build/sar_logic.vvp spice/cdac.spice benches/cdac_weights.sp
+all: build/sar_logic.vvp spice/cdac.spice benches/cdac_weights.sp build/gds/bootsw.gds
 
 # The SAR logic, compiled for d_cosim (Icarus, through ngspice's ivlng).
 build/sar_logic.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
@@ -16,6 +16,12 @@ spice/cdac.spice: spice/gen_cdac.py
 
 benches/cdac_weights.sp: benches/gen_cdac_weights.py
 	$(PYTHON) benches/gen_cdac_weights.py > $@
+
+# Layouts: KLayout Python scripts on the kit's PCells ($$PYTHON_EXE has the klayout module).
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+build/gds/bootsw.gds: layout/bootsw.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/bootsw.py $@
 
 # Sizing tables from ngspice sweeps on the kit (generated, committed).
 tables:
