@@ -5,15 +5,16 @@ Run with $PYTHON_EXE (it has the klayout module): `$PYTHON_EXE layout/bootsw.py 
 
 Floor plan, bottom to top (um):
   NMOS gate channel | NMOS row | NMOS source/drain channel | PMOS source/drain channel | PMOS row
-  (mirrored) | PMOS gate channel | capacitor channel 1 | cb, ck | capacitor channel 2 | ca, cd1, cd2, ch
+  (mirrored) | PMOS gate channel | capacitor channel 1 | ck, cb | capacitor channel 2 | cd1, cd2, ch, ca
 Every device terminal rises (Metal1 strip, via stack) to a Metal2 stub that ends on its net's Metal3
-track in the channel beside its row; each net's tracks end on its own Metal4 column right of the cell
-(vin's column is at the left edge, the input side; vout's is the outermost on the right, the CDAC's
-side). The boosted nets g and cbp have the innermost columns and their devices (ms, mb, mx, mpn, md,
-mp, mr, mc) sit at the right end of the rows, so their tracks are short; vout's column is kept five
-columns away from theirs. Ports and the inner nets that benches probe are labelled on their
-Metal4 columns.
+track in the channel beside its row; each net's tracks end on its own Metal4 column, placed near the
+middle of the net's pins (a first version put every column at the right edge: 380 fF of wiring,
+and the kick of p came too late to boost). vout's column is the right edge, the CDAC's side. The
+boosted nets g and cbp serve devices at the right end of the rows (ms, mb, mx, mpn, md, mp, mr, mc)
+and cb sits above them; the delay-line capacitors sit above the delay line at the left. Ports and the
+inner nets that benches probe are labelled on their Metal4 columns.
 """
+import math
 import os
 import sys
 
@@ -36,7 +37,7 @@ NROW = [
     ("tap0", "ptap1", 0, 0, 0, ["vss"], None),
     ("mq1", "nmos", 0.3, 0.13, 1, ["cbp", "q"], "vdd"),
     ("mq2", "nmos", 0.3, 0.13, 1, ["q", "p"], "tb"),
-    ("i1n", "nmos", 0.5, 0.13, 1, ["vss", "tb"], "track"),
+    ("i1n", "nmos", 1.0, 0.13, 1, ["vss", "tb"], "track"),
     ("i2n", "nmos", 1.0, 0.13, 1, ["vss", "t"], "tb"),
     ("i3n", "nmos", 4.0, 0.13, 1, ["vss", "k"], "t"),
     ("d1n", "nmos", 0.3, 0.13, 1, ["vss", "d1"], "t"),
@@ -57,7 +58,7 @@ NROW = [
 # PMOS row; the well of each device in the last field (vdd or cbp), one NWell box per well.
 PROW = [
     ("ntv", "ntap1", 0, 0, 0, ["vdd"], None, "vdd"),
-    ("i1p", "pmos", 1.0, 0.13, 1, ["vdd", "tb"], "track", "vdd"),
+    ("i1p", "pmos", 2.0, 0.13, 1, ["vdd", "tb"], "track", "vdd"),
     ("i2p", "pmos", 2.0, 0.13, 1, ["vdd", "t"], "tb", "vdd"),
     ("i3p", "pmos", 8.0, 0.13, 2, ["vdd", "k", "vdd"], "t", "vdd"),
     ("d1p", "pmos", 0.6, 0.13, 1, ["vdd", "d1"], "t", "vdd"),
@@ -74,14 +75,10 @@ PROW = [
 ]
 # Capacitors: (name, side um, top-plate net (TopMetal1), bottom-plate net (Metal5)), two rows.
 CAPS = [
-    [("cb", 20.0, "cbp", "cbn"), ("ck", 10.0, "p", "k")],
-    [("ca", 11.5, "cbn", "vss"), ("cd1", 3.6, "d1", "vss"), ("cd2", 3.6, "td", "vss"),
-     ("ch", 3.2, "hl", "vss")],
+    [("ck", 13.0, "p", "k"), ("cb", 20.0, "cbp", "cbn")],
+    [("cd1", 3.6, "d1", "vss"), ("cd2", 3.6, "td", "vss"), ("ch", 3.2, "hl", "vss"),
+     ("ca", 11.5, "cbn", "vss")],
 ]
-# Metal4 columns right of the cell, inner to outer; vout outermost, five columns from g and cbp.
-RIGHT = ["g", "cbp", "p", "cbn", "q", "vss", "vdd", "n1", "n2", "k", "hl", "td", "d1", "t", "tb",
-         "track", "vout"]
-LEFT = ["vin"]
 
 DEV_GAP = 0.9      # active to active between neighbours in a row
 TAP_GAP = 0.9      # tap to device
@@ -205,7 +202,8 @@ def channel(tracks_of, pins, y_start, direction, kind):
 
 def main(out):
     d = Drawing()
-    tracks = []   # (net, y, x_from, x_to)
+    tracks = []   # (net, track y, pin x)
+    cap_stack_x = []   # x of the capacitors' via stacks, whose Metal4 pads no column may cross
     # --- NMOS row ---
     npins = []
     ny0 = 0.0
@@ -267,6 +265,7 @@ def main(out):
             d.via("Metal3", "Metal5", xb, yb)
             d.box("Metal4", xb - 0.145, yb - 0.3, xb + 0.145, yb + 0.3)   # Metal4 area 0.144 um2 at least
             tracks.append((bottom, yb, xb))
+            cap_stack_x.append(xb)
             # top plate: TopMetal1 strip down to the net's track
             yt = c_ys[top]
             xt = mim.left + max(side / 2, 1.9)   # 0.6 um inside the MIM's edges (MIM.e), clear of the bottom strip
@@ -274,21 +273,37 @@ def main(out):
             d.via("Metal3", "TopMetal1", xt, yt)
             d.box("Metal4", xt - 0.145, yt - 0.3, xt + 0.145, yt + 0.3)
             tracks.append((top, yt, xt))
+            cap_stack_x.append(xt)
             x += side + 1.2 + 1.0
         # next channel: its TopMetal1 pads 1.64 um clear of this row's top plates
         y = max(row_top) + 2.2
     top_edge = y
-    # --- Metal4 columns ---
+    # --- Metal4 columns: each net's column near the middle of its pins, vout's at the right edge ---
     right_edge = max(nright, pright, max(sum(c[1] + 2.2 for c in caps) + 0.6 for caps in CAPS)) + 0.5
-    colx = {net: right_edge + i * COLUMN for i, net in enumerate(RIGHT)}
-    left_edge = -1.2
-    colx.update({net: left_edge - i * COLUMN for i, net in enumerate(LEFT)})
+    colx = {"vout": right_edge}
+    taken = [right_edge] + cap_stack_x
+    pins_x = {}
+    for net, ty, x in tracks:
+        pins_x.setdefault(net, []).append(x)
+    for net in sorted(pins_x, key=lambda n: -len(pins_x[n])):
+        if net in colx:
+            continue
+        xs = sorted(pins_x[net])
+        want = round(xs[len(xs) // 2] / COLUMN) * COLUMN
+        for k in range(200):
+            cand = want + COLUMN * ((k + 1) // 2) * (1 if k % 2 else -1)
+            if all(abs(cand - t) >= COLUMN - 1e-6 for t in taken) and -0.5 <= cand <= right_edge - COLUMN:
+                break
+        colx[net] = cand
+        taken.append(cand)
     spans = {}
     for net, ty, x in tracks:
         spans.setdefault((net, ty), []).append(x)
     for (net, ty), xs in spans.items():
         cx = colx[net]
-        d.box("Metal3", min(xs + [cx]) - 0.145, ty - 0.1, max(xs + [cx]) + 0.145, ty + 0.1)
+        x1, x2 = min(xs + [cx]) - 0.145, max(xs + [cx]) + 0.145
+        grow = math.ceil(max(0.0, 0.8 - (x2 - x1)) / 2 / 0.005) * 0.005   # Metal3 area 0.144 um2 at least
+        d.box("Metal3", x1 - grow, ty - 0.1, x2 + grow, ty + 0.1)
         d.via("Metal3", "Metal4", cx, ty)
     for net, cx in colx.items():
         ys = [ty for (n, ty) in spans if n == net]

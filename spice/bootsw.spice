@@ -65,9 +65,11 @@ xmx g p cbn vss sg13_lv_nmos w=2u l=0.13u ng=1
 * follow cbn as it rises with vin at turn-on.
 xmpn p g cbn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmr p g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1
-* Kick capacitor, 10 x 10 um cap_cmim (152 fF) against about 8 fF on p: p moves 0.95 VDD when k
-* switches, enough to turn mp fully off (p at cbp) at turn-off. Top plate on p.
-xck p k cap_cmim w=10u l=10u
+* Kick capacitor, 13 x 13 um cap_cmim (256 fF) against about 35 fF on p (devices, and 18 fF of
+* wiring in the extracted layout): p moves 0.88 VDD when k switches, enough to turn mp fully off (p
+* at cbp) at turn-off. 10 x 10 um (152 fF) kicked p by only 0.55 VDD in the extracted cell at ff_hot,
+* mr restored p and the first track never boosted (doc/design_notes.md). Top plate on p.
+xck p k cap_cmim w=13u l=13u
 * Hold-state reset of p: while holding (tb high) mq1 and mq2 tie p to cbp (up to VDD - Vth), so
 * mp is off and md clamps g to 0 whatever the latch held. Without them the latch has a second hold
 * state (g 0.60 V, cbp 0.66 V, p at cbn, mpn on, current VDD-mc-mp-md-n1) that kept the boost at
@@ -92,9 +94,11 @@ xmc2 n1 hl n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmc3 n2 k vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- clock inverters ---
-* track enters a small inverter first (the logic's bridge drives it): Wn 0.5 um, 55 ps into 10 fF (inv_delay_tt).
-xi1n tb track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi1p tb track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* track enters a small inverter first (the logic's bridge drives it): Wn 1 um (inv_delay_tt: Wn 0.5 um,
+* 55 ps into 10 fF); tb carries 13 fF of wiring in the layout, and must fall before k does, so that
+* mq2 (gate tb) is off while p is kicked.
+xi1n tb track vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p tb track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * t: buffered track; drives the kick inverter (about 18 fF) and the delay line.
 xi2n t tb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xi2p t tb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

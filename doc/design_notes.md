@@ -138,3 +138,34 @@ signoff/opampfreesar.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`; offset with 
   overload is left at the input against the 0.46 mV residue. (With the bench's LSB later set to the
   CDAC's measured 1.81 mV, the residue is 0.45 mV and the output -0.47 mV, still decided right.) Cause: two poles of about 0.3 ns in
   cascade, the bench's 50 ohm / 5.4 pF input (plus its 0.3 ns ramp) and the preamp.
+
+## bootsw: unique hold state and layout
+
+- Second hold state (design review R14). The gate latch (mp/mx, mr/mpn, floating on cb) could hold
+  g at 0.60 V with cbp at 0.66 V and p at cbn while TRACK was low: mpn (gate g) kept p low, so mp
+  fed g from cbp against the weak clamp md, with 28 uA from VDD through mc, mp, md and n1 (tt).
+  Started there by .ic, the unmended switch stayed until the next turn-off (benches/bootsw_stuck.sp
+  at tt, run on the unmended netlist by hand: stuck_exit_ns 102.5, margin -16.8 ns, boost 0.644 V,
+  28.4 uA). Cause: nothing sets p while holding, and the weak clamp md cannot beat mp (a clamp wide
+  enough to win would lift g in the turn-off window, where n1 is still at VDD). Fix: mq1 (gate
+  VDD, a cascode off cbp) and mq2 (gate tb) tie p to cbp while holding; mqp (gate hl) holds their
+  middle node at VDD from hl falling to hl rising, so no device sees more than cbp - VDD. With mq2's
+  gate on hl (first try) the kick of p was fought until hl fell at turn-on: boost 1.043 V instead of
+  1.060 V at tt; on tb, 1.059 V. bootsw_stuck, schematic: leaves the state in 2.3 ns (tt) and 4.5 ns
+  (ss_hot); boost after it 1.077 V and 0.981 V.
+- First layout (every net's Metal4 column at the right edge of the cell): 380 fF of wiring, 67 fF
+  on d1 and td, 60 fF on tb. In cdac_settle on the extracted switch the top plates did not move
+  (err_lsb 529 at tt): tb and k fell in 0.4 ns, p was kicked by only 0.44 V while mr (gate g still
+  low) pulled it back to cbp, and the latch never flipped. Fix: each net's column near the middle of
+  its pins, cb and ck above the switch's end of the rows, the delay-line capacitors above the delay
+  line: 174 fF in all.
+- Then at ff_hot alone (cdac_settle, extracted: err_lsb 211, the first track never boosted, the
+  second late): p was kicked by 0.72 of 1.32 V. Causes: 18 fF of wiring on p (against 8 fF of
+  devices estimated), and tb falling slowly (13 fF of wiring on a 0.5 um inverter), so that mq2 was
+  still on while k fell. Fix: ck 13 x 13 um (256 fF, was 10 x 10 um), the track inverter 1/2 um
+  (was 0.5/1 um). cdac_settle, extracted, all four corners: err_lsb at most 0.026.
+- Magic and the kit's tap PCells: ptap1 draws a Substrate (40/0) box, which Magic reads as an
+  isolated substrate, and ntap1 draws nBuLay, read as a deep n-well: LVS found the NMOS bodies on an
+  untied substrate and the wells on their own nets. Also, a Metal1-Metal2 via placed on a tap's
+  diffusion contacts is dropped by Magic. Fix: static copies of the tap PCells without those two
+  marker layers, and the via moved onto a Metal1 tongue beside the tap.
