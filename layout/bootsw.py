@@ -87,6 +87,11 @@ TRACK = 0.5        # Metal3 track pitch in a channel
 COLUMN = 0.6       # Metal4 column pitch
 PAD_LOW, PAD_HIGH = 0.45, 0.95   # heights of the staggered source/drain pads above the active
 GATE_PAD = 0.55    # depth of the gate contact below the active
+# Strips routed down to the gate channel instead of up: the main switch's input, so that its input
+# and output stubs and tracks run on opposite sides of the device (vin-vout coupling: the held
+# sample moves by the input's step times C(vin, vout) / 5.4 pF).
+DOWN = {"ms": ("vin",)}
+DOWN_PAD = 0.95    # depth of those strips' pads below the active
 
 
 class Drawing:
@@ -134,6 +139,17 @@ def shapes_of(cell, ly, layer):
     return out
 
 
+def stub(d, x, y, ty):
+    """Metal2 from a pad at y to its track at ty, 0.75 um long at least (Metal2 area 0.144 um2)."""
+    short = max(0.0, 0.75 - abs(ty - y))
+    beyond = ty + (short if ty > y else -short)
+    d.box("Metal2", x - 0.1, y, x + 0.1, beyond)
+
+
+KEEPOUT = {}   # x range of each device named in COLUMN_KEEPOUT, filled by place_row
+COLUMN_KEEPOUT = ("ms",)   # no Metal4 column runs over the main switch (its vin and vout strips)
+
+
 def place_row(d, row, y0, sign, pins, wells=None):
     """Place a row of devices with their active bottoms on y0; sign -1 mirrors it (PMOS row).
     Appends (net, x, y_pad, 'sd' or 'g') to pins; returns the row's right edge and its tallest w."""
@@ -162,11 +178,30 @@ def place_row(d, row, y0, sign, pins, wells=None):
         gates = sorted(set(round(b.center().x, 3) for b in shapes_of(cell, d.ly, "GatPoly")))
         assert len(strips) == len(nets), (name, strips)
         wf = w / ng
+        down = DOWN.get(name, ())
         for i, (sx, net) in enumerate(zip(strips, nets)):
+            if net in down:
+                # to the gate channel, across the gates' poly bar (no contact there)
+                d.box("Metal1", x + sx - 0.08, y0, x + sx + 0.08, y0 - sign * (DOWN_PAD + 0.105))
+                d.via("Metal1", "Metal2", x + sx, y0 - sign * DOWN_PAD)
+                pins.append((net, x + sx, y0 - sign * DOWN_PAD, "g"))
+                continue
             e = PAD_LOW if i % 2 == 0 else PAD_HIGH
             d.box("Metal1", x + sx - 0.08, y0 + sign * wf, x + sx + 0.08, y0 + sign * (wf + e + 0.105))
             d.via("Metal1", "Metal2", x + sx, y0 + sign * (wf + e))
             pins.append((net, x + sx, y0 + sign * (wf + e), "sd"))
+        if down:
+            # one poly bar joins the gates below the active; its contact is left of the device
+            d.box("GatPoly", x + gates[0] - l / 2, y0 - sign * 0.18, x + gates[-1] + l / 2, y0 - sign * 0.48)
+            d.box("GatPoly", x - 0.7, y0 - sign * 0.18, x + gates[0], y0 - sign * 0.48)
+            for gx in gates:
+                d.box("GatPoly", x + gx - l / 2, y0 - sign * 0.18, x + gx + l / 2, y0 - sign * 0.48)
+            cx, cy = x - 0.55, y0 - sign * 0.33
+            d.via("GatPoly", "Metal1", cx, cy)
+            d.box("Metal1", cx - 0.145, cy - 0.16, cx + 0.145, cy + 0.16)
+            d.via("Metal1", "Metal2", cx, cy)
+            pins.append((gate, cx, cy, "g"))
+            gates = []
         for gx in gates:
             d.box("GatPoly", x + gx - l / 2, y0 - sign * 0.18, x + gx + l / 2, y0 - sign * GATE_PAD)
             d.via("GatPoly", "Metal1", x + gx, y0 - sign * GATE_PAD)
@@ -177,6 +212,8 @@ def place_row(d, row, y0, sign, pins, wells=None):
         active = max(b.right for b in shapes_of(cell, d.ly, "Activ"))
         if wells is not None:
             extents.setdefault(entry[7], []).append((x, x + active))
+        if name in COLUMN_KEEPOUT:
+            KEEPOUT[name] = (x - 0.3, x + active + 0.3)
         x += active + DEV_GAP
         if wells is not None and entry is not row[-1] and row[row.index(entry) + 1][7] != entry[7]:
             x += WELL_GAP
@@ -194,6 +231,8 @@ def channel(tracks_of, pins, y_start, direction, kind):
     for net, x, y, k in pins:
         if k == kind and net not in nets:
             nets.append(net)
+    # the sampled node and the input first, next to the row: short, apart-running stubs on ms
+    nets.sort(key=lambda n: {"vout": 0, "vin": 1}.get(n, 2))
     ys = {}
     for i, net in enumerate(nets):
         ys[net] = y_start + direction * (0.35 + i * TRACK)
@@ -212,7 +251,7 @@ def main(out):
     sd_ys, ntop = channel(None, npins, ny0 + nw + PAD_HIGH + 0.25, +1, "sd")
     for net, x, y, kind in npins:
         ty = (g_ys if kind == "g" else sd_ys)[net]
-        d.box("Metal2", x - 0.1, y, x + 0.1, ty)
+        stub(d, x, y, ty)
         d.via("Metal2", "Metal3", x, ty)
         tracks.append((net, ty, x))
     # --- PMOS row, mirrored: its source/drain channel right above the NMOS one ---
@@ -235,7 +274,7 @@ def main(out):
     pg_ys, ptop = channel(None, ppins, py0 + GATE_PAD + 0.2, +1, "g")
     for net, x, y, kind in ppins:
         ty = (pg_ys if kind == "g" else psd_ys)[net]
-        d.box("Metal2", x - 0.1, y, x + 0.1, ty)
+        stub(d, x, y, ty)
         d.via("Metal2", "Metal3", x, ty)
         tracks.append((net, ty, x))
     # --- capacitor rows, each above its channel ---
@@ -292,7 +331,8 @@ def main(out):
         want = round(xs[len(xs) // 2] / COLUMN) * COLUMN
         for k in range(200):
             cand = want + COLUMN * ((k + 1) // 2) * (1 if k % 2 else -1)
-            if all(abs(cand - t) >= COLUMN - 1e-6 for t in taken) and -0.5 <= cand <= right_edge - COLUMN:
+            if (all(abs(cand - t) >= COLUMN - 1e-6 for t in taken) and -0.5 <= cand <= right_edge - COLUMN
+                    and not any(a <= cand <= b for a, b in KEEPOUT.values())):
                 break
         colx[net] = cand
         taken.append(cand)
