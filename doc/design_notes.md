@@ -169,3 +169,21 @@ signoff/opampfreesar.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`; offset with 
   untied substrate and the wells on their own nets. Also, a Metal1-Metal2 via placed on a tap's
   diffusion contacts is dropped by Magic. Fix: static copies of the tap PCells without those two
   marker layers, and the via moved onto a Metal1 tongue beside the tap.
+- Held-sample droop on the extracted switch (bootsw_stress, hold_droop): 0.79 LSB at tt and 1.07 LSB
+  at ff_hot with the first routing, against 0.002 and 0.196 on the schematic. Cause: 6.4 fF from vin
+  to vout in the extraction, through which the input's 1.1 V step 10-12 ns after sampling moves the
+  held 5.4 pF node (the transistor model has no wiring between its source and drain strips). The
+  stubs and tracks of vin and vout ran side by side above ms. Fix, partly: vout's and vin's tracks
+  first in their channel (2.7 fF), then ms's vin strips routed down across a poly bar that joins its
+  gates, vout's up, and no Metal4 column over ms (1.73 fF): 0.217 LSB at tt, 0.429 LSB at ff_hot,
+  still missed there. What is left is the 16 um of facing source and drain Metal1 inside ms's
+  interleaved fingers (any finger count faces W of strip), plus the schematic's 0.196 LSB of
+  leakage at ff_hot; both scale with ms's width, and a width that meets 0.25 LSB (about 9 um) gives
+  about 170 ohm at ss_hot against the 150 ohm budget. Open.
+- Startup from the second hold state (benches/startup_stuck.sp): the first try solved the operating
+  point through ngspice's transient fallback (gmin and source stepping fail on the whole converter),
+  which does not hold .ic values: the mended switch had left the state before the run began, the
+  unmended one happened to stay. Fix: rshunt (1 Tohm on every node) lets gmin stepping converge,
+  and the .ic values are then held in the operating point. With level A at +0.30 V (as in startup)
+  the unmended switch still gave code1 674 against 673 at tt; at +0.80 V (vinp 1.0 V), ss_hot, its
+  first code was 809 against 942 (first_good 2), so the row is first_good <= 1.
