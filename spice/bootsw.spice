@@ -25,6 +25,9 @@
 * hold leakage: off current 0.94 nA/um at ff_hot (vin 0.05 V, vout 1.15 V, gate 0) -> 15 nA, plus
 * junctions; the limit 0.25 LSB over 86 ns on 5.4 pF allows 29 nA. L minimum: longer L leaks more
 * (Vth 0.35 V at 0.13 um, 0.28 V at 0.18 um, gmid_nmos_ff_hot).
+* Drawn, its interleaved source and drain Metal1 strips (16 um of them face each other) couple vin
+* to vout by 1.7 fF, which the model lacks: the input's step after sampling then moves the held
+* sample by 0.2 LSB (hold_droop, extracted, doc/design_notes.md).
 xms vin g vout vss sg13_lv_nmos w=16u l=0.13u ng=4
 * Bottom plate to vin while tracking, gate on g: 2 um (R*W 1810 -> 0.9 kohm) drives the gate-side
 * parasitic through cb in about 50 ps; kept small, so g rises no faster than vout follows.
@@ -76,8 +79,9 @@ xck p k cap_cmim w=13u l=13u
 * 0.64 V instead of 1.06 V (tt). mq1, gate VDD, is the cascode that keeps cbp (up to vin + Vb) off
 * mq2; mqp holds q at VDD from hl falling to hl rising (track and turn-off window), so mq1 sees
 * cbp - VDD at most. mq2's gate is tb, which falls first at turn-on: p's kick is not fought (with
-* hl there, the boost lost 17 mV at tt). 0.3 um each (minimum with contacts): the stuck state
-* is left in 2.4 ns (tt) and 4.7 ns (ss_hot) (bootsw_stuck, schematic).
+* hl there, the boost lost 17 mV at tt). 0.3 um each: they only need to beat mpn, whose gate is
+* at 0.6 V in that state; the stuck state is left in 3.8 ns (tt) and 7.6 ns (ss_hot)
+* (bootsw_stuck, schematic; extracted 4.3 and 8.4 ns).
 xmq1 cbp vdd q vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmq2 q tb p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmqp q hl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1

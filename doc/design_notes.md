@@ -152,7 +152,8 @@ signoff/opampfreesar.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`; offset with 
   middle node at VDD from hl falling to hl rising, so no device sees more than cbp - VDD. With mq2's
   gate on hl (first try) the kick of p was fought until hl fell at turn-on: boost 1.043 V instead of
   1.060 V at tt; on tb, 1.059 V. bootsw_stuck, schematic: leaves the state in 2.3 ns (tt) and 4.5 ns
-  (ss_hot); boost after it 1.077 V and 0.981 V.
+  (ss_hot); boost after it 1.077 V and 0.981 V. With the final kick capacitor and track inverter
+  (below): 3.8 and 7.6 ns on the schematic, 4.3 and 8.4 ns extracted.
 - First layout (every net's Metal4 column at the right edge of the cell): 380 fF of wiring, 67 fF
   on d1 and td, 60 fF on tb. In cdac_settle on the extracted switch the top plates did not move
   (err_lsb 529 at tt): tb and k fell in 0.4 ns, p was kicked by only 0.44 V while mr (gate g still
