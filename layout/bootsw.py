@@ -35,8 +35,8 @@ PROBED = ["g", "cbp", "cbn", "p", "k", "n1", "tb", "t", "d1", "td", "hl", "n2", 
 # strips alternate source and drain; the schematic's sizes are the totals (LVS compares total w).
 NROW = [
     ("tap0", "ptap1", 0, 0, 0, ["vss"], None),
-    ("mq1", "nmos", 0.3, 0.13, 1, ["cbp", "q"], "vdd"),
-    ("mq2", "nmos", 0.3, 0.13, 1, ["q", "p"], "tb"),
+    ("mq1", "nmos", 1.0, 0.13, 1, ["cbp", "q"], "vdd"),
+    ("mq2", "nmos", 1.0, 0.13, 1, ["q", "p"], "tb"),
     ("i1n", "nmos", 1.0, 0.13, 1, ["vss", "tb"], "track"),
     ("i2n", "nmos", 1.0, 0.13, 1, ["vss", "t"], "tb"),
     ("i3n", "nmos", 4.0, 0.13, 1, ["vss", "k"], "t"),

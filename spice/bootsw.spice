@@ -79,11 +79,12 @@ xck p k cap_cmim w=13u l=13u
 * 0.64 V instead of 1.06 V (tt). mq1, gate VDD, is the cascode that keeps cbp (up to vin + Vb) off
 * mq2; mqp holds q at VDD from hl falling to hl rising (track and turn-off window), so mq1 sees
 * cbp - VDD at most. mq2's gate is tb, which falls first at turn-on: p's kick is not fought (with
-* hl there, the boost lost 17 mV at tt). 0.3 um each: they only need to beat mpn, whose gate is
-* at 0.6 V in that state; the stuck state is left in 3.8 ns (tt) and 7.6 ns (ss_hot)
-* (bootsw_stuck, schematic; extracted 4.3 and 8.4 ns).
-xmq1 cbp vdd q vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmq2 q tb p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* hl there, the boost lost 17 mV at tt). mq1 and mq2 1 um each: they must beat mpn (1 um, its gate
+* at 0.6 V in that state); at 0.3 um each the state was left at tt, ss_cold and ss_hot but held at
+* ff_hot (69 uA), at 0.6 um it was left in 2.0 ns there (bootsw_stuck); 1 um costs under 1 mV of
+* boost. mqp, 0.3 um, only charges q.
+xmq1 cbp vdd q vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmq2 q tb p vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmqp q hl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * --- ground clamp of the gate while holding ---
