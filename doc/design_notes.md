@@ -188,3 +188,8 @@ signoff/opampfreesar.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`; offset with 
   and the .ic values are then held in the operating point. With level A at +0.30 V (as in startup)
   the unmended switch still gave code1 674 against 673 at tt; at +0.80 V (vinp 1.0 V), ss_hot, its
   first code was 809 against 942 (first_good 2), so the row is first_good <= 1.
+- The first mend (mq1, mq2 0.3 um each) left the second hold state at tt, ss_cold and ss_hot, but
+  held it at ff_hot (bootsw_stuck: exit after the next turn-off, 102 ns, 69 uA; startup_stuck:
+  cbp 0.77 V at the first track). Cause: at ff_hot mpn (1 um, gate at 0.6 V) outpulls two 0.3 um
+  devices in series. Fix: mq1 and mq2 1 um; extracted, the state is left in 1.6 ns (tt), 1.7 ns
+  (ss_cold), 2.8 ns (ss_hot), 1.4 ns (ff_hot).
