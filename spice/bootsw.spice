@@ -13,7 +13,8 @@
 * (static) and about 2 V (turn-off) across the discharge cascode. Stress limits: |Vds| <= 1.5 V,
 * |Vgs|, |Vgd| <= 1.65 V (benches/bootsw_stress.sp).
 * Power-up: mc charges cbp with g = 0 (the discharged state) and needs no boosted node; md clamps g
-* to 0 while holding, which sets the latch's state.
+* to 0 while holding, which sets the latch's state; mq1/mq2 tie p to cbp while holding, so that this
+* hold state is the only one (benches/bootsw_stuck.sp starts the cell in the other one).
 *
 * Sizes from char/tables: boot_ron_nmos_* (char/boot_ron.py), gmid_*, inv_delay_* (char/sweep.py).
 .subckt bootsw vin vout track vdd vss
@@ -24,6 +25,9 @@
 * hold leakage: off current 0.94 nA/um at ff_hot (vin 0.05 V, vout 1.15 V, gate 0) -> 15 nA, plus
 * junctions; the limit 0.25 LSB over 86 ns on 5.4 pF allows 29 nA. L minimum: longer L leaks more
 * (Vth 0.35 V at 0.13 um, 0.28 V at 0.18 um, gmid_nmos_ff_hot).
+* Drawn, its interleaved source and drain Metal1 strips (16 um of them face each other) couple vin
+* to vout by 1.7 fF, which the model lacks: the input's step after sampling then moves the held
+* sample by 0.2 LSB (hold_droop, extracted, doc/design_notes.md).
 xms vin g vout vss sg13_lv_nmos w=16u l=0.13u ng=4
 * Bottom plate to vin while tracking, gate on g: 2 um (R*W 1810 -> 0.9 kohm) drives the gate-side
 * parasitic through cb in about 50 ps; kept small, so g rises no faster than vout follows.
@@ -64,9 +68,24 @@ xmx g p cbn vss sg13_lv_nmos w=2u l=0.13u ng=1
 * follow cbn as it rises with vin at turn-on.
 xmpn p g cbn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmr p g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1
-* Kick capacitor, 10 x 10 um cap_cmim (152 fF) against about 8 fF on p: p moves 0.95 VDD when k
-* switches, enough to turn mp fully off (p at cbp) at turn-off. Top plate on p.
-xck p k cap_cmim w=10u l=10u
+* Kick capacitor, 13 x 13 um cap_cmim (256 fF) against about 35 fF on p (devices, and 18 fF of
+* wiring in the extracted layout): p moves 0.88 VDD when k switches, enough to turn mp fully off (p
+* at cbp) at turn-off. 10 x 10 um (152 fF) kicked p by only 0.55 VDD in the extracted cell at ff_hot,
+* mr restored p and the first track never boosted (doc/design_notes.md). Top plate on p.
+xck p k cap_cmim w=13u l=13u
+* Hold-state reset of p: while holding (tb high) mq1 and mq2 tie p to cbp (up to VDD - Vth), so
+* mp is off and md clamps g to 0 whatever the latch held. Without them the latch has a second hold
+* state (g 0.60 V, cbp 0.66 V, p at cbn, mpn on, current VDD-mc-mp-md-n1) that kept the boost at
+* 0.64 V instead of 1.06 V (tt). mq1, gate VDD, is the cascode that keeps cbp (up to vin + Vb) off
+* mq2; mqp holds q at VDD from hl falling to hl rising (track and turn-off window), so mq1 sees
+* cbp - VDD at most. mq2's gate is tb, which falls first at turn-on: p's kick is not fought (with
+* hl there, the boost lost 17 mV at tt). mq1 and mq2 1 um each: they must beat mpn (1 um, its gate
+* at 0.6 V in that state); at 0.3 um each the state was left at tt, ss_cold and ss_hot but held at
+* ff_hot (69 uA), at 0.6 um it was left in 2.0 ns there (bootsw_stuck); 1 um costs under 1 mV of
+* boost. mqp, 0.3 um, only charges q.
+xmq1 cbp vdd q vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmq2 q tb p vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmqp q hl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * --- ground clamp of the gate while holding ---
 * md blocks g (up to vin + Vb) from n1, which is at VDD from the start of track until hl rises
@@ -80,9 +99,11 @@ xmc2 n1 hl n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmc3 n2 k vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- clock inverters ---
-* track enters a small inverter first (the logic's bridge drives it): Wn 0.5 um, 55 ps into 10 fF (inv_delay_tt).
-xi1n tb track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi1p tb track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* track enters a small inverter first (the logic's bridge drives it): Wn 1 um (inv_delay_tt: Wn 0.5 um,
+* 55 ps into 10 fF); tb carries 13 fF of wiring in the layout, and must fall before k does, so that
+* mq2 (gate tb) is off while p is kicked.
+xi1n tb track vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p tb track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * t: buffered track; drives the kick inverter (about 18 fF) and the delay line.
 xi2n t tb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xi2p t tb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -105,7 +126,6 @@ xhn hl td vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xhp hl td vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xch hl vss cap_cmim w=3.2u l=3.2u
 
-* --- estimated wire loads (schematic only; removed once the cell is drawn) ---
-xwg g vss cparasitic c=5f
-xwb cbp vss cparasitic c=5f
+* No estimated wire loads: the cell is drawn (layout/bootsw.py), and the benches simulate its
+* extraction (build/extracted/bootsw.spice), whose wire capacitance takes their place.
 .ends bootsw

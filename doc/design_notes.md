@@ -396,3 +396,58 @@ unless said otherwise (the crossed corners: `make crossings`; mismatch: `make co
   | preamp_qin | x_ss_bcs_cold | qin_lin_ff | | 66.19 | measured | |
   | preamp_qin | x_ss_highv_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02396 LSB | pass (met on the schematic) | +0.226 |
   | preamp_qin | x_ss_highv_cold | qin_lin_ff | | 65.06 | measured | |
+
+## bootsw: unique hold state and layout
+
+- Second hold state (design review R14). The gate latch (mp/mx, mr/mpn, floating on cb) could hold
+  g at 0.60 V with cbp at 0.66 V and p at cbn while TRACK was low: mpn (gate g) kept p low, so mp
+  fed g from cbp against the weak clamp md, with 28 uA from VDD through mc, mp, md and n1 (tt).
+  Started there by .ic, the unmended switch stayed until the next turn-off (benches/bootsw_stuck.sp
+  at tt, run on the unmended netlist by hand: stuck_exit_ns 102.5, margin -16.8 ns, boost 0.644 V,
+  28.4 uA). Cause: nothing sets p while holding, and the weak clamp md cannot beat mp (a clamp wide
+  enough to win would lift g in the turn-off window, where n1 is still at VDD). Fix: mq1 (gate
+  VDD, a cascode off cbp) and mq2 (gate tb) tie p to cbp while holding; mqp (gate hl) holds their
+  middle node at VDD from hl falling to hl rising, so no device sees more than cbp - VDD. With mq2's
+  gate on hl (first try) the kick of p was fought until hl fell at turn-on: boost 1.043 V instead of
+  1.060 V at tt; on tb, 1.059 V. bootsw_stuck, schematic: leaves the state in 2.3 ns (tt) and 4.5 ns
+  (ss_hot); boost after it 1.077 V and 0.981 V. With the final kick capacitor and track inverter
+  (below): 3.8 and 7.6 ns on the schematic, 4.3 and 8.4 ns extracted.
+- First layout (every net's Metal4 column at the right edge of the cell): 380 fF of wiring, 67 fF
+  on d1 and td, 60 fF on tb. In cdac_settle on the extracted switch the top plates did not move
+  (err_lsb 529 at tt): tb and k fell in 0.4 ns, p was kicked by only 0.44 V while mr (gate g still
+  low) pulled it back to cbp, and the latch never flipped. Fix: each net's column near the middle of
+  its pins, cb and ck above the switch's end of the rows, the delay-line capacitors above the delay
+  line: 174 fF in all.
+- Then at ff_hot alone (cdac_settle, extracted: err_lsb 211, the first track never boosted, the
+  second late): p was kicked by 0.72 of 1.32 V. Causes: 18 fF of wiring on p (against 8 fF of
+  devices estimated), and tb falling slowly (13 fF of wiring on a 0.5 um inverter), so that mq2 was
+  still on while k fell. Fix: ck 13 x 13 um (256 fF, was 10 x 10 um), the track inverter 1/2 um
+  (was 0.5/1 um). cdac_settle, extracted, all four corners: err_lsb at most 0.026.
+- Magic and the kit's tap PCells: ptap1 draws a Substrate (40/0) box, which Magic reads as an
+  isolated substrate, and ntap1 draws nBuLay, read as a deep n-well: LVS found the NMOS bodies on an
+  untied substrate and the wells on their own nets. Also, a Metal1-Metal2 via placed on a tap's
+  diffusion contacts is dropped by Magic. Fix: static copies of the tap PCells without those two
+  marker layers, and the via moved onto a Metal1 tongue beside the tap.
+- Held-sample droop on the extracted switch (bootsw_stress, hold_droop): 0.79 LSB at tt and 1.07 LSB
+  at ff_hot with the first routing, against 0.002 and 0.196 on the schematic. Cause: 6.4 fF from vin
+  to vout in the extraction, through which the input's 1.1 V step 10-12 ns after sampling moves the
+  held 5.4 pF node (the transistor model has no wiring between its source and drain strips). The
+  stubs and tracks of vin and vout ran side by side above ms. Fix, partly: vout's and vin's tracks
+  first in their channel (2.7 fF), then ms's vin strips routed down across a poly bar that joins its
+  gates, vout's up, and no Metal4 column over ms (1.73 fF): 0.217 LSB at tt, 0.429 LSB at ff_hot,
+  still missed there. What is left is the 16 um of facing source and drain Metal1 inside ms's
+  interleaved fingers (any finger count faces W of strip), plus the schematic's 0.196 LSB of
+  leakage at ff_hot; both scale with ms's width, and a width that meets 0.25 LSB (about 9 um) gives
+  about 170 ohm at ss_hot against the 150 ohm budget. Open.
+- Startup from the second hold state (benches/startup_stuck.sp): the first try solved the operating
+  point through ngspice's transient fallback (gmin and source stepping fail on the whole converter),
+  which does not hold .ic values: the mended switch had left the state before the run began, the
+  unmended one happened to stay. Fix: rshunt (1 Tohm on every node) lets gmin stepping converge,
+  and the .ic values are then held in the operating point. With level A at +0.30 V (as in startup)
+  the unmended switch still gave code1 674 against 673 at tt; at +0.80 V (vinp 1.0 V), ss_hot, its
+  first code was 809 against 942 (first_good 2), so the row is first_good <= 1.
+- The first mend (mq1, mq2 0.3 um each) left the second hold state at tt, ss_cold and ss_hot, but
+  held it at ff_hot (bootsw_stuck: exit after the next turn-off, 102 ns, 69 uA; startup_stuck:
+  cbp 0.77 V at the first track). Cause: at ff_hot mpn (1 um, gate at 0.6 V) outpulls two 0.3 um
+  devices in series. Fix: mq1 and mq2 1 um; extracted, the state is left in 1.6 ns (tt), 1.7 ns
+  (ss_cold), 2.8 ns (ss_hot), 1.4 ns (ff_hot).
