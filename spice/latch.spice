@@ -44,12 +44,11 @@ xp4 dn cki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * capacitance is the same on both sides at the start of evaluation (both inputs high): a NAND SR
 * driven directly loads the two outputs by its state (the conducting side's channel charge), an
 * imbalance that made the latch favour its last decision (doc/design_notes.md).
-* First inverter with its threshold near VDD/2 (Wn 2 um, Wp 4 um): while the pair integrates both
-* outputs fall together to about VDD - |Vtp|, and an inverter that tripped there (Wp 3 Wn, the first
-* choice) pulled sn and rn low together, so the SR's side that held a 1 switched for a moment and
-* kicked its StrongARM output through the drawn wires: the latch favoured its last decision
-* (doc/design_notes.md). It drives about 20 fF of drawn wire to the second inverter. The second is
-* skewed low (Wn 2 um) for a fast falling edge into the NAND.
+* First inverter Wn 2 um, Wp 4 um (2:1): a threshold nearer VDD/2 than the 3:1 skew first chosen
+* (0.5/1.5 um), so that the common fall of both outputs while the pair integrates (to about
+* VDD - |Vtp|) does not pull sn and rn low together. It drives about 20 fF of drawn wire to the
+* second inverter: from op to opb the first choice took 0.22 ns at tt and 2/2 um took 0.40 ns at
+* ss_hot on the drawn cell (doc/design_notes.md). The second is skewed low (Wn 2 um) for a fast falling edge into the NAND.
 xa1n opb op vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xa1p opb op vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xb1n onb on vss vss sg13_lv_nmos w=2u l=0.13u ng=1

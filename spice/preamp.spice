@@ -24,13 +24,16 @@ xms cs trackb tail vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmh cs trackb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * Input pair: W*L = 25 um2 each (sigma of the pair's Vth difference sqrt(2)*3.9 mV*um/5 um = 1.1 mV).
 * 80 uA each at 1.6 uA/um, L 0.5 um: gm/id about 19 at tt (gmid_nmos_tt; 22 at half the current),
-* so gm*R stays near the 4.1-5.6 that 40 uA into 28 um loads gave (comp_noise a0).
+* so gm*R stays near the 4.1-5.6 that 40 uA into 28 um loads gave: a0 4.34 at tt (comp_noise).
+* Input per side while converting 255 fF on the drawn cell, 217 fF on the schematic (comp_noise
+* cin_ff, tt); 90 fF while tracking (preamp_qin qin_lin_ff, tt, drawn).
 xm1 outn inp cs vss sg13_lv_nmos w=50u l=0.5u ng=10
 xm2 outp inn cs vss sg13_lv_nmos w=50u l=0.5u ng=10
 * Loads: rppd 1 x 14 um, half the 28 um ones (7.27 kohm at tt, 8.11 at ss_hot: comp_noise
 * rload_kohm) for twice the current: about 0.3 V drop, output common mode about 0.78 V at ss_hot.
 * The pole has to be well above the 50 ohm / 5.4 pF input pole (0.27 ns) for the overload to
-* be gone 3 ns after a +128 LSB step (review R12: comp_delay recovery_min_lsb).
+* be gone 3 ns after a +128 LSB step (review R12: comp_delay recovery_min_lsb): 625 MHz at tt on
+* the drawn cell (comp_noise pole_mhz; 1215 MHz on the schematic, which has no wires).
 * 1 um wide: rsh mismatch 1.5 %/sqrt(um2) gives 0.37 % per 28 um resistor (a 200-instance op run at
 * tt with the kit's mismatch library; its script is not kept), about 0.5 % at 14 um, 0.4 mV at the input.
 xr1 vdd outn vss rppd w=1u l=14u

@@ -138,3 +138,71 @@ signoff/opampfreesar.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`; offset with 
   overload is left at the input against the 0.46 mV residue. (With the bench's LSB later set to the
   CDAC's measured 1.81 mV, the residue is 0.45 mV and the output -0.47 mV, still decided right.) Cause: two poles of about 0.3 ns in
   cascade, the bench's 50 ohm / 5.4 pF input (plus its 0.3 ns ramp) and the preamp.
+
+## comparator, drawn (layout/comparator.py; reviews R12, R13)
+
+Runs named below: `signoff sim signoff/opampfreesar.toml BENCH --corner C` on the extracted
+comparator unless marked schematic; "main frame" is a scratch copy of that run's comp_delay deck
+with the two bisections cut off (same netlist, same measures), used while drawing; not kept.
+
+- The first drawn comparator (80 uA tail, 28 um rppd loads, one track a net and the Metal4 wires
+  at the cell's sides) lost the overload recovery: recovery_ok 0 at tt and ss_hot (comp_delay;
+  the preamp's output at R7 +2.9 mV and +6.1 mV, of the wrong sign), decision time 0.91 ns at tt and
+  1.54 ns at ss_hot; the preamp's pole was 329 MHz (comp_noise, tt), against 495-603 MHz on the
+  schematic. Cause: 20-30 fF of wire on each preamp output and ten unshared drains a side, so the
+  preamp's time constant (0.48 ns) no longer lies well below the input's 0.27 ns, and the two-pole
+  tail of the +128 LSB step outlasts the 3.0 ns. Fix: twice the tail current (16 units) into loads of
+  half the length (14 um): the same gain and common mode, half the R*C.
+- The drawn latch decided the same way at any input (main frame, tt: op fell first at -10, +1 and
+  -1 mV). Cause: the internal clock's track lay beside `on`'s in one channel and kicked it 0.2 V
+  above VDD at each rising edge, against 0.01 V on `op`. Fix: the tracks of a zone are ordered so
+  that both nets of a pair have the same neighbours, each between two supply tracks; the clock
+  buffer and the StrongARM tail are drawn as their own mirror image (two fingers, or two devices
+  either side of the axis); every lone net's Metal4 wire is drawn twice, mirrored.
+- A systematic offset of -0.42 mV remained (comp_offset, tt, no mismatch), enough to decide the
+  -1/4 LSB residue wrong. Cause: the second net of each pair had its track higher in the channel,
+  so longer Metal2 wires that crossed more tracks (dn 0.6 fF over dp, outn 1 fF over outp). Fix:
+  the Metal2 wires of both nets of a pair run to the farther of the two tracks: every pair within
+  0.5 fF, offset -0.03 mV.
+- Decision time 1.80 ns at ss_hot (main frame; limit 1.5) with the schematic's drivers. Cause: the
+  drawn wires, 20-35 fF on op/on, opb/onb, sn/rn and q/qb against the 2 fF estimates; from op to
+  opb alone took 0.40 ns, the clock buffer 0.22 ns. Fix: StrongARM tail 2 um (as before the
+  offset trade of the first build), clock buffer 4/8 um both stages, first inverter 2/4 um, NAND
+  SR 2/4 um: 1.31 ns at ss_cold and 1.37 ns at ss_hot (comp_delay, `signoff run
+  signoff/comparator.toml -j 2`).
+- Cost of the drawn cell and of the fixes above: offset sigma 1.89 mV over the 30 seeded samples
+  at tt (comp_offset, extracted; limit 2.0), against 1.30 mV on the schematic of the first build:
+  a thin margin (the 2 um StrongARM tail, the 14 um loads and the pair at twice the current
+  density all add to it).
+- Stretch attempt, decision time <= 1.0 ns at ss_cold and ss_hot on the extracted cell: StrongARM
+  tail 2 -> 4 um, cross-coupled NMOS 4 -> 8 um, PMOS 3 -> 6 um (drawn as two fingers). Main frame,
+  extracted: 1.17 ns at ss_cold and 1.21 ns at ss_hot (from 1.31 and 1.37 ns); recovery right at
+  both. Missed by 0.2 ns; not kept (the offset row was not rerun on it). What is left is mostly
+  wire: 20-35 fF on each latch net, against 2-3 fF estimated.
+- comp_noise on the extracted cell (tt) prints vn_mv 0.238, pole_mhz 625, cin_ff 255, then fails
+  its own check of the loads' noise (rload_noise_ratio 1.30): it takes the load resistance from the
+  supply current at two operating points, and the .op leaves the SR latches of the comparator and
+  of the bench's latch copies metastable (q = qb = 0.54 V), one of which settles differently in
+  the two points, so itail_ua reads 248 uA where the tail carries about 147 uA (the schematic's
+  run). Not fixed: a .nodeset and a 1 Mohm pull on q did not hold the latches. The tail current
+  and the load resistance should come from a transient from a defined latch state (as the kit
+  notes say for idle current).
+- Review R13: `zero_defined` is now judged at the bisected switching input of the R8 compare (to
+  1 nV), not at 0 V. It can fail: a scratch copy of the ss_hot deck on the extracted cell that
+  reads q 1.5 ns after the rising edge instead of at the capture edge (the R12 search cut out; not
+  kept) bisected to -23.3 uV and read q = 0.540 V, VDD/2: zero_defined 0. At the capture edge
+  q is at a rail at every corner (below).
+
+Figures of comp_delay after these fixes (`signoff sim signoff/opampfreesar.toml comp_delay
+--corner C`, extracted; `--schematic` for the schematic, which has no wire loads now):
+
+| figure | tt extr. | tt schem. | ss_cold extr. | ss_cold schem. | ss_hot extr. | ss_hot schem. | ff_hot extr. |
+|---|---|---|---|---|---|---|---|
+| t_dec_ns (limit 1.5 slow, stretch 1.0) | 0.82 | 0.48 | 1.31 | 0.78 | 1.37 | 0.78 | 0.63 |
+| recovery_min_lsb (limit 0.25) | 0.057 | 0.014 | 0.070 | 0.020 | 0.084 | 0.021 | 0.064 |
+| recovery_out_mv | -1.56 | -1.87 | -1.18 | -1.89 | -0.91 | -1.49 | -1.49 |
+| zero_defined (q_meta_v) | 1 (0.000) | 1 (1.200) | see report | 1 (1.080) | 1 (0.008) | 1 (1.080) | 1 (1.320) |
+| power_uw | 251 | 213 | 199 | 171 | 214 | 184 | 325 |
+
+The extracted ss_cold and ss_hot columns are from `signoff run signoff/comparator.toml -j 2`
+(drc, lvs and pex clean: area 8981 um2, comparator.wiring_fF 536.1, all nets with the supplies).
