@@ -201,8 +201,8 @@ Figures of comp_delay after these fixes (`signoff sim signoff/opampfreesar.toml 
 | t_dec_ns (limit 1.5 slow, stretch 1.0) | 0.82 | 0.48 | 1.31 | 0.78 | 1.37 | 0.78 | 0.63 |
 | recovery_min_lsb (limit 0.25) | 0.057 | 0.014 | 0.070 | 0.020 | 0.084 | 0.021 | 0.064 |
 | recovery_out_mv | -1.56 | -1.87 | -1.18 | -1.89 | -0.91 | -1.49 | -1.49 |
-| zero_defined (q_meta_v) | 1 (0.000) | 1 (1.200) | see report | 1 (1.080) | 1 (0.008) | 1 (1.080) | 1 (1.320) |
+| zero_defined (q_meta_v) | 1 (0.000) | 1 (1.200) | 1 (0.000) | 1 (1.080) | 1 (0.008) | 1 (1.080) | 1 (1.320) |
 | power_uw | 251 | 213 | 199 | 171 | 214 | 184 | 325 |
 
-The extracted ss_cold and ss_hot columns are from `signoff run signoff/comparator.toml -j 2`
+The extracted t_dec, recovery and power at ss_cold and ss_hot are from `signoff run signoff/comparator.toml -j 2`
 (drc, lvs and pex clean: area 8981 um2, comparator.wiring_fF 536.1, all nets with the supplies).
