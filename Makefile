@@ -1,9 +1,11 @@
 # opampfreesar: build what the benches use, run the tests, run the main job.
 # `make` builds from source; `make test` is the README's test command's first half.
 PYTHON ?= python3
+# KLayout's Python (the klayout module, for the layout scripts)
+PYTHON_EXE ?= python3
 CONFIG := signoff/opampfreesar.toml
 
-all: build/sar_logic.vvp spice/cdac.spice benches/cdac_weights.sp build/gds/bootsw.gds
+all: build/sar_logic.vvp spice/cdac.spice benches/cdac_weights.sp build/gds/bootsw.gds build/gds/comparator.gds
 
 # The SAR logic, compiled for d_cosim (Icarus, through ngspice's ivlng).
 build/sar_logic.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
@@ -17,11 +19,22 @@ spice/cdac.spice: spice/gen_cdac.py
 benches/cdac_weights.sp: benches/gen_cdac_weights.py
 	$(PYTHON) benches/gen_cdac_weights.py > $@
 
-# Layouts: KLayout Python scripts on the kit's PCells ($$PYTHON_EXE has the klayout module).
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# Layouts: KLayout Python scripts on the kit's PCells (the GDS is built, never committed).
 build/gds/bootsw.gds: layout/bootsw.py
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/bootsw.py $@
+	$(PYTHON_EXE) layout/bootsw.py $@
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/comparator.py $@
+
+# The layout plots of the datasheet (generated, committed).
+doc/bootsw_layout.png: build/gds/bootsw.gds doc/plot_bootsw_layout.py
+	$(PYTHON_EXE) doc/plot_bootsw_layout.py build/gds/bootsw.gds $@
+
+doc/comparator_layout.png: layout/comparator.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds $@
 
 # Sizing tables from ngspice sweeps on the kit (generated, committed).
 tables:
