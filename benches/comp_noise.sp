@@ -17,14 +17,31 @@
 *     an equivalent noise bandwidth 1/(2 t_int); t_int is measured by a transient of a third latch
 *     cell at 1 mV: from its internal clock at VDD/2 to the mean of its two output nodes falling
 *     0.2*VDD (the start of regeneration; an early end, so a wide bandwidth). vn_lat = sqrt(s_lat/(2 t_int)).
+*     The two latch copies are the schematic's latch cell (no wires: a shorter t_int, so a wider
+*     bandwidth than the drawn latch's, pessimistic) in both the schematic and the extracted run.
 *  vn_mv = sqrt(vn_pre^2 + (vn_lat/a0)^2). The 50 ohm input resistors are noiseless (noisy=0): the
 *  source's noise belongs to the CDAC's kT/C budget, not to the comparator.
 * Also printed: the preamp's pole (-3 dB of the gain from the comparator's pins to the preamp's
-* outputs, latch in reset as its load) and the input capacitance per side, both with a
-* differential drive (inp and inn in opposite phase), at 10 MHz; and the tail current.
+* outputs, latch in reset as its load) and the input capacitance per side while converting
+* (cin_ff), both with a differential drive (inp and inn in opposite phase), at 10 MHz; and the
+* tail current (itail_ua).
 * Check of the rppd loads' noise: with TRACK high (pair off, no current) the output noise density
 * at 1 MHz is that of the two loads alone; rload_noise_ratio is it divided by sqrt(2*4kT*R), R from
-* the operating points (R = 2*(VDD - output common mode)/tail current). It must be near 1.
+* the operating points (R = 2*(VDD - output common mode)/tail current, VDD at the comparator's
+* supply pin). It must be near 1 (0.8-1.25, else ERROR). The tail current is the comparator's own
+* supply current, read by a zero-volt source in its supply pin (vsd), converting minus cut off.
+* Defined states. The three SR latches (the comparator's, xl2's, xl3's) are bistable and
+* symmetric: an operating point reached from a poor start (by gmin stepping, or Newton from
+* partial starting values) leaves them metastable (q = qb = 0.54 V at tt), where each draws about
+* 0.1 mA through its NAND gates and the inverters that load q and qb, and the supply current no
+* longer reads the tail current. So every operating point starts from .nodeset values of a
+* defined state of every latch node (q low, qb high), and the state is checked after every op,
+* .ac and .noise run, each of which solves its own operating point: the NMOS of the bench's
+* inverters that load q and qb (of all three latches) must carry under 0.5 uA in all, as
+* inverters whose inputs are at the rails do (metastable: about 5 uA each at tt). The transient
+* of the third latch starts from .ic values of the same state, checked at t = 0 (|q - qb| over
+* 0.9*VDD for each latch). Any failed check, or a measure that did not run (its sentinel -1
+* kept), prints ERROR and no figure.
 * No KLU here (it breaks .noise).
 
 .include ../spice/comparator.spice
@@ -47,7 +64,9 @@ xctn inn 0 cap_cmim w=60u l=60u
 * zero-volt sources at the comparator's pins read its input current (input capacitance)
 vmp inp inpd dc 0
 vmn inn innd dc 0
-xdut inpd innd clkp ibias track q qb vddc 0 comparator
+* zero-volt source in the comparator's supply pin: its own supply current (the tail current)
+vsd vddc vddd dc 0
+xdut inpd innd clkp ibias track q qb vddd 0 comparator
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -80,35 +99,75 @@ xl3bp qbl3 qb3 vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 btemp tc 0 v=temper
 rtc tc 0 1meg noisy=0
 
+* Defined states of the latches as starting values of every operating point: every node of each
+* latch at its level in reset (the comparator's and xl3: clock low, StrongARM nodes high, buffers'
+* outputs low) or in the frozen integration phase (xl2: clock high, op and on held), with q low,
+* qb high and the NANDs' inputs sn and rn high; and the preamp's outputs near their converting
+* level. With only q and qb given, or without the clock buffers' or the StrongARM's nodes, Newton
+* ended at the metastable point (directly, or after gmin stepping) in some of the analyses.
+* Whether the state held is checked after each analysis (.control).
+.nodeset v(q)=0 v(qb)={vdd} v(xdut.xlat.sn)={vdd} v(xdut.xlat.rn)={vdd} v(xdut.xlat.sq)=0
+.nodeset v(xdut.xlat.cki)=0 v(xdut.xlat.ck1)={vdd} v(xdut.xlat.op)={vdd} v(xdut.xlat.on)={vdd}
+.nodeset v(xdut.xlat.dp)={vdd} v(xdut.xlat.dn)={vdd} v(xdut.xlat.opb)=0 v(xdut.xlat.onb)=0
+.nodeset v(xdut.outp)={vdd-0.3} v(xdut.outn)={vdd-0.3}
+.nodeset v(q2)=0 v(qb2)={vdd} v(xl2.sn)={vdd} v(xl2.rn)={vdd} v(xl2.sq)=0
+.nodeset v(xl2.cki)={vdd} v(xl2.ck1)=0 v(xl2.opb)=0 v(xl2.onb)=0
+.nodeset v(q3)=0 v(qb3)={vdd} v(xl3.sn)={vdd} v(xl3.rn)={vdd} v(xl3.sq)=0
+.nodeset v(xl3.cki)=0 v(xl3.ck1)={vdd} v(xl3.op)={vdd} v(xl3.on)={vdd}
+.nodeset v(xl3.dp)={vdd} v(xl3.dn)={vdd} v(xl3.opb)=0 v(xl3.onb)=0
+.ic v(q)=0 v(qb)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
+
 .control
 * results are kept in control variables (set), which outlive the plots of each analysis
+* i_meta: the largest sum, over all analyses run, of the currents in the NMOS of the six
+* inverters that load q and qb (all three latches), read in the operating point that each
+* analysis solved; under 0.5 uA when every latch is at a rail
+set i_meta = -1
 * --- operating point with the preamp cut off (TRACK high, here 1.5 V: cut off at every corner)
 alter vtrk dc = 1.5
 op
-let x = v(vsup)
-set vs = "$&x"
-let x = -i(vsup)
+let x = i(vsd)
 set i_off = "$&x"
 let x = v(tc) + 273.15
 set tk = "$&x"
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+set i_meta = "$&x"
 * --- output noise density of the loads alone at 1 MHz (plots noise1, noise2)
 noise v(xdut.outp,xdut.outn) vinp lin 3 0.9e6 1.1e6
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 setplot noise1
 let x = onoise_spectrum[1]
 set e_off = "$&x"
 * --- operating point converting (TRACK low), latch in reset
 alter vtrk dc = 0
 op
-let x = -i(vsup)
+let x = i(vsd)
 set i_on = "$&x"
+let x = v(vddd)
+set vs = "$&x"
 let x = (v(xdut.outp) + v(xdut.outn))/2
 set vcmo = "$&x"
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 * --- DC gain of the preamp (differential output per input volt)
 ac lin 1 1e6 1e6
 let x = abs(v(xdut.outp) - v(xdut.outn))
 set a0 = "$&x"
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 * --- preamp output noise, 10 kHz .. 20 GHz (plots noise3, noise4)
 noise v(xdut.outp,xdut.outn) vinp dec 20 1e4 2e10
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 setplot noise4
 let x = onoise_total
 set on_pre = "$&x"
@@ -116,6 +175,10 @@ set on_pre = "$&x"
 alter @vinn[acmag] = 1
 alter @vinn[acphase] = 180
 ac dec 40 1e6 1e10
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 let g = abs(v(xdut.outp) - v(xdut.outn))/abs(v(inpd) - v(innd))
 let g0 = g[0]
 let gh = g0/sqrt(2)
@@ -138,14 +201,33 @@ alter vl3n dc = $&x
 op
 let x = abs(v(xl2.dp) - v(xl2.dn))
 set lat_unbal = "$&x"
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 * --- input-referred density of the latch, 1-100 MHz (plots noise5, noise6)
 noise v(xl2.dp,xl2.dn) vlp dec 20 1e6 1e8
+let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
+if x gt $i_meta
+  set i_meta = "$&x"
+end
 setplot noise5
 let x = mean(inoise_spectrum*inoise_spectrum)
 set s_lat = "$&x"
-* --- integration time of the latch
-save v(xl3.cki) v(xl3.op) v(xl3.on) v(vsup)
+* --- integration time of the latch (from the .ic state; q - qb of each latch checked at t = 0)
+save v(xl3.cki) v(xl3.op) v(xl3.on) v(vsup) v(q) v(qb) v(q2) v(qb2) v(q3) v(qb3)
 tran 2p 3n
+let x = abs(v(q)[0] - v(qb)[0])
+let y = abs(v(q2)[0] - v(qb2)[0])
+if y lt x
+  let x = y
+end
+let y = abs(v(q3)[0] - v(qb3)[0])
+if y lt x
+  let x = y
+end
+let x = x/v(vsup)[0]
+set q_start = "$&x"
 let hv = v(vsup)[0]/2
 let lv = 0.8*v(vsup)[0]
 let ocm = (v(xl3.op) + v(xl3.on))/2
@@ -157,10 +239,12 @@ let x = tb - ta
 set t_int = "$&x"
 set t_a = "$&ta"
 setplot const
+echo "latch states: at most $i_meta A in the inverters that load q and qb (limit 5e-7); at the transient's start min |q - qb|/VDD $q_start (limit 0.9)"
 let kt4 = 4*1.380649e-23*$tk
 let a0 = $a0
-let rload = 2*($vs - $vcmo)/($i_on - $i_off)
-let ok = (a0 gt 1) & ($on_pre gt 0) & ($s_lat gt 0) & ($t_int gt 1e-12) & ($t_a gt 0) & ($lat_unbal lt 1e-3) & (rload gt 1e3) & ($f3 gt 1e6) & ($fcin gt 9.9e6) & ($fcin lt 10.1e6) & ($cin gt 0)
+let itail = $i_on - $i_off
+let rload = 2*($vs - $vcmo)/itail
+let ok = (a0 gt 1) & ($on_pre gt 0) & ($s_lat gt 0) & ($t_int gt 1e-12) & ($t_a gt 0) & ($lat_unbal lt 1e-3) & (rload gt 1e3) & ($f3 gt 1e6) & ($fcin gt 9.9e6) & ($fcin lt 10.1e6) & ($cin gt 0) & (itail gt 1e-6) & ($i_meta ge 0) & ($i_meta lt 5e-7) & ($q_start gt 0.9)
 if ok
   let rload_kohm = rload/1e3
   let rload_noise_ratio = $e_off/sqrt(2*kt4*rload)
@@ -172,7 +256,7 @@ if ok
   let t_int_ns = $t_int*1e9
   let pole_mhz = $f3/1e6
   let cin_ff = $cin*1e15
-  let itail_ua = ($i_on - $i_off)*1e6
+  let itail_ua = itail*1e6
   echo "vn_mv = $&vn_mv"
   echo "vn_pre_mv = $&vn_pre_mv"
   echo "vn_latch_own_mv = $&vn_lat_mv"
@@ -187,7 +271,7 @@ if ok
     echo "ERROR: the rppd loads do not make their thermal noise in .noise"
   end
 else
-  echo "ERROR: a step of the noise estimate failed (gain, noise, balance of the latch or t_int)"
+  echo "ERROR: a step of the noise estimate failed (gain, noise, balance of the latch, t_int, tail current, or a latch left metastable)"
 end
 .endc
 .end

@@ -519,3 +519,53 @@ Figures of comp_delay after these fixes (`signoff sim signoff/opampfreesar.toml 
 
 The extracted t_dec, recovery and power at ss_cold and ss_hot are from `signoff run signoff/comparator.toml -j 2`
 (drc, lvs and pex clean: area 8981 um2, comparator.wiring_fF 536.1, all nets with the supplies).
+
+## comp_noise: defined latch states in every operating point
+
+Runs: `signoff sim signoff/opampfreesar.toml comp_noise --corner C -j 2 --out build/sim-noise4`
+(extracted comparator) and the same with `--schematic`; scratch copies of the tt deck named
+below were run by hand on the same netlist and not kept.
+
+- comp_noise on the extracted cell failed its own check of the rppd loads' noise at tt
+  (rload_noise_ratio 1.30, itail_ua 248 where the tail carries about 147 uA). Cause: every
+  operating point of the deck ended, directly or after gmin stepping, with the three SR latches
+  (the comparator's and the two bench latch copies') metastable, q = qb = 0.54 V, each drawing
+  about 0.1 mA through its NAND gates and the inverters that load q and qb; the copies did not
+  settle alike in the two points, so the supply-current difference was not the tail current.
+  A .nodeset on q and qb alone did not hold (gmin stepping starts with every node shunted to
+  ground, where the latch is monostable and symmetric; and Newton from partial starting values
+  found the metastable point directly); a pull resistor on q either was too weak (1 Mohm) or,
+  at 100 kohm in a scratch copy, held the latch in the opposite state against the pull in one
+  of the points. Fix (bench only): starting values (.nodeset) for every node of each latch
+  (q low, qb high, the clock buffers, the StrongARM's nodes and the NANDs' inputs at their levels),
+  with which Newton converges at every corner without gmin stepping; after every op, .ac and
+  .noise run (each solves its own operating point) the bench's inverters that load q and qb must
+  carry under 0.5 uA in all (at most 0.03 uA seen, ff_hot; 31 uA when metastable); the t_int
+  transient starts from .ic values, checked at t = 0; the tail current is the comparator's own
+  supply current (a zero-volt source in its supply pin), converting minus cut off. Any failed
+  check prints ERROR.
+- The checks can fail: the tt deck without the .nodeset lines printed "latch states: at most
+  3.1E-05 A" and ERROR, no figure; with the two rppd loads replaced by noiseless 3.64 kohm
+  resistors rload_noise_ratio read 0.0005 and ERROR; with ideal noisy 3.64 kohm resistors it read
+  1.000 and rload_kohm 3.640 (the value of the resistor); with the latch copy's clock held low
+  the t_int measures failed, their sentinels stayed and ERROR was printed.
+
+| figure | tt extr. | tt schem. | ss_cold extr. | ss_cold schem. | ss_hot extr. | ss_hot schem. | ff_hot extr. | ff_hot schem. |
+|---|---|---|---|---|---|---|---|---|
+| vn_mv (limit 0.5) | 0.238 | 0.277 | 0.175 | 0.216 | 0.266 | 0.320 | 0.425 | 0.463 |
+| vn_pre_mv | 0.147 | 0.203 | 0.132 | 0.182 | 0.181 | 0.253 | 0.191 | 0.265 |
+| vn_latch_own_mv | 0.814 | 0.814 | 0.546 | 0.546 | 0.723 | 0.723 | 1.335 | 1.335 |
+| a0 | 4.34 | 4.34 | 4.75 | 4.75 | 3.70 | 3.70 | 3.52 | 3.52 |
+| t_int_ns | 0.091 | 0.091 | 0.142 | 0.142 | 0.150 | 0.150 | 0.073 | 0.073 |
+| rload_kohm | 3.67 | 3.67 | 4.01 | 4.01 | 4.08 | 4.08 | 3.35 | 3.35 |
+| itail_ua | 147.4 | 147.4 | 136.1 | 136.1 | 146.2 | 146.2 | 161.6 | 161.6 |
+| pole_mhz | 625 | 1215 | 572 | 1109 | 575 | 1145 | 689 | 1370 |
+| cin_ff | 255 | 217 | 265 | 224 | 239 | 202 | 237 | 202 |
+| rload_noise_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+The schematic of the first build (80 uA into 28 um loads, with wire estimates) gave vn_mv 0.20 tt,
+0.17 ss_cold, 0.24 ss_hot, 0.30 ff_hot. Today's schematic has no wires, so its preamp pole is about
+twice the drawn cell's and its noise, integrated over the whole preamp bandwidth, is the larger.
+The worst is ff_hot, 0.425 mV extracted (margin 0.075 mV), where the latch's own noise
+(1.34 mV over a gain of 3.5) dominates; the latch copies are the schematic latch (no wires), whose
+short t_int (0.073 ns) is the pessimistic side of this estimate.
