@@ -29,8 +29,8 @@ xmh cs trackb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * cin_ff, tt); 90 fF while tracking (preamp_qin qin_lin_ff, tt, drawn).
 xm1 outn inp cs vss sg13_lv_nmos w=50u l=0.5u ng=10
 xm2 outp inn cs vss sg13_lv_nmos w=50u l=0.5u ng=10
-* Loads: rppd 1 x 14 um, half the 28 um ones (7.27 kohm at tt, 8.11 at ss_hot: comp_noise
-* rload_kohm) for twice the current: about 0.3 V drop, output common mode about 0.78 V at ss_hot.
+* Loads: rppd 1 x 14 um, half the 28 um ones, for twice the current: 3.67 kohm at tt, 4.08 at
+* ss_hot (comp_noise rload_kohm, drawn cell); about 0.3 V drop, output common mode about 0.78 V at ss_hot.
 * The pole has to be well above the 50 ohm / 5.4 pF input pole (0.27 ns) for the overload to
 * be gone 3 ns after a +128 LSB step (review R12: comp_delay recovery_min_lsb): 625 MHz at tt on
 * the drawn cell (comp_noise pole_mhz; 1215 MHz on the schematic, which has no wires).

@@ -497,7 +497,7 @@ with the two bisections cut off (same netlist, same measures), used while drawin
   supply current at two operating points, and the .op leaves the SR latches of the comparator and
   of the bench's latch copies metastable (q = qb = 0.54 V), one of which settles differently in
   the two points, so itail_ua reads 248 uA where the tail carries about 147 uA (the schematic's
-  run). Not fixed: a .nodeset and a 1 Mohm pull on q did not hold the latches. The tail current
+  run). Not fixed in this step (a .nodeset and a 1 Mohm pull on q did not hold the latches); fixed later, see "comp_noise: defined latch states in every operating point" below. The tail current
   and the load resistance should come from a transient from a defined latch state (as the kit
   notes say for idle current).
 - Review R13: `zero_defined` is now judged at the bisected switching input of the R8 compare (to
