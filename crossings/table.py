@@ -24,6 +24,7 @@ EXTRA = {
     "comp_delay": ["recovery_out_mv"],
     "cdac_weights": ["lsb_mv"],
     "preamp_qin": ["qin_lin_ff"],
+    "comp_noise": ["cin_ff", "pole_mhz"],
 }
 
 
@@ -133,7 +134,7 @@ def main(argv):
     runs = sorted({(path.parent.name, path.name) for path in folder.glob("*/*") if path.is_dir()})
     if not runs:
         raise SystemExit(f"no runs under {folder}")
-    out = [f"Crossed corners, schematic, `make crossings` (`signoff sim {config} BENCH --corner CROSSING --samples 0`), "
+    out = [f"Crossed corners (drawn blocks extracted; signoff's status says \"on the schematic\" where a schematic ran), `make crossings` (`signoff sim {config} BENCH --corner CROSSING --samples 0`), "
            f"tree at commit {commit}.", "",
            "| bench | crossing | figure | limit | value | status (signoff's) | margin |", "|---|---|---|---|---|---|---|"]
     every = True
