@@ -52,7 +52,7 @@ NROW = [
     ("mpn", "nmos", 1.0, 0.13, 1, ["cbn", "p"], "g"),
     ("mx", "nmos", 2.0, 0.13, 1, ["cbn", "g"], "p"),
     ("mb", "nmos", 2.0, 0.13, 1, ["cbn", "vin"], "g"),
-    ("ms", "nmos", 16.0, 0.13, 4, ["vin", "vout", "vin", "vout", "vin"], "g"),
+    ("ms", "nmos", 9.0, 0.13, 4, ["vin", "vout", "vin", "vout", "vin"], "g"),
     ("tap2", "ptap1", 0, 0, 0, ["vss"], None),
 ]
 # PMOS row; the well of each device in the last field (vdd or cbp), one NWell box per well.

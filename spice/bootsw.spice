@@ -20,15 +20,21 @@
 .subckt bootsw vin vout track vdd vss
 
 * --- sampling switch ---
-* Main switch, W 16 um: R*W 1810 ohm*um at vin 1.09 V, Vb 0.92 V (boot_ron_nmos_ss_hot) -> 113 ohm,
-* limit 150 ohm; tau = (50 + 113 ohm) * 5.4 pF = 0.88 ns, 16 tau in 14.3 ns. Not wider because of
-* hold leakage: off current 0.94 nA/um at ff_hot (vin 0.05 V, vout 1.15 V, gate 0) -> 15 nA, plus
-* junctions; the limit 0.25 LSB over 86 ns on 5.4 pF allows 29 nA. L minimum: longer L leaks more
-* (Vth 0.35 V at 0.13 um, 0.28 V at 0.18 um, gmid_nmos_ff_hot).
-* Drawn, its interleaved source and drain Metal1 strips (16 um of them face each other) couple vin
-* to vout by 1.7 fF, which the model lacks: the input's step after sampling then moves the held
-* sample by 0.2 LSB (hold_droop, extracted, doc/design_notes.md).
-xms vin g vout vss sg13_lv_nmos w=16u l=0.13u ng=4
+* Main switch, W 9 um, set by the held sample's droop (hold_droop, <= 0.25 LSB at ff_hot): both of
+* its causes scale with W. Leakage: off current 0.94 nA/um at ff_hot (vin 0.05 V, vout 1.15 V,
+* gate 0) -> 8.5 nA, plus junctions (0.25 LSB over 86 ns on 5.4 pF is 29 nA). Feedthrough: drawn,
+* the interleaved source and drain Metal1 strips face each other over W and couple vin to vout by
+* about 0.096 fF/um (1.06 fF in all at 9 um; the model lacks it), through which the input's step
+* during the hold moves the held 5.4 pF. Extracted droop at ff_hot (bootsw_stress): 0.429 LSB at
+* 16 um, 0.265 at 10, 0.239 at 9, 0.214 at 8.
+* Not narrower because of track settling: R*W 1810 ohm*um at vin 1.09 V, Vb 0.92 V
+* (boot_ron_nmos_ss_hot) -> 201 ohm (bootsw_stress ron_ohm, ss_hot, extracted: 200), tau =
+* (50 + 201 ohm) * 5.45 pF = 1.37 ns, 10.4 tau in 14.3 ns (7.6 for 1/2 LSB). cdac_settle at ss_hot,
+* extracted: the 14.3 ns track falls about 0.24 LSB short at 9 um and 0.42 LSB at 8 um (err_lsb
+* 0.035 and 0.152 against 0.272 at 16 um, where the track settles and err_lsb is the comparator's
+* memory of the track length, of the other sign).
+* L minimum: longer L leaks more (Vth 0.35 V at 0.13 um, 0.28 V at 0.18 um, gmid_nmos_ff_hot).
+xms vin g vout vss sg13_lv_nmos w=9u l=0.13u ng=4
 * Bottom plate to vin while tracking, gate on g: 2 um (R*W 1810 -> 0.9 kohm) drives the gate-side
 * parasitic through cb in about 50 ps; kept small, so g rises no faster than vout follows.
 xmb vin g cbn vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -42,14 +48,16 @@ xmbp vin hl cbn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmn cbn hl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Anchor of cbn, 11.5 x 11.5 um cap_cmim (200 fF): the kick of p (through mx) and g's charge move
 * cbn by less. Without it cbn rose 0.1 V at turn-off at high vin, which slowed mx (body effect) and
-* made the turn-off instant depend on vin: HD3 -66.5 dBc at ss_hot; with it -75 dBc
-* (char/bootsw_sampling.py). Charged from vin at each track start, emptied by mn.
+* made the turn-off instant depend on vin: HD3 -66.5 dBc at ss_hot; with it -75 dBc, and -79.5 dBc
+* with ms at 9 um (char/bootsw_sampling.py). Charged from vin at each track start, emptied by mn.
 xca cbn vss cap_cmim w=11.5u l=11.5u
 
 * --- boot capacitor ---
 * 20 x 20 um cap_cmim: 600 fF area + 3.2 fF perimeter. The boost it gives in bootsw_stress (1.05 V
-* of 1.2 V at vin 1.1 V, tt) implies 42 fF of gate-side capacitance charged to vin + Vb: cb is
-* 14x that. Top plate (PLUS, less substrate capacitance) on the boosted node.
+* of 1.2 V at vin 1.1 V, tt, with ms at 16 um) implied 42 fF of gate-side capacitance charged to
+* vin + Vb; ms at 9 um takes about 12 fF of it away (boot_start_v, tt, schematic: 1.093 V, was
+* 1.074 V), so cb is about 20x the rest. Top plate (PLUS, less substrate capacitance) on the boosted
+* node.
 xcb cbp cbn cap_cmim w=20u l=20u
 * Recharges cbp to VDD while holding (g = 0); off while tracking (g = cbp). Well on cbp, the highest
 * node of the boosted side. Its gate at g needs no boosted node: at power-up g = 0 and it conducts.

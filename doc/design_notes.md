@@ -451,3 +451,46 @@ unless said otherwise (the crossed corners: `make crossings`; mismatch: `make co
   cbp 0.77 V at the first track). Cause: at ff_hot mpn (1 um, gate at 0.6 V) outpulls two 0.3 um
   devices in series. Fix: mq1 and mq2 1 um; extracted, the state is left in 1.6 ns (tt), 1.7 ns
   (ss_cold), 2.8 ns (ss_hot), 1.4 ns (ff_hot).
+- Hold droop, attempt 3: the main switch ms narrowed from 16 to 9 um (4 fingers kept, so the
+  layout's strip order and routing are unchanged; layout/bootsw.py and spice/bootsw.spice). Both
+  parts of the extracted droop scale with W: the vin-vout coupling of the facing source and drain
+  Metal1 in ms (extracted C(vin, vout): 1.73 fF at 16 um, 1.15 at 10, 1.06 at 9, 0.97 at 8, i.e.
+  0.096 fF/um plus 0.2 fF of routing) and the leakage (schematic droop at ff_hot 0.195 LSB at 16 um,
+  0.094 at 9, 0.081 at 8). Extracted droop at ff_hot against W (bootsw_stress): 0.429 LSB at 16 um,
+  0.265 at 10 (missed), 0.239 at 9, 0.214 at 8. Not 8 um: the 14.3 ns track then falls about
+  0.42 LSB short of the settled value at ss_hot (cdac_settle, extracted: held_b 0.73 mV under the
+  16 um run's, where the track settles; err_lsb reads 0.152 only because the comparator's memory of
+  the track length, +0.27 LSB at ss_hot, has the other sign). At 9 um the shortfall is about
+  0.24 LSB (err_lsb 0.035). A layout with Metal1 only over part of each strip (vin's contacts at the
+  bottom, vout's at the top) would cut the facing length further, but Magic's extraction carries no
+  diffusion resistance, so the benches would not see what it costs in R_on; not tried.
+  Figures with ms at 9 um, extracted / schematic (`signoff sim signoff/opampfreesar.toml BENCH
+  --corner C -j 1 --out build/sim-NAME`, `--schematic` for the schematic):
+
+  | bootsw_stress | tt | ss_hot | ff_hot |
+  |---|---|---|---|
+  | droop_lsb (<= 0.25) | 0.134 / 0.0006 | 0.126 / 0.0018 | 0.239 / 0.094 (met by 0.011) |
+  | vds_max_v (<= 1.5) | 1.289 / 1.356 | 1.231 / 1.264 | 1.382 / 1.477 |
+  | vg_max_v (<= 1.65) | 1.320 / 1.349 | 1.245 / 1.258 | 1.452 / 1.468 |
+  | vds_first_v, vg_first_v | 1.289, 1.289 / 1.335, 1.329 | 1.186, 1.181 / 1.208, 1.203 | 1.382, 1.406 / 1.459, 1.465 |
+  | ron_ohm | 126.6 / 109.9 | 200.0 / 168.5 | 109.8 / 99.6 |
+  | boot_start_v | 1.027 / 1.093 | 0.880 / 0.951 | 1.112 / 1.188 |
+  | eq_residue_mv (<= 100) | 0.009 / 0.009 | 1.03 / 1.05 | 0.0001 / 0.0001 |
+
+  With ms at 16 um the extracted droop was 0.217 (tt) and 0.429 (ff_hot), ron_ohm 72.3 (tt) and
+  62.5 (ff_hot). cdac_settle (row cdac_settling, <= 0.5 LSB), extracted / schematic: ss_hot err_lsb
+  0.035 / 0.226, tau_ns 1.63 / 1.49; ff_hot err_lsb 0.395 / 0.405, tau_ns 0.93 / 0.88 (16 um,
+  extracted, ss_hot: 0.272, tau_ns 1.23). Sampling distortion (char/bootsw_sampling.py ss_hot,
+  schematic): HD3 -79.5 dBc, THD+N -79.3 dBc (-75.0 dBc at 16 um; plan <= -66 dBc). bootsw_stuck
+  at tt: stuck_exit_ns 1.38 extracted (was 1.6), 1.00 schematic; boost 1.049 / 1.101 V.
+  A narrower ms lightens the gate side (about 12 fF less; boot_start_v at tt, schematic, 1.093 V
+  against 1.074 V), so cb's ratio to it rose. On the schematic at ff_hot the largest |Vds| rose
+  from 1.394 to 1.477 V (margin 0.023 V): mr's p to cbp at turn-on with vin 1.15 V. g, and with it
+  mb and cbn, rise faster with less gate load, and p, pulled up to cbn through mpn, lags further
+  behind. Extracted (the rows' netlist: 18 fF of wiring on p) that pair rose from 1.336 to
+  1.373 V, under the largest |Vds|, 1.382 V (the clock nodes hl and tb above VDD), as at 16 um.
+  `signoff run signoff/bootsw.toml -j 2`: DRC, LVS, extraction and the planted fault (cb's plates
+  swapped, LVS fails) pass; wiring 170.1 fF (bootsw.wiring_fF), area 38.96 x 82.90 um = 3229 um2
+  (unchanged: the cell's width is the capacitor rows'); cdac_settle, extracted, err_lsb tt / ss_cold
+  / ss_hot / ff_hot 0.258 / 0.015 / 0.035 / 0.395, tau_ns 1.10 / 1.54 / 1.63 / 0.93. Row
+  hold_droop met, with 0.011 LSB of margin at ff_hot.
