@@ -481,8 +481,10 @@ unless said otherwise (the crossed corners: `make crossings`; mismatch: `make co
   62.5 (ff_hot). cdac_settle (row cdac_settling, <= 0.5 LSB), extracted / schematic: ss_hot err_lsb
   0.035 / 0.226, tau_ns 1.63 / 1.49; ff_hot err_lsb 0.395 / 0.405, tau_ns 0.93 / 0.88 (16 um,
   extracted, ss_hot: 0.272, tau_ns 1.23). Sampling distortion (char/bootsw_sampling.py ss_hot,
-  schematic): HD3 -79.5 dBc, THD+N -79.3 dBc (-75.0 dBc at 16 um; plan <= -66 dBc). bootsw_stuck
+  schematic): HD3 -79.5 dBc, THD+N -79.3 dBc (-75.0 dBc at 16 um; plan <= -66 dBc); tt / ss_cold /
+  ff_hot -84.2 / -77.1 / -80.6 dBc (-79.3 / -73.0 / -83.7 at 16 um). bootsw_stuck
   at tt: stuck_exit_ns 1.38 extracted (was 1.6), 1.00 schematic; boost 1.049 / 1.101 V.
+  startup_stuck, extracted switch: first_good 1 at tt, ss_hot and ff_hot (row startup_from_stuck).
   A narrower ms lightens the gate side (about 12 fF less; boot_start_v at tt, schematic, 1.093 V
   against 1.074 V), so cb's ratio to it rose. On the schematic at ff_hot the largest |Vds| rose
   from 1.394 to 1.477 V (margin 0.023 V): mr's p to cbp at turn-on with vin 1.15 V. g, and with it
