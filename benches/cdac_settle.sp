@@ -2,11 +2,21 @@
 * comparator will see it (review R11). The two switches sample onto the CDAC, the comparator (preamp +
 * latch, its own TRACK and CLK, IBIAS from a real source, the logic's input inverter on its outputs)
 * sits on the top plates as in the converter. The timing is the logic's: CLK 140 MHz, TRACK, EQ and
-* the bottom-plate controls change 0.526 ns after a falling CLK edge (F0, F1, ...).
+* the bottom-plate controls change 0.526 ns after a falling CLK edge (F0, F1, ...). The comparator's
+* TRACK (ctrk, the preamp's cut-off) is the switches' TRACK except in C (below).
 *   A  F0-F2:   track -FS (vinp 0.1 V, vinn 1.1 V); hold; EQ F13-F14 (the last clock, DONE)
 *   B  F14-F16: the sources step to +FS as TRACK rises (100 ps edges); TRACK falls at F16, 14.3 ns
 *               later; hold; EQ F27-F28
-*   C  F28-F40: a long track (12 clocks, 86 ns) at the same +FS level; hold
+*   C  F28-F40: a long track (12 clocks, 86 ns) of the switches at the same +FS level, the reference
+*               of settled plates; the preamp is cut off only for its last two clocks (ctrk F38-F40),
+*               as in B and in every conversion, so that the comparator's state at the read is B's;
+*               hold; EQ F51-F52
+*   D  F52-F64: C again with the preamp cut off for the whole long track (ctrk = TRACK): the
+*               comparator's memory of how long its preamp was off, printed apart (cmp_memory_lsb).
+*               The preamp's tail mirror loses its drain while cut off and kicks the IBIAS node,
+*               which recovers over some 10 ns; the converter's tracks all last 14.3 ns, so there
+*               it is the same in every conversion, but the first conversion after a long track
+*               (a paused clock) carries it.
 *   F24-F26:    in B's hold, P's LSB unit (ctl16) steps from VREF to ground and back: 1 LSB of the
 *               code, measured here as the change of the top plates' difference averaged over the
 *               clock before (F23-F24) and the clock after (F25-F26) the step, less the drift of the
@@ -24,7 +34,9 @@
 * (about 0.3 ns after TRACK), the preamp is on, and the first compare's CLK edge is 3.05 ns after TRACK.
 * Figures (LSB = the measured step of ctl16, differential):
 *   err_lsb        |held after B - held after C|: what the 14.3 ns track left of the step (row
-*                  cdac_settling), with whatever the comparator remembers of a short against a long track
+*                  cdac_settling); the comparator's history is the same at both reads
+*   cmp_memory_lsb held after D - held after C, signed: what the comparator adds to the held sample
+*                  after a 86 ns cut-off against a 14.3 ns one (not settling; no row)
 *   pedestal_lsb   held after C - tracked after C (the tracked value as TRACK crosses VDD/2 falling,
 *                  just before the switch opens), signed: what opening the switch and turning the
 *                  preamp on add to the sample
@@ -67,10 +79,18 @@ rinn vns vinn 50
 .param ta0={tf0+tco-25p}
 vtrk trks 0 pwl(0 0 {ta0} 0 {ta0+50p} {vdd} {ta0+2*tclk} {vdd} {ta0+2*tclk+50p} 0
 + {ta0+14*tclk} 0 {ta0+14*tclk+50p} {vdd} {ta0+16*tclk} {vdd} {ta0+16*tclk+50p} 0
-+ {ta0+28*tclk} 0 {ta0+28*tclk+50p} {vdd} {ta0+40*tclk} {vdd} {ta0+40*tclk+50p} 0)
++ {ta0+28*tclk} 0 {ta0+28*tclk+50p} {vdd} {ta0+40*tclk} {vdd} {ta0+40*tclk+50p} 0
++ {ta0+52*tclk} 0 {ta0+52*tclk+50p} {vdd} {ta0+64*tclk} {vdd} {ta0+64*tclk+50p} 0)
 rtrk trks track 50
+* the comparator's TRACK: as TRACK, but in C high only from F38 (the last two clocks of the track)
+vctk ctks 0 pwl(0 0 {ta0} 0 {ta0+50p} {vdd} {ta0+2*tclk} {vdd} {ta0+2*tclk+50p} 0
++ {ta0+14*tclk} 0 {ta0+14*tclk+50p} {vdd} {ta0+16*tclk} {vdd} {ta0+16*tclk+50p} 0
++ {ta0+38*tclk} 0 {ta0+38*tclk+50p} {vdd} {ta0+40*tclk} {vdd} {ta0+40*tclk+50p} 0
++ {ta0+52*tclk} 0 {ta0+52*tclk+50p} {vdd} {ta0+64*tclk} {vdd} {ta0+64*tclk+50p} 0)
+rctk ctks ctrk 50
 veq eqs 0 pwl(0 0 {ta0+13*tclk} 0 {ta0+13*tclk+50p} {vdd} {ta0+14*tclk} {vdd} {ta0+14*tclk+50p} 0
-+ {ta0+27*tclk} 0 {ta0+27*tclk+50p} {vdd} {ta0+28*tclk} {vdd} {ta0+28*tclk+50p} 0)
++ {ta0+27*tclk} 0 {ta0+27*tclk+50p} {vdd} {ta0+28*tclk} {vdd} {ta0+28*tclk+50p} 0
++ {ta0+51*tclk} 0 {ta0+51*tclk+50p} {vdd} {ta0+52*tclk} {vdd} {ta0+52*tclk+50p} 0)
 req eqs eq 50
 * Bottom plates in the start state: a halves and LSB units at VREF (ctl high), b halves and RS at
 * ground; P's LSB unit (ctl16) has its own source, low from F24 to F26, to measure the LSB
@@ -85,7 +105,7 @@ xswp vinp topp track vdd 0 bootsw
 xswn vinn topn track vdd 0 bootsw
 xdac topp topn ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctl16 ctlb
 + ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb eq vref vdd 0 cdac
-xcmp topp topn clk ibias track q qb vdd 0 comparator
+xcmp topp topn clk ibias ctrk q qb vdd 0 comparator
 * the logic's input: one inverter on each comparator output
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -94,8 +114,8 @@ xlbp qbl qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .control
 set num_threads=1
-save topp topn track clk
-tran 0.05n 325n 0 0.05n uic
+save topp topn track ctrk clk
+tran 0.05n 497n 0 0.05n uic
 let vtd = v(topp) - v(topn)
 let vh = vecmax(v(clk))/2
 let tclk = 7.142857e-9
@@ -105,13 +125,18 @@ let tco = 0.526e-9
 let trb = -1
 let tb = -1
 let tc = -1
+let td = -1
+let tcc = -1
 meas tran trb when v(track)=$&vh rise=2
 meas tran tb when v(track)=$&vh fall=2
 meas tran tc when v(track)=$&vh fall=3
-let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9)
+meas tran td when v(track)=$&vh fall=4
+meas tran tcc when v(ctrk)=$&vh rise=3
+let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9) & (abs(td - (tf0 + 64*tclk + tco)) lt 0.2e-9) & (abs(tcc - (tf0 + 38*tclk + tco)) lt 0.2e-9)
 if ok
   let tbh = tb + 2.9e-9
   let tch = tc + 2.9e-9
+  let tdh = td + 2.9e-9
   let tb3 = trb + 3e-9
   let tb5 = trb + 5e-9
   let tbm = trb + tclk
@@ -122,6 +147,7 @@ if ok
   let tl3 = tf0 + 26*tclk
   let hb = 1e9
   let hc = 1e9
+  let hd = 1e9
   let kc = 1e9
   let vm = 1e9
   let v3 = 1e9
@@ -131,6 +157,7 @@ if ok
   let la = 1e9
   meas tran hb find vtd at=$&tbh
   meas tran hc find vtd at=$&tch
+  meas tran hd find vtd at=$&tdh
   meas tran kc find vtd at=$&tc
   meas tran vm find vtd at=$&tbm
   meas tran v3 find vtd at=$&tb3
@@ -138,19 +165,21 @@ if ok
   meas tran lp avg vtd from=$&tlp to=$&tl0
   meas tran lb avg vtd from=$&tl0 to=$&tl1
   meas tran la avg vtd from=$&tl2 to=$&tl3
-  let found = (hb lt 1e8) & (hc lt 1e8) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8) & (lp lt 1e8)
+  let found = (hb lt 1e8) & (hc lt 1e8) & (hd lt 1e8) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8) & (lp lt 1e8)
   let drift = lb - lp
   let lsb = lb - la + 2*drift
   if found & (lsb gt 1e-3) & (lsb lt 3e-3)
     let lsb_mv = lsb*1e3
     let err_lsb = abs(hb - hc)/lsb
     let pedestal_lsb = (hc - kc)/lsb
+    let cmp_memory_lsb = (hd - hc)/lsb
     let err_half_lsb = abs(vm - kc)/lsb
     let held_b_v = hb
     let held_c_v = hc
     echo "lsb_mv = $&lsb_mv"
     echo "err_lsb = $&err_lsb"
     echo "pedestal_lsb = $&pedestal_lsb"
+    echo "cmp_memory_lsb = $&cmp_memory_lsb"
     echo "err_half_lsb = $&err_half_lsb"
     echo "held_b_v = $&held_b_v"
     echo "held_c_v = $&held_c_v"
@@ -167,7 +196,7 @@ if ok
     echo "ERROR: cdac_settle: a measure found nothing, or the LSB step is not 1-3 mV"
   end
 else
-  echo "ERROR: cdac_settle: TRACK did not rise and fall where the bench drives it"
+  echo "ERROR: cdac_settle: TRACK (or the comparator's TRACK) did not rise and fall where the bench drives it"
 end
 .endc
 .end
