@@ -126,8 +126,10 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - The bench carries the real comparator on the top plates (its own TRACK, CLK and IBIAS
        through their source impedances, the logic's input inverter) and reads the held difference
        2.9 ns after TRACK falls, once after the −FS → +FS step sampled in 14.3 ns and once after an
-       86 ns track at the same level; ``err_lsb`` is their difference; the pedestal (held against
-       tracked) is printed apart as ``pedestal_lsb``; 1 LSB is measured in the same run.
+       86 ns track at the same level, during which the preamp is cut off only for the last two
+       clocks, as in every conversion; ``err_lsb`` is their difference; the pedestal (held against
+       tracked) is printed apart as ``pedestal_lsb``, and the comparator's memory of a long cut-off
+       as ``cmp_memory_lsb``; 1 LSB is measured in the same run.
      - ``cdac_settle``: locked row ``cdac_settling`` at every corner in ``signoff/opampfreesar.toml``
        (switch and comparator extracted) and in ``signoff/bootsw.toml`` (switch extracted, CDAC
        schematic). A scratch copy with the step's track cut to 2 ns printed 71.3 LSB (row missed).

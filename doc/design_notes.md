@@ -615,3 +615,28 @@ twice the drawn cell's and its noise, integrated over the whole preamp bandwidth
 The worst is ff_hot, 0.425 mV extracted (margin 0.075 mV), where the latch's own noise
 (1.34 mV over a gain of 3.5) dominates; the latch copies are the schematic latch (no wires), whose
 short t_int (0.073 ns) is the pessimistic side of this estimate.
+
+## cdac_settle with the drawn comparator: the comparator's memory of a long cut-off
+
+- With the drawn comparator (preamp at 160 uA, review R12) cdac_settle's err_lsb read 0.77 / 0.54 /
+  0.72 / 1.10 LSB at tt / ss_cold / ss_hot / ff_hot (`signoff sim signoff/opampfreesar.toml
+  cdac_settle --schematic --corner tt,ss_cold,ss_hot,ff_hot`, the bench as the R11 repair left it),
+  and 0.60 to 0.98 LSB at four of the six crossed corners (comparator extracted). The switch's track
+  had settled in those runs (at ff_hot the tracked difference was 0.32 LSB from its end value 7 ns
+  into the track). Cause: the reference, a long track at the same level, also cut the preamp off
+  for 86 ns instead of 14.3 ns. While cut off, the tail mirror loses its drain and kicks the IBIAS
+  node, which recovers over some 10 ns; the held sample, read with the preamp on, then carries the
+  preamp's gate charge at a different bias. The converter cuts the preamp off for 14.3 ns in every
+  conversion, so there this term is the same in each; the bench's two reads differed by it and by
+  settling together. Fix (benches/cdac_settle.sp): the comparator has its own TRACK, which in the
+  long-track reference rises only for the last two clocks, so both reads follow the same comparator
+  history and err_lsb is the switch's and CDAC's settling alone; a fourth phase repeats the long
+  track with the preamp cut off throughout and prints the difference as cmp_memory_lsb. Extracted
+  (comparator and switch), `signoff sim signoff/opampfreesar.toml cdac_settle --corner
+  tt,ss_cold,ss_hot,ff_hot -j 4`: err_lsb 0.128 / 0.309 / 0.324 / 0.126, cmp_memory_lsb -0.77 /
+  -0.58 / -0.73 / -1.08, tau_ns 1.10 / 1.54 / 1.63 / 0.92 (16 min 55 s of CPU for the four).
+- Open: the memory itself. The first conversion after a paused clock or a long reset (a track
+  longer than 14.3 ns) is shifted by up to about 1 LSB at the +FS level (cmp_memory_lsb). The mend
+  is in the comparator: keep the tail current flowing while tracking, steered to VDD by a second
+  switch, so that the mirror's drain and the IBIAS node do not move. Not made in this step (it
+  changes the drawn cell); listed in signoff/pending.
