@@ -19,7 +19,7 @@ import tomllib
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # Figures without a row that a reader of the table needs beside the rows (margins, the LSB).
 EXTRA = {
-    "cdac_settle": ["pedestal_lsb", "err_half_lsb", "tau_ns", "lsb_mv", "hold_drift_mv_ns"],
+    "cdac_settle": ["cmp_memory_lsb", "pedestal_lsb", "err_half_lsb", "tau_ns", "lsb_mv", "hold_drift_mv_ns"],
     "bootsw_stress": ["ron_ohm", "boot_start_v"],
     "comp_delay": ["recovery_out_mv"],
     "cdac_weights": ["lsb_mv"],
@@ -134,7 +134,7 @@ def main(argv):
     runs = sorted({(path.parent.name, path.name) for path in folder.glob("*/*") if path.is_dir()})
     if not runs:
         raise SystemExit(f"no runs under {folder}")
-    out = [f"Crossed corners (drawn blocks extracted; signoff's status says \"on the schematic\" where a schematic ran), `make crossings` (`signoff sim {config} BENCH --corner CROSSING --samples 0`), "
+    out = [f"Crossed corners (drawn blocks extracted; signoff's status says \"on the schematic\" where the bench also holds a block not drawn, the CDAC), `make crossings` (`signoff sim {config} BENCH --corner CROSSING --samples 0`), "
            f"tree at commit {commit}.", "",
            "| bench | crossing | figure | limit | value | status (signoff's) | margin |", "|---|---|---|---|---|---|---|"]
     every = True

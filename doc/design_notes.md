@@ -260,94 +260,110 @@ unless said otherwise (the crossed corners: `make crossings`; mismatch: `make co
     longer PMOS cuts the leak only about 2.3x at equal on-resistance (L 0.25 um: 151 nA at 80 um,
     and it needs about twice the width); a stack of two was not tried. Open item (for the pending list).
 
-  Crossed corners, schematic, `make crossings` (`signoff sim crossings/opampfreesar.toml BENCH --corner CROSSING --samples 0`), tree at commit 0aa6f70 (cdac_settle; the other benches ran at 647710a, whose spice/ and their decks are the same).
-  
+  The table above was first made on the schematics of the first build with the new equalizer. It
+  was made again once the comparator and the switch were drawn (both extracted; comparator at 160 uA;
+  switch at 9 um; cdac_settle with the comparator's history matched): every row is met at every
+  crossing. The smallest margins: hold_droop 0.010 LSB at x_ff_lowv_hot, bootsw_vds 0.078 V at
+  x_ss_highv_cold, decision_time 0.17 ns at x_ss_bcs_cold. The equalizer's leak at x_ff_lowv_hot
+  shows in cdac_settle's hold_drift_mv_ns (-0.15 mV/ns), not in a missed row. Runs: `make crossings`'s
+  runs, one `signoff sim crossings/opampfreesar.toml BENCH --corner CROSSING --samples 0 -j 1` each,
+  at these commits of the tree: comp_delay and preamp_qin at e94da18 (the drawn comparator as
+  merged), comp_noise at d76bd7b (its defined latch states), bootsw_stress at 5fefcce (the 9 um
+  switch), cdac_settle at 26c277e (its matched reference), cdac_weights at 647710a (the CDAC, not
+  changed since). Table by crossings/table.py:
+
   | bench | crossing | figure | limit | value | status (signoff's) | margin |
   |---|---|---|---|---|---|---|
-  | bootsw_stress | x_ff_lowv_hot | bootsw_vds (vds_max_v) | <= 1.5 | 1.244 V | pass (met on the schematic) | +0.2562 |
-  | bootsw_stress | x_ff_lowv_hot | bootsw_vg (vg_max_v) | <= 1.65 | 1.236 V | pass (met on the schematic) | +0.4142 |
-  | bootsw_stress | x_ff_lowv_hot | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.194 V | pass (met on the schematic) | +0.3063 |
-  | bootsw_stress | x_ff_lowv_hot | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.195 V | pass (met on the schematic) | +0.455 |
-  | bootsw_stress | x_ff_lowv_hot | hold_droop (droop_lsb) | <= 0.25 | 0.1958 LSB | pass (met on the schematic) | +0.05423 |
-  | bootsw_stress | x_ff_lowv_hot | eq_residue (eq_residue_mv) | <= 100 | 0.001365 mV | pass (met on the schematic) | +100 |
-  | bootsw_stress | x_ff_lowv_hot | ron_ohm | | 84.15 | measured | |
-  | bootsw_stress | x_ff_lowv_hot | boot_start_v | | 0.9186 | measured | |
-  | bootsw_stress | x_ff_wcs_hot | bootsw_vds (vds_max_v) | <= 1.5 | 1.387 V | pass (met on the schematic) | +0.1126 |
-  | bootsw_stress | x_ff_wcs_hot | bootsw_vg (vg_max_v) | <= 1.65 | 1.466 V | pass (met on the schematic) | +0.184 |
-  | bootsw_stress | x_ff_wcs_hot | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.386 V | pass (met on the schematic) | +0.1144 |
-  | bootsw_stress | x_ff_wcs_hot | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.466 V | pass (met on the schematic) | +0.1841 |
-  | bootsw_stress | x_ff_wcs_hot | hold_droop (droop_lsb) | <= 0.25 | 0.1603 LSB | pass (met on the schematic) | +0.08973 |
-  | bootsw_stress | x_ff_wcs_hot | eq_residue (eq_residue_mv) | <= 100 | 0.0003364 mV | pass (met on the schematic) | +100 |
-  | bootsw_stress | x_ff_wcs_hot | ron_ohm | | 55.84 | measured | |
-  | bootsw_stress | x_ff_wcs_hot | boot_start_v | | 1.157 | measured | |
-  | bootsw_stress | x_fs | bootsw_vds (vds_max_v) | <= 1.5 | 1.263 V | pass (met on the schematic) | +0.2368 |
-  | bootsw_stress | x_fs | bootsw_vg (vg_max_v) | <= 1.65 | 1.304 V | pass (met on the schematic) | +0.3458 |
-  | bootsw_stress | x_fs | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.263 V | pass (met on the schematic) | +0.2373 |
-  | bootsw_stress | x_fs | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.304 V | pass (met on the schematic) | +0.3462 |
-  | bootsw_stress | x_fs | hold_droop (droop_lsb) | <= 0.25 | 0.003078 LSB | pass (met on the schematic) | +0.2469 |
-  | bootsw_stress | x_fs | eq_residue (eq_residue_mv) | <= 100 | 0.01855 mV | pass (met on the schematic) | +99.98 |
-  | bootsw_stress | x_fs | ron_ohm | | 61.61 | measured | |
-  | bootsw_stress | x_fs | boot_start_v | | 1.044 | measured | |
-  | bootsw_stress | x_sf | bootsw_vds (vds_max_v) | <= 1.5 | 1.263 V | pass (met on the schematic) | +0.2368 |
-  | bootsw_stress | x_sf | bootsw_vg (vg_max_v) | <= 1.65 | 1.318 V | pass (met on the schematic) | +0.3325 |
-  | bootsw_stress | x_sf | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.262 V | pass (met on the schematic) | +0.2382 |
-  | bootsw_stress | x_sf | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.317 V | pass (met on the schematic) | +0.3327 |
-  | bootsw_stress | x_sf | hold_droop (droop_lsb) | <= 0.25 | 0.0006156 LSB | pass (met on the schematic) | +0.2494 |
-  | bootsw_stress | x_sf | eq_residue (eq_residue_mv) | <= 100 | 0.002944 mV | pass (met on the schematic) | +100 |
-  | bootsw_stress | x_sf | ron_ohm | | 68.08 | measured | |
-  | bootsw_stress | x_sf | boot_start_v | | 1.045 | measured | |
-  | bootsw_stress | x_ss_bcs_cold | bootsw_vds (vds_max_v) | <= 1.5 | 1.22 V | pass (met on the schematic) | +0.2796 |
-  | bootsw_stress | x_ss_bcs_cold | bootsw_vg (vg_max_v) | <= 1.65 | 1.229 V | pass (met on the schematic) | +0.4209 |
-  | bootsw_stress | x_ss_bcs_cold | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.169 V | pass (met on the schematic) | +0.3314 |
-  | bootsw_stress | x_ss_bcs_cold | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.178 V | pass (met on the schematic) | +0.4723 |
-  | bootsw_stress | x_ss_bcs_cold | hold_droop (droop_lsb) | <= 0.25 | 0.0008557 LSB | pass (met on the schematic) | +0.2491 |
-  | bootsw_stress | x_ss_bcs_cold | eq_residue (eq_residue_mv) | <= 100 | 8.414 mV | pass (met on the schematic) | +91.59 |
-  | bootsw_stress | x_ss_bcs_cold | ron_ohm | | 103.3 | measured | |
-  | bootsw_stress | x_ss_bcs_cold | boot_start_v | | 0.9213 | measured | |
-  | bootsw_stress | x_ss_highv_cold | bootsw_vds (vds_max_v) | <= 1.5 | 1.393 V | pass (met on the schematic) | +0.1066 |
-  | bootsw_stress | x_ss_highv_cold | bootsw_vg (vg_max_v) | <= 1.65 | 1.433 V | pass (met on the schematic) | +0.2167 |
-  | bootsw_stress | x_ss_highv_cold | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.391 V | pass (met on the schematic) | +0.1088 |
-  | bootsw_stress | x_ss_highv_cold | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.433 V | pass (met on the schematic) | +0.2174 |
-  | bootsw_stress | x_ss_highv_cold | hold_droop (droop_lsb) | <= 0.25 | 0.0003324 LSB | pass (met on the schematic) | +0.2497 |
-  | bootsw_stress | x_ss_highv_cold | eq_residue (eq_residue_mv) | <= 100 | 0.09787 mV | pass (met on the schematic) | +99.9 |
-  | bootsw_stress | x_ss_highv_cold | ron_ohm | | 52.98 | measured | |
-  | bootsw_stress | x_ss_highv_cold | boot_start_v | | 1.167 | measured | |
-  | cdac_settle | x_ff_lowv_hot | cdac_settling (err_lsb) | <= 0.5 | 0.4465 LSB | pass (met on the schematic) | +0.05354 |
-  | cdac_settle | x_ff_lowv_hot | pedestal_lsb | | -10.18 | measured | |
-  | cdac_settle | x_ff_lowv_hot | err_half_lsb | | 0.1619 | measured | |
-  | cdac_settle | x_ff_lowv_hot | tau_ns | | 0.8268 | measured | |
-  | cdac_settle | x_ff_lowv_hot | lsb_mv | | 1.675 | measured | |
-  | cdac_settle | x_ff_lowv_hot | hold_drift_mv_ns | | -0.1476 | measured | |
-  | cdac_settle | x_ff_wcs_hot | cdac_settling (err_lsb) | <= 0.5 | 0.3763 LSB | pass (met on the schematic) | +0.1237 |
-  | cdac_settle | x_ff_wcs_hot | pedestal_lsb | | -6.667 | measured | |
-  | cdac_settle | x_ff_wcs_hot | err_half_lsb | | 0.111 | measured | |
-  | cdac_settle | x_ff_wcs_hot | tau_ns | | 0.822 | measured | |
-  | cdac_settle | x_ff_wcs_hot | lsb_mv | | 1.812 | measured | |
-  | cdac_settle | x_ff_wcs_hot | hold_drift_mv_ns | | 0.001036 | measured | |
-  | cdac_settle | x_fs | cdac_settling (err_lsb) | <= 0.5 | 0.2826 LSB | pass (met on the schematic) | +0.2174 |
-  | cdac_settle | x_fs | pedestal_lsb | | -6.72 | measured | |
-  | cdac_settle | x_fs | err_half_lsb | | 0.1144 | measured | |
-  | cdac_settle | x_fs | tau_ns | | 0.8053 | measured | |
-  | cdac_settle | x_fs | lsb_mv | | 1.794 | measured | |
-  | cdac_settle | x_fs | hold_drift_mv_ns | | 0.002464 | measured | |
-  | cdac_settle | x_sf | cdac_settling (err_lsb) | <= 0.5 | 0.2465 LSB | pass (met on the schematic) | +0.2535 |
-  | cdac_settle | x_sf | pedestal_lsb | | -5.481 | measured | |
-  | cdac_settle | x_sf | err_half_lsb | | 0.1443 | measured | |
-  | cdac_settle | x_sf | tau_ns | | 0.8132 | measured | |
-  | cdac_settle | x_sf | lsb_mv | | 1.798 | measured | |
-  | cdac_settle | x_sf | hold_drift_mv_ns | | 0.001988 | measured | |
-  | cdac_settle | x_ss_bcs_cold | cdac_settling (err_lsb) | <= 0.5 | 0.2094 LSB | pass (met on the schematic) | +0.2906 |
-  | cdac_settle | x_ss_bcs_cold | pedestal_lsb | | -5.208 | measured | |
-  | cdac_settle | x_ss_bcs_cold | err_half_lsb | | 0.7026 | measured | |
-  | cdac_settle | x_ss_bcs_cold | tau_ns | | 0.9279 | measured | |
-  | cdac_settle | x_ss_bcs_cold | lsb_mv | | 1.784 | measured | |
-  | cdac_settle | x_ss_bcs_cold | hold_drift_mv_ns | | 0.001414 | measured | |
-  | cdac_settle | x_ss_highv_cold | cdac_settling (err_lsb) | <= 0.5 | 0.1666 LSB | pass (met on the schematic) | +0.3334 |
-  | cdac_settle | x_ss_highv_cold | pedestal_lsb | | -4.186 | measured | |
-  | cdac_settle | x_ss_highv_cold | err_half_lsb | | 0.1514 | measured | |
-  | cdac_settle | x_ss_highv_cold | tau_ns | | 0.8307 | measured | |
-  | cdac_settle | x_ss_highv_cold | lsb_mv | | 1.82 | measured | |
-  | cdac_settle | x_ss_highv_cold | hold_drift_mv_ns | | 0.000798 | measured | |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vds (vds_max_v) | <= 1.5 | 1.249 V | pass (met on the schematic) | +0.2513 |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vg (vg_max_v) | <= 1.65 | 1.233 V | pass (met on the schematic) | +0.4173 |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.199 V | pass (met on the schematic) | +0.301 |
+  | bootsw_stress | x_ff_lowv_hot | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.176 V | pass (met on the schematic) | +0.4737 |
+  | bootsw_stress | x_ff_lowv_hot | hold_droop (droop_lsb) | <= 0.25 | 0.2401 LSB | pass (met on the schematic) | +0.009924 |
+  | bootsw_stress | x_ff_lowv_hot | eq_residue (eq_residue_mv) | <= 100 | 0.004037 mV | pass (met on the schematic) | +100 |
+  | bootsw_stress | x_ff_lowv_hot | ron_ohm | | 163.8 | measured | |
+  | bootsw_stress | x_ff_lowv_hot | boot_start_v | | 0.902 | measured | |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vds (vds_max_v) | <= 1.5 | 1.415 V | pass (met on the schematic) | +0.08496 |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vg (vg_max_v) | <= 1.65 | 1.451 V | pass (met on the schematic) | +0.1992 |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.397 V | pass (met on the schematic) | +0.1033 |
+  | bootsw_stress | x_ff_wcs_hot | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.407 V | pass (met on the schematic) | +0.2427 |
+  | bootsw_stress | x_ff_wcs_hot | hold_droop (droop_lsb) | <= 0.25 | 0.1964 LSB | pass (met on the schematic) | +0.05363 |
+  | bootsw_stress | x_ff_wcs_hot | eq_residue (eq_residue_mv) | <= 100 | 0.001573 mV | pass (met on the schematic) | +100 |
+  | bootsw_stress | x_ff_wcs_hot | ron_ohm | | 104.7 | measured | |
+  | bootsw_stress | x_ff_wcs_hot | boot_start_v | | 1.146 | measured | |
+  | bootsw_stress | x_fs | bootsw_vds (vds_max_v) | <= 1.5 | 1.288 V | pass (met on the schematic) | +0.2125 |
+  | bootsw_stress | x_fs | bootsw_vg (vg_max_v) | <= 1.65 | 1.319 V | pass (met on the schematic) | +0.3314 |
+  | bootsw_stress | x_fs | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.285 V | pass (met on the schematic) | +0.215 |
+  | bootsw_stress | x_fs | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.293 V | pass (met on the schematic) | +0.3575 |
+  | bootsw_stress | x_fs | hold_droop (droop_lsb) | <= 0.25 | 0.1348 LSB | pass (met on the schematic) | +0.1152 |
+  | bootsw_stress | x_fs | eq_residue (eq_residue_mv) | <= 100 | 0.01528 mV | pass (met on the schematic) | +99.98 |
+  | bootsw_stress | x_fs | ron_ohm | | 119.2 | measured | |
+  | bootsw_stress | x_fs | boot_start_v | | 1.026 | measured | |
+  | bootsw_stress | x_sf | bootsw_vds (vds_max_v) | <= 1.5 | 1.289 V | pass (met on the schematic) | +0.2109 |
+  | bootsw_stress | x_sf | bootsw_vg (vg_max_v) | <= 1.65 | 1.32 V | pass (met on the schematic) | +0.3301 |
+  | bootsw_stress | x_sf | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.286 V | pass (met on the schematic) | +0.2141 |
+  | bootsw_stress | x_sf | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.285 V | pass (met on the schematic) | +0.3646 |
+  | bootsw_stress | x_sf | hold_droop (droop_lsb) | <= 0.25 | 0.1336 LSB | pass (met on the schematic) | +0.1164 |
+  | bootsw_stress | x_sf | eq_residue (eq_residue_mv) | <= 100 | 0.004552 mV | pass (met on the schematic) | +100 |
+  | bootsw_stress | x_sf | ron_ohm | | 134.5 | measured | |
+  | bootsw_stress | x_sf | boot_start_v | | 1.027 | measured | |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vds (vds_max_v) | <= 1.5 | 1.226 V | pass (met on the schematic) | +0.2743 |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vg (vg_max_v) | <= 1.65 | 1.253 V | pass (met on the schematic) | +0.3973 |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.193 V | pass (met on the schematic) | +0.3071 |
+  | bootsw_stress | x_ss_bcs_cold | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.201 V | pass (met on the schematic) | +0.4491 |
+  | bootsw_stress | x_ss_bcs_cold | hold_droop (droop_lsb) | <= 0.25 | 0.1477 LSB | pass (met on the schematic) | +0.1023 |
+  | bootsw_stress | x_ss_bcs_cold | eq_residue (eq_residue_mv) | <= 100 | 8.597 mV | pass (met on the schematic) | +91.4 |
+  | bootsw_stress | x_ss_bcs_cold | ron_ohm | | 218.6 | measured | |
+  | bootsw_stress | x_ss_bcs_cold | boot_start_v | | 0.8894 | measured | |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vds (vds_max_v) | <= 1.5 | 1.422 V | pass (met on the schematic) | +0.07826 |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vg (vg_max_v) | <= 1.65 | 1.451 V | pass (met on the schematic) | +0.1991 |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vds_power_up (vds_first_v) | <= 1.5 | 1.418 V | pass (met on the schematic) | +0.08208 |
+  | bootsw_stress | x_ss_highv_cold | bootsw_vg_power_up (vg_first_v) | <= 1.65 | 1.417 V | pass (met on the schematic) | +0.2331 |
+  | bootsw_stress | x_ss_highv_cold | hold_droop (droop_lsb) | <= 0.25 | 0.1213 LSB | pass (met on the schematic) | +0.1287 |
+  | bootsw_stress | x_ss_highv_cold | eq_residue (eq_residue_mv) | <= 100 | 0.09635 mV | pass (met on the schematic) | +99.9 |
+  | bootsw_stress | x_ss_highv_cold | ron_ohm | | 102.9 | measured | |
+  | bootsw_stress | x_ss_highv_cold | boot_start_v | | 1.148 | measured | |
+  | cdac_settle | x_ff_lowv_hot | cdac_settling (err_lsb) | <= 0.5 | 0.07755 LSB | pass (met on the schematic) | +0.4224 |
+  | cdac_settle | x_ff_lowv_hot | cmp_memory_lsb | | -1.058 | measured | |
+  | cdac_settle | x_ff_lowv_hot | pedestal_lsb | | -10.81 | measured | |
+  | cdac_settle | x_ff_lowv_hot | err_half_lsb | | 2.311 | measured | |
+  | cdac_settle | x_ff_lowv_hot | tau_ns | | 1.159 | measured | |
+  | cdac_settle | x_ff_lowv_hot | lsb_mv | | 1.702 | measured | |
+  | cdac_settle | x_ff_lowv_hot | hold_drift_mv_ns | | -0.146 | measured | |
+  | cdac_settle | x_ff_wcs_hot | cdac_settling (err_lsb) | <= 0.5 | 0.09197 LSB | pass (met on the schematic) | +0.408 |
+  | cdac_settle | x_ff_wcs_hot | cmp_memory_lsb | | -0.9679 | measured | |
+  | cdac_settle | x_ff_wcs_hot | pedestal_lsb | | -7.287 | measured | |
+  | cdac_settle | x_ff_wcs_hot | err_half_lsb | | 1.001 | measured | |
+  | cdac_settle | x_ff_wcs_hot | tau_ns | | 1.085 | measured | |
+  | cdac_settle | x_ff_wcs_hot | lsb_mv | | 1.84 | measured | |
+  | cdac_settle | x_ff_wcs_hot | hold_drift_mv_ns | | 0.00616 | measured | |
+  | cdac_settle | x_fs | cdac_settling (err_lsb) | <= 0.5 | 0.1229 LSB | pass (met on the schematic) | +0.3771 |
+  | cdac_settle | x_fs | cmp_memory_lsb | | -0.8081 | measured | |
+  | cdac_settle | x_fs | pedestal_lsb | | -7.227 | measured | |
+  | cdac_settle | x_fs | err_half_lsb | | 1.362 | measured | |
+  | cdac_settle | x_fs | tau_ns | | 1.078 | measured | |
+  | cdac_settle | x_fs | lsb_mv | | 1.819 | measured | |
+  | cdac_settle | x_fs | hold_drift_mv_ns | | 0.00658 | measured | |
+  | cdac_settle | x_sf | cdac_settling (err_lsb) | <= 0.5 | 0.1318 LSB | pass (met on the schematic) | +0.3682 |
+  | cdac_settle | x_sf | cmp_memory_lsb | | -0.7331 | measured | |
+  | cdac_settle | x_sf | pedestal_lsb | | -5.912 | measured | |
+  | cdac_settle | x_sf | err_half_lsb | | 1.952 | measured | |
+  | cdac_settle | x_sf | tau_ns | | 1.122 | measured | |
+  | cdac_settle | x_sf | lsb_mv | | 1.819 | measured | |
+  | cdac_settle | x_sf | hold_drift_mv_ns | | 0.005376 | measured | |
+  | cdac_settle | x_ss_bcs_cold | cdac_settling (err_lsb) | <= 0.5 | 0.2079 LSB | pass (met on the schematic) | +0.2921 |
+  | cdac_settle | x_ss_bcs_cold | cmp_memory_lsb | | -0.6672 | measured | |
+  | cdac_settle | x_ss_bcs_cold | pedestal_lsb | | -5.878 | measured | |
+  | cdac_settle | x_ss_bcs_cold | err_half_lsb | | 10.04 | measured | |
+  | cdac_settle | x_ss_bcs_cold | tau_ns | | 1.353 | measured | |
+  | cdac_settle | x_ss_bcs_cold | lsb_mv | | 1.802 | measured | |
+  | cdac_settle | x_ss_bcs_cold | hold_drift_mv_ns | | 0.003976 | measured | |
+  | cdac_settle | x_ss_highv_cold | cdac_settling (err_lsb) | <= 0.5 | 0.1337 LSB | pass (met on the schematic) | +0.3663 |
+  | cdac_settle | x_ss_highv_cold | cmp_memory_lsb | | -0.5828 | measured | |
+  | cdac_settle | x_ss_highv_cold | pedestal_lsb | | -4.481 | measured | |
+  | cdac_settle | x_ss_highv_cold | err_half_lsb | | 1.499 | measured | |
+  | cdac_settle | x_ss_highv_cold | tau_ns | | 1.092 | measured | |
+  | cdac_settle | x_ss_highv_cold | lsb_mv | | 1.827 | measured | |
+  | cdac_settle | x_ss_highv_cold | hold_drift_mv_ns | | 0.002464 | measured | |
   | cdac_weights | x_ff_lowv_hot | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.07776 LSB | pass (met on the schematic) | +0.1722 |
   | cdac_weights | x_ff_lowv_hot | lsb_mv | | 1.793 | measured | |
   | cdac_weights | x_ff_wcs_hot | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.05895 LSB | pass (met on the schematic) | +0.191 |
@@ -360,42 +376,66 @@ unless said otherwise (the crossed corners: `make crossings`; mismatch: `make co
   | cdac_weights | x_ss_bcs_cold | lsb_mv | | 1.794 | measured | |
   | cdac_weights | x_ss_highv_cold | cdac_dnl (dnl_max_lsb) | <= 0.25 | 0.04686 LSB | pass (met on the schematic) | +0.2031 |
   | cdac_weights | x_ss_highv_cold | lsb_mv | | 1.797 | measured | |
-  | comp_delay | x_ff_lowv_hot | decision_time (t_dec_ns) | <= 1.5 | 0.6624 ns | pass (met on the schematic) | +0.8376 |
-  | comp_delay | x_ff_lowv_hot | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
-  | comp_delay | x_ff_lowv_hot | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
-  | comp_delay | x_ff_lowv_hot | recovery_out_mv | | -1.483 | measured | |
-  | comp_delay | x_ff_wcs_hot | decision_time (t_dec_ns) | <= 1.5 | 0.4832 ns | pass (met on the schematic) | +1.017 |
-  | comp_delay | x_ff_wcs_hot | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
-  | comp_delay | x_ff_wcs_hot | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
-  | comp_delay | x_ff_wcs_hot | recovery_out_mv | | -0.5166 | measured | |
-  | comp_delay | x_fs | decision_time (t_dec_ns) | <= 1.5 | 0.6214 ns | pass (met on the schematic) | +0.8786 |
-  | comp_delay | x_fs | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
-  | comp_delay | x_fs | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
-  | comp_delay | x_fs | recovery_out_mv | | -1.472 | measured | |
-  | comp_delay | x_sf | decision_time (t_dec_ns) | <= 1.5 | 0.6382 ns | pass (met on the schematic) | +0.8618 |
-  | comp_delay | x_sf | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
-  | comp_delay | x_sf | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
-  | comp_delay | x_sf | recovery_out_mv | | -1.433 | measured | |
-  | comp_delay | x_ss_bcs_cold | decision_time (t_dec_ns) | <= 1.5 | 1.004 ns | pass (met on the schematic) | +0.4964 |
-  | comp_delay | x_ss_bcs_cold | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
-  | comp_delay | x_ss_bcs_cold | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
-  | comp_delay | x_ss_bcs_cold | recovery_out_mv | | -1.822 | measured | |
-  | comp_delay | x_ss_highv_cold | decision_time (t_dec_ns) | <= 1.5 | 0.6077 ns | pass (met on the schematic) | +0.8923 |
-  | comp_delay | x_ss_highv_cold | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met on the schematic) | +0 |
-  | comp_delay | x_ss_highv_cold | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met on the schematic) | +0 |
-  | comp_delay | x_ss_highv_cold | recovery_out_mv | | -0.5991 | measured | |
-  | preamp_qin | x_ff_lowv_hot | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02539 LSB | pass (met on the schematic) | +0.2246 |
-  | preamp_qin | x_ff_lowv_hot | qin_lin_ff | | 69.15 | measured | |
-  | preamp_qin | x_ff_wcs_hot | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02223 LSB | pass (met on the schematic) | +0.2278 |
-  | preamp_qin | x_ff_wcs_hot | qin_lin_ff | | 67.76 | measured | |
-  | preamp_qin | x_fs | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.01926 LSB | pass (met on the schematic) | +0.2307 |
-  | preamp_qin | x_fs | qin_lin_ff | | 67.69 | measured | |
-  | preamp_qin | x_sf | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02452 LSB | pass (met on the schematic) | +0.2255 |
-  | preamp_qin | x_sf | qin_lin_ff | | 66.35 | measured | |
-  | preamp_qin | x_ss_bcs_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02294 LSB | pass (met on the schematic) | +0.2271 |
-  | preamp_qin | x_ss_bcs_cold | qin_lin_ff | | 66.19 | measured | |
-  | preamp_qin | x_ss_highv_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.02396 LSB | pass (met on the schematic) | +0.226 |
-  | preamp_qin | x_ss_highv_cold | qin_lin_ff | | 65.06 | measured | |
+  | comp_delay | x_ff_lowv_hot | decision_time (t_dec_ns) | <= 1.5 | 0.8612 ns | pass (met) | +0.6388 |
+  | comp_delay | x_ff_lowv_hot | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met) | +0 |
+  | comp_delay | x_ff_lowv_hot | recovery_margin (recovery_min_lsb) | <= 0.25 | 0.05664 LSB | pass (met) | +0.1934 |
+  | comp_delay | x_ff_lowv_hot | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met) | +0 |
+  | comp_delay | x_ff_lowv_hot | recovery_out_mv | | -1.423 | measured | |
+  | comp_delay | x_ff_wcs_hot | decision_time (t_dec_ns) | <= 1.5 | 0.6195 ns | pass (met) | +0.8805 |
+  | comp_delay | x_ff_wcs_hot | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met) | +0 |
+  | comp_delay | x_ff_wcs_hot | recovery_margin (recovery_min_lsb) | <= 0.25 | 0.1152 LSB | pass (met) | +0.1348 |
+  | comp_delay | x_ff_wcs_hot | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met) | +0 |
+  | comp_delay | x_ff_wcs_hot | recovery_out_mv | | -1.053 | measured | |
+  | comp_delay | x_fs | decision_time (t_dec_ns) | <= 1.5 | 0.8178 ns | pass (met) | +0.6822 |
+  | comp_delay | x_fs | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met) | +0 |
+  | comp_delay | x_fs | recovery_margin (recovery_min_lsb) | <= 0.25 | 0.05664 LSB | pass (met) | +0.1934 |
+  | comp_delay | x_fs | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met) | +0 |
+  | comp_delay | x_fs | recovery_out_mv | | -1.595 | measured | |
+  | comp_delay | x_sf | decision_time (t_dec_ns) | <= 1.5 | 0.8231 ns | pass (met) | +0.6769 |
+  | comp_delay | x_sf | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met) | +0 |
+  | comp_delay | x_sf | recovery_margin (recovery_min_lsb) | <= 0.25 | 0.05664 LSB | pass (met) | +0.1934 |
+  | comp_delay | x_sf | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met) | +0 |
+  | comp_delay | x_sf | recovery_out_mv | | -1.534 | measured | |
+  | comp_delay | x_ss_bcs_cold | decision_time (t_dec_ns) | <= 1.5 | 1.333 ns | pass (met) | +0.1667 |
+  | comp_delay | x_ss_bcs_cold | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met) | +0 |
+  | comp_delay | x_ss_bcs_cold | recovery_margin (recovery_min_lsb) | <= 0.25 | 0.03516 LSB | pass (met) | +0.2148 |
+  | comp_delay | x_ss_bcs_cold | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met) | +0 |
+  | comp_delay | x_ss_bcs_cold | recovery_out_mv | | -1.689 | measured | |
+  | comp_delay | x_ss_highv_cold | decision_time (t_dec_ns) | <= 1.5 | 0.7947 ns | pass (met) | +0.7053 |
+  | comp_delay | x_ss_highv_cold | overload_recovery (recovery_ok) | >= 1 | 1 1 = right | pass (met) | +0 |
+  | comp_delay | x_ss_highv_cold | recovery_margin (recovery_min_lsb) | <= 0.25 | 0.0957 LSB | pass (met) | +0.1543 |
+  | comp_delay | x_ss_highv_cold | unresolved_bit_defined (zero_defined) | >= 1 | 1 1 = defined | pass (met) | +0 |
+  | comp_delay | x_ss_highv_cold | recovery_out_mv | | -1.201 | measured | |
+  | comp_noise | x_ff_lowv_hot | comparator_noise (vn_mv) | <= 0.5 | 0.3495 mV rms | pass (met) | +0.1505 |
+  | comp_noise | x_ff_lowv_hot | cin_ff | | 241.8 | measured | |
+  | comp_noise | x_ff_lowv_hot | pole_mhz | | 706.4 | measured | |
+  | comp_noise | x_ff_wcs_hot | comparator_noise (vn_mv) | <= 0.5 | 0.3272 mV rms | pass (met) | +0.1728 |
+  | comp_noise | x_ff_wcs_hot | cin_ff | | 253.2 | measured | |
+  | comp_noise | x_ff_wcs_hot | pole_mhz | | 584 | measured | |
+  | comp_noise | x_fs | comparator_noise (vn_mv) | <= 0.5 | 0.2394 mV rms | pass (met) | +0.2606 |
+  | comp_noise | x_fs | cin_ff | | 260.6 | measured | |
+  | comp_noise | x_fs | pole_mhz | | 631.5 | measured | |
+  | comp_noise | x_sf | comparator_noise (vn_mv) | <= 0.5 | 0.2356 mV rms | pass (met) | +0.2644 |
+  | comp_noise | x_sf | cin_ff | | 250.9 | measured | |
+  | comp_noise | x_sf | pole_mhz | | 619 | measured | |
+  | comp_noise | x_ss_bcs_cold | comparator_noise (vn_mv) | <= 0.5 | 0.2076 mV rms | pass (met) | +0.2924 |
+  | comp_noise | x_ss_bcs_cold | cin_ff | | 246.8 | measured | |
+  | comp_noise | x_ss_bcs_cold | pole_mhz | | 674.6 | measured | |
+  | comp_noise | x_ss_highv_cold | comparator_noise (vn_mv) | <= 0.5 | 0.2004 mV rms | pass (met) | +0.2996 |
+  | comp_noise | x_ss_highv_cold | cin_ff | | 263 | measured | |
+  | comp_noise | x_ss_highv_cold | pole_mhz | | 559.6 | measured | |
+  | preamp_qin | x_ff_lowv_hot | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.04044 LSB | pass (met) | +0.2096 |
+  | preamp_qin | x_ff_lowv_hot | qin_lin_ff | | 91.57 | measured | |
+  | preamp_qin | x_ff_wcs_hot | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.03828 LSB | pass (met) | +0.2117 |
+  | preamp_qin | x_ff_wcs_hot | qin_lin_ff | | 90.33 | measured | |
+  | preamp_qin | x_fs | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.03427 LSB | pass (met) | +0.2157 |
+  | preamp_qin | x_fs | qin_lin_ff | | 90.26 | measured | |
+  | preamp_qin | x_sf | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.03768 LSB | pass (met) | +0.2123 |
+  | preamp_qin | x_sf | qin_lin_ff | | 89.25 | measured | |
+  | preamp_qin | x_ss_bcs_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.0359 LSB | pass (met) | +0.2141 |
+  | preamp_qin | x_ss_bcs_cold | qin_lin_ff | | 89.19 | measured | |
+  | preamp_qin | x_ss_highv_cold | preamp_track_charge (qin_nl_lsb) | <= 0.25 | 0.03661 LSB | pass (met) | +0.2134 |
+  | preamp_qin | x_ss_highv_cold | qin_lin_ff | | 88.13 | measured | |
 
 ## bootsw: unique hold state and layout
 
