@@ -8,6 +8,13 @@
 .param lv0=-0.95 lv1=-0.850 lv2=-0.517 lv3=-0.211 lv4=0.0013 lv5=0.263 lv6=0.589 lv7=0.843
 .param tclk=7.142857n
 
+* 1 Tohm from every node to ground (1 pA/V, nothing to any node here, the held top plates included):
+* with the switches and the comparator extracted the operating point failed in gmin stepping, source
+* stepping and the transient fallback alike ("timestep too small", tt); with it gmin stepping
+* converges (as in startup_stuck). The reset and the warm-up conversion make the codes independent
+* of the state the operating point leaves.
+.option rshunt=1e12
+
 * Supply, reference and bias, each through its source impedance
 vdd vdds 0 {vdd}
 rdd vdds vdda 0.2
