@@ -26,62 +26,143 @@ is corrected by the later bits, and the logic subtracts the known shift:
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one run of `signoff run
-signoff/opampfreesar.toml` (the README's test command) at the four locked corners: tt (1.20 V, 27 °C),
-ss_cold (1.08 V, 0 °C), ss_hot (1.08 V, 105 °C), ff_hot (1.32 V, 105 °C). Each row names its bench
-(deck in `benches/`); "limit" is the specification's, or the project's own row where marked (p).
+Each cell reads **extracted / schematic**. Extracted: one run of `make check` (the README's test
+command) on a clean clone of commit 98387ef, i.e. `signoff run signoff/opampfreesar.toml`, where the
+comparator and both switches are simulated as Magic's extraction of their layouts (capacitance only)
+and the CDAC as its schematic with estimated wire loads, at the four locked corners: tt (1.20 V,
+27 °C), ss_cold (1.08 V, 0 °C), ss_hot (1.08 V, 105 °C), ff_hot (1.32 V, 105 °C). Schematic: the same
+benches on the same circuits with `--schematic` (every block its schematic; the drawn blocks'
+schematics carry no wire estimates), `signoff sim signoff/opampfreesar.toml BENCHES --schematic
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, run outside CI at commits 5fefcce (conv7, startup,
+startup_stuck, bootsw_stress, bootsw_stuck, cdac_weights, comp_noise), e94da18 (comp_delay,
+preamp_qin) and 26c277e (cdac_settle); those commits hold the same circuits as 98387ef (conv7's only
+change since is an rshunt for its operating point). "limit" is the specification's, or the
+project's own row where marked (p).
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| worst code error after gain/offset fit, LSB (`conv7`) | ≤ 2 | 0.46 | 0.25 | 0.25 | 0.29 |
-| fitted gain, × 512 codes/V (`conv7`) | 1.00–1.15 | 1.051 | 1.051 | 1.051 | 1.053 |
-| fitted offset, LSB (`conv7`) | — | −0.03 | −0.16 | −0.16 | −0.04 |
-| analog power at 10 MS/s, mW (`conv7`) | ≤ 0.8 at tt | 0.172 | 0.153 | 0.158 | 0.201 |
-| first good conversion after power-up (`startup`) | ≤ 2 | 1 | 1 | 1 | 1 |
-| decision time at 1 mV, ns (`comp_delay`) | ≤ 1.5 slow (stretch 1.0) | 0.63 | 1.00 | 1.04 | 0.48 |
-| overload recovery, +128 then −¼ LSB, 1 = right (`comp_delay`) | = 1 (p) | 1 | 1 | 1 | 1 |
-| 0 V input gives a defined bit, 1 = yes (`comp_delay`) | = 1 (p) | 1 | 1 | 1 | 1 |
-| comparator noise, mV rms, estimate from .noise (`comp_noise`) | ≤ 0.5 | 0.20 | 0.17 | 0.24 | 0.30 |
-| comparator offset σ, mV, 30 seeded samples at tt (`comp_offset`) | ≤ 2 | 1.30 | | | |
-| preamp track-mode charge nonlinearity, LSB (`preamp_qin`) | ≤ 0.25 (p) | 0.022 | 0.023 | 0.037 | 0.022 |
-| top-plate error after a full-scale step, LSB (`cdac_settle`) | ≤ 0.5 | 0.000 | 0.006 | 0.009 | 0.001 |
-| track settling time constant, ns (`cdac_settle`) | — | 0.81 | 1.06 | 1.13 | 0.69 |
-| worst DNL from the CDAC's weights, LSB (`cdac_weights`) | ≤ 0.25 (p) | 0.016 | 0.031 | 0.032 | 0.016 |
-| mid-scale DNL σ, 30 seeded capacitor samples at tt, LSB (`cdac_weights`) | ≤ 0.25 (p) | 0.105 | | | |
-| switch: largest \|Vds\|, V (`bootsw_stress`) | ≤ 1.5 (p) | 1.26 | 1.22 | 1.23 | 1.39 |
-| switch: largest \|Vgs\|, \|Vgd\|, V (`bootsw_stress`) | ≤ 1.65 (p) | 1.31 | 1.22 | 1.23 | 1.47 |
-| switch on-resistance at vin 1.08 V, Ω (`bootsw_stress`) | — | 65 | 96 | 101 | 58 |
-| held top-plate droop over 86 ns, LSB (`bootsw_stress`) | ≤ 0.25 (p) | 0.002 | 0.001 | 0.006 | 0.19 |
-| SAR logic bench failures / unknown outputs after reset (`logic_bench`, Icarus) | 0 / 0 | 0 / 0 | | | |
-| SNDR at 4.9 MHz, −1 dBFS (model) | ≥ 55 | not built yet | | | |
+| worst code error after gain/offset fit, LSB (`conv7`) | ≤ 2 | 0.45 / 0.18 | 0.38 / 0.18 | 0.36 / 0.18 | 0.46 / 0.36 |
+| fitted gain, × 512 codes/V (`conv7`) | 1.00–1.15 | 1.065 / 1.060 | 1.063 / 1.060 | 1.063 / 1.060 | 1.068 / 1.063 |
+| fitted offset, LSB (`conv7`) | — | -0.00 / -0.10 | +0.02 / -0.10 | +0.16 / -0.10 | +0.11 / +0.16 |
+| analog power at 10 MS/s, mW (`conv7`) | ≤ 0.8 at tt | 0.302 / 0.262 | 0.258 / 0.225 | 0.269 / 0.236 | 0.370 / 0.321 |
+| first good conversion after power-up (`startup`) | ≤ 2 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| first good conversion, switches started in their second hold state (p) (`startup_stuck`) | ≤ 1 (p) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| switch leaves its second hold state, ns (p) (`bootsw_stuck`) | ≤ 85.7 (p) | 1.38 / 1.00 | 1.45 / 1.01 | 2.49 / 1.84 | 1.36 / 1.15 |
+| decision time at 1 mV, ns (`comp_delay`) | ≤ 1.5 slow (stretch 1.0) | 0.82 / 0.48 | 1.31 / 0.78 | 1.37 / 0.78 | 0.63 / 0.46 |
+| overload recovery, +128 then −¼ LSB, 1 = right (`comp_delay`) | = 1 (p) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| recovery margin: smallest residue decided right after +128 LSB, LSB (`comp_delay`) | ≤ 0.25 (p) | 0.057 / 0.014 | 0.070 / 0.020 | 0.084 / 0.021 | 0.064 / 0.016 |
+| bit defined at the switching input, 1 = yes (`comp_delay`) | = 1 (p) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| comparator power, µW (`comp_delay`) | — | 251 / 213 | 199 / 171 | 214 / 184 | 325 / 278 |
+| comparator noise, mV rms, estimate from .noise (`comp_noise`) | ≤ 0.5 | 0.238 / 0.277 | 0.175 / 0.216 | 0.266 / 0.320 | 0.425 / 0.463 |
+| preamp input capacitance while converting, fF (`comp_noise`) | — | 255 / 217 | 265 / 224 | 239 / 202 | 237 / 202 |
+| preamp track-mode charge nonlinearity, LSB (`preamp_qin`) | ≤ 0.25 (p) | 0.036 / 0.022 | 0.036 / 0.023 | 0.048 / 0.037 | 0.038 / 0.022 |
+| preamp input capacitance while tracking, fF (`preamp_qin`) | — | 89.8 / 65.1 | 89.2 / 64.4 | 89.5 / 64.6 | 90.3 / 65.6 |
+| held top-plate error after a full-scale step in 14.3 ns, LSB (`cdac_settle`) | ≤ 0.5 | 0.128 / 0.095 | 0.309 / 0.118 | 0.324 / 0.126 | 0.126 / 0.096 |
+| track settling time constant, ns (`cdac_settle`) | — | 1.10 / 1.02 | 1.54 / 1.38 | 1.63 / 1.49 | 0.92 / 0.87 |
+| pedestal, held against tracked at +FS, LSB (`cdac_settle`) | — | -6.6 / -6.8 | -6.5 / -6.8 | -7.3 / -7.7 | -6.7 / -6.7 |
+| comparator's memory of a long cut-off, LSB (`cdac_settle`) | — (open item) | -0.77 / -0.86 | -0.58 / -0.66 | -0.73 / -0.84 | -1.08 / -1.20 |
+| worst DNL from the CDAC's weights, LSB (`cdac_weights`) | ≤ 0.25 (p) | 0.031 / 0.031 | 0.047 / 0.047 | 0.062 / 0.062 | 0.045 / 0.045 |
+| switch: largest \|Vds\|, V (`bootsw_stress`) | ≤ 1.5 (p) | 1.29 / 1.36 | 1.23 / 1.24 | 1.23 / 1.26 | 1.38 / 1.48 |
+| switch: largest \|Vgs\|, \|Vgd\|, V (`bootsw_stress`) | ≤ 1.65 (p) | 1.32 / 1.35 | 1.25 / 1.25 | 1.24 / 1.26 | 1.45 / 1.47 |
+| switch: on-resistance at vin 1.09 V, Ω (`bootsw_stress`) | — | 127 / 110 | 194 / 158 | 200 / 169 | 110 / 100 |
+| held top-plate droop over 86 ns, LSB (`bootsw_stress`) | ≤ 0.25 (p) | 0.134 / 0.001 | 0.121 / 0.000 | 0.126 / 0.002 | 0.239 / 0.094 |
+| top plates' difference as a track starts, mV (`bootsw_stress`) | ≤ 100 (p) | 0.00941 / 0.0104 | 15.3 / 14.6 | 1.11 / 1.04 | 0.0016 / 0.0011 |
 
-The plot below is from `make conv7` and `python3 doc/plot_conv7.py` (bench conv7, tt, schematic):
-left, the seven codes' errors after the fit; right, the top-plate residue through one conversion,
-with the ±256 MSB step, the ±16 RS step, and the binary steps that follow.
+Single-figure rows at tt: comparator offset σ over 30 fixed-seed mismatch samples (`comp_offset`,
+limit 2 mV) 1.89 mV extracted / 1.58 mV schematic; mid-scale DNL σ over 30 fixed-seed capacitor
+samples (`cdac_weights`, limit 0.25 LSB (p)) 0.099 LSB; SAR logic bench failures and unknown
+outputs after reset (`logic_bench`, Icarus) 0 and 0. The SNDR at 4.9 MHz, −1 dBFS (limit ≥ 55 dB)
+and the model's agreement with conv7 wait for the model (not built yet). The stretch decision time
+(≤ 1.0 ns at the slow corners) is missed on the extracted comparator.
+
+The comparator's memory of a long cut-off (`cdac_settle`'s cmp_memory_lsb) is an open design item:
+after a track longer than the converter's 14.3 ns (a paused clock) the first held sample shifts by
+up to about 1 LSB. The cdac_settle row reads with the comparator's history of every conversion.
+
+
+The plot below is from that `signoff sim signoff/opampfreesar.toml conv7 --corner tt` run (commit
+98387ef, comparator and switches extracted) and `python3 doc/plot_conv7.py RUN_FOLDER`: left, the seven codes' errors after the fit; right, the top-plate residue
+through one conversion, with the ±256 MSB step, the ±16 RS step, and the binary steps that follow.
 
 ![conv7 at tt](doc/conv7.png)
 
-The schematics carry the kit's junction areas and estimated wire loads (the kit's `cparasitic`).
-Rows that are not met, and parts not built yet (the layouts, the model and its SNDR, the logic's
-flow, the planted faults), stand in [`signoff/pending`](signoff/pending).
+### Layouts
+
+The comparator and the bootstrapped switch are drawn, each by one KLayout script on the kit's PCells
+(`layout/comparator.py`, `layout/bootsw.py`; `make` writes `build/gds/CELL.gds`, which is never
+committed). Each has its own configuration of kind analog (`signoff/comparator.toml`,
+`signoff/bootsw.toml`), where signoff runs the kit's DRC decks, LVS (Magic and Netgen) and the
+extraction (capacitance only); in `signoff/opampfreesar.toml` their `layout` keys make every bench
+simulate the extracted netlists. The CDAC stays a schematic with estimated wire loads.
+
+| cell | size | area | extracted wiring | matching and placement |
+|---|---|---|---|---|
+| comparator (preamp + StrongARM + SR) | 55.98 × 160.44 µm | 8981 µm² | 536 fF (all nets, supplies included) | preamp pair ABBA common-centroid (20 devices of 5 µm) with dummies at both ends; rppd loads side by side with dummies; StrongARM input and both cross-coupled pairs mirrored about the cell's axis; each differential pair's wires of equal length with the same neighbours |
+| bootsw (one switch) | 38.96 × 82.90 µm | 3229 µm² | 170 fF | compact rows; the boosted nets g and cbp serve devices at the right end of the rows, under cb; vout's column on the CDAC's side |
+
+Sizes and areas are what the scripts print and signoff's lvs reports (CELL.area_um2); wiring is
+signoff's pex figure (CELL.wiring_fF), from CI's run.
+
+![comparator layout](doc/comparator_layout.png) ![bootsw layout](doc/bootsw_layout.png)
+
+### Crossed corners
+
+Outside CI, `make crossings` runs each block's shortest benches (comp_delay, comp_noise,
+preamp_qin, cdac_weights, bootsw_stress, cdac_settle) at six crossings that the specification's
+ranges allow and the locked corners do not combine: sf and fs (1.2 V, 27 °C), ff at 1.08 V and
+105 °C, ss at 1.32 V and 0 °C, ss with bcs passives (1.08 V, 0 °C) and ff with wcs passives
+(1.32 V, 105 °C), with the drawn blocks extracted. Every row is met at every crossing; the smallest
+margins are hold_droop 0.010 LSB (ff, 1.08 V, 105 °C), bootsw_vds 0.078 V (ss, 1.32 V, 0 °C) and
+decision_time 0.17 ns (ss with bcs passives). The table, with the commit of each run, is in
+[`doc/design_notes.md`](doc/design_notes.md).
+
+### Mismatch of the whole converter
+
+Outside CI, `make conv7-mismatch` runs conv7 at tt over five fixed seeds of the kit's mismatch
+libraries. On the schematics of the first build with the new equalizer (before the blocks were
+drawn) no seed failed: worst error ≤ 0.57 LSB, fitted offsets −1.54 to +0.46 LSB, gain 1.0600 to
+1.0614 (table in the design notes). It was not run again on the drawn blocks.
+
+### Planted faults
+
+Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug; signoff
+applies it to a copy of the project and checks that a passing item then fails:
+- `eq_undersized.patch`: the CDAC's top-plate equalizer back at 2/4 µm (the first build's slip,
+  review R15), caught by the row eq_residue of `bootsw_stress` (184–374 mV left between the plates
+  at tt, ss_cold and ss_hot against 100 mV).
+- `bootsw_cb_plates_swapped.patch`: the switch's boot capacitor drawn with its plates swapped in
+  `layout/bootsw.py`, caught by LVS in `signoff/bootsw.toml`.
+
+Rows that are not met, and parts not built yet (the model and its SNDR, the logic's flow, the model's
+and the logic's planted faults, the datasheet), and one open design item (the comparator's memory of
+a long cut-off, below the table) stand in [`signoff/pending`](signoff/pending), which CI prints.
 
 ## Commands
 
-The main job, the seven conversions at typical on transistors (prints the seven codes, the fitted
-gain and offset, the worst code error and the power):
+The main job, the seven conversions at typical on transistors, comparator and switches extracted
+(prints the seven codes, the fitted gain and offset, the worst code error and the power):
 
     make conv7
 
-(`signoff sim` exits non-zero there while the row model_agreement, which needs the model, is not
-measured; the codes and figures are printed above that line.)
+It takes about 11 minutes on one thread (649 s of CPU at tt with the comparator and switches
+extracted: `/usr/bin/time -v signoff sim signoff/opampfreesar.toml conv7 --corner tt -j 1`). It still exits non-zero: `signoff sim` judges every row
+of the bench, and the row model_agreement has no figure until the model exists (listed in
+`signoff/pending` as main-job-exit); the codes and figures are printed above that line.
 
 The tests (the project's own tests, then `signoff run` on each configuration in `signoff/`, whole):
 
     make check
 
+It took 50 minutes on this project's 8-core machine (one run of `.ci/run` on a clean clone, with an
+empty HOME; the two analog configurations about 14 minutes, the converter's about 32, its planted
+fault about 5). Outside CI: `make crossings` (the crossed
+corners, about 10 minutes on 4 cores) and `make conv7-mismatch` (five seeds at tt, about 16 minutes
+on 4 cores).
+
 Both need the tools of this project's machine: ngspice 45 with d_cosim and Icarus' ivlng, Icarus
-Verilog 13, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command that this project needs and does not contain. `.ci/run` installs the Python
+Verilog 13, Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`) for the layout
+scripts, Magic and Netgen (through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command that this project needs and does not contain. `.ci/run` installs the Python
 packages and checks for the rest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -90,10 +171,12 @@ off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | path | what |
 |---|---|
 | `spice/` | one block a file: `bootsw`, `cdac` (generated by `gen_cdac.py`), `preamp`, `latch`, `comparator`, the d_cosim logic `sar_logic`, and the top `sar_adc` |
+| `layout/` | the KLayout scripts of the drawn cells, `comparator.py` and `bootsw.py` |
 | `rtl/` | `sar_logic.sv` (the SAR sequence, RS and output code) and its d_cosim wrapper `sar_cosim.sv` |
 | `benches/` | ngspice decks named after the figures they print, and their measurement scripts |
 | `model/` | the SAR algorithm with RS on measured CDAC weights (used by the DNL measurement; the SNDR model is not built yet) |
 | `char/` | the sizing sweeps and their tables (generated by `char/*.py`, committed) |
-| `signoff/` | the configuration, the locked limits (a copy, never edited) and the pending list |
-| `tests/` | tests of the measurements, the logic (Icarus) and the d_cosim link; `cases/` inputs written here |
+| `signoff/` | the configurations (the converter, kind models; the comparator and the switch, kind analog), the locked limits (copies, never edited) and the pending list |
+| `crossings/` | the crossed corners' configuration (outside CI) and the script that tabulates their runs |
+| `tests/` | tests of the measurements, the logic (Icarus) and the d_cosim link; `cases/` inputs written here; `faults/` the planted faults (patches applied to a copy by signoff) |
 | `doc/` | `design_review.rst` (the plan's review and what covers each finding), `design_notes.md` (failures met and their fixes) |
