@@ -153,7 +153,7 @@ The tests (the project's own tests, then `signoff run` on each configuration in 
 
     make check
 
-It took 50 minutes on this project's 8-core machine (one run of `.ci/run` on a clean clone, with an
+It took 49 minutes on this project's 8-core machine (one run of `.ci/run` on a clean clone, with an
 empty HOME; the two analog configurations about 14 minutes, the converter's about 32, its planted
 fault about 5). Outside CI: `make crossings` (the crossed
 corners, about 10 minutes on 4 cores) and `make conv7-mismatch` (five seeds at tt, about 16 minutes
