@@ -1,22 +1,10 @@
-* sar_logic -- the SAR logic (rtl/sar_logic.sv) in ngspice: d_cosim running Icarus through ivlng,
-* with its bridges. Needs the parameter vdd (every run defines it) and build/sar_logic.vvp
-* (`make build/sar_logic.vvp`, from rtl/sar_logic.sv and its wrapper rtl/sar_cosim.sv).
-*
-* Timing, CLK falling through vdd/2 to an output crossing vdd/2:
-*   adc_bridge 1 ps + d_cosim delay 0.5 ns (the routed block's clock-to-output budget at the slow
-*   corner) + half of the 50 ps output edge = 0.526 ns. The delay is d_cosim's, not a Verilog delay:
-*   Icarus then never runs ahead of ngspice's accepted time (see rtl/sar_cosim.sv).
-* Inputs: one threshold each at vdd/2 (in_low = in_high), so a comparator level left between the
-* rails by an unresolved decision still gives a defined bit. Outputs: 0 / vdd with 50 ps edges;
-* each drives a transistor inverter in the receiving block (no capacitor or switch gate here).
-* Every bridge's delay and edge is set: XSPICE's defaults (1 ns) are never used.
-* d_cosim pin order: the wrapper's vectors, MSB first: inputs {rst_n, cmp, clk}, outputs
-* {eoc, dout[9:0], ctl[35:0], eq, track}. ctl layout: see rtl/sar_logic.sv.
-* Before the first output change (0.5 ns into a run) d_cosim holds every output at 0; a run starts
-* with rst_n low, which puts the outputs in the reset state 0.5 ns after t = 0.
-* A vvp file that cannot be loaded leaves every output at 0 without an ngspice error: a bench must
-* check that track toggles.
-* $ROOT is replaced with the project's root by signoff; a plain run substitutes it in a copy.
+* sar_logic: the SAR logic (rtl/sar_logic.sv) in ngspice, d_cosim running Icarus, with its bridges.
+* Needs .param vdd and build/sar_logic.vvp (make build/sar_logic.vvp); signoff replaces $ROOT.
+* The logic's clk_cmp has no pin here: the clock tree is ideal in simulation, so the comparator
+* takes CLK as the logic does. The routed block balances clk_cmp with its registers, and d_cosim's
+* 0.5 ns delay below is the clock-to-output that the flow holds against clk_cmp's edge (doc/logic.md).
+* Hazards: a vvp file that cannot be loaded leaves every output at 0 with no ngspice error (a bench
+* checks that track toggles); every output is 0 until 0.5 ns (runs start with rst_n low).
 
 .subckt sar_logic clk rst_n cmp track eq
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15 ctl16
@@ -25,12 +13,12 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 + eoc
 
-* analog -> digital: one threshold at vdd/2, 1 ps (the smallest event delay; not a default)
+* analog -> digital: one threshold at vdd/2, so an unresolved decision still gives a bit; 1 ps
 ain [rst_n cmp clk] [d_rst_n d_cmp d_clk] sar_logic_in
 .model sar_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-* the logic: Icarus through ivlng; sim_args[0] is the compiled vvp file (loaded by ivlng's libvvp);
-* delay = 0.5 ns: the routed block's CLK-fall to output time (d_cosim's default would be 1 ns)
+* logic: inputs {rst_n, cmp, clk}, outputs {eoc, dout, ctl, eq, track}, MSB first
+* delay 0.5 ns, not in Icarus: a delay there runs it ahead of ngspice's accepted time
 alogic [d_rst_n d_cmp d_clk]
 + [d_eoc d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_ctl35
 + d_ctl34 d_ctl33 d_ctl32 d_ctl31 d_ctl30 d_ctl29 d_ctl28 d_ctl27 d_ctl26 d_ctl25 d_ctl24 d_ctl23
@@ -39,9 +27,8 @@ alogic [d_rst_n d_cmp d_clk]
 + sar_logic_cosim
 .model sar_logic_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/sar_logic.vvp"] delay=0.5n)
 
-* digital -> analog: 0 / vdd, 50 ps edges (the routed block's output edge), no capacitor on it;
-* out_undef (never seen after reset) and input_load (an event-side figure, no analog load) are set
-* so that no default is left
+* digital -> analog: 0 / vdd, 50 ps edges, each into an inverter of the receiving block
+* every XSPICE default (1 ns delays and edges) is overridden
 aout
 + [d_eoc d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_ctl35
 + d_ctl34 d_ctl33 d_ctl32 d_ctl31 d_ctl30 d_ctl29 d_ctl28 d_ctl27 d_ctl26 d_ctl25 d_ctl24 d_ctl23

@@ -2,7 +2,8 @@
 
 1. The Icarus bench tests/logic/tb_sar_logic.sv passes (no failure, no unknown output), and it
    reports a planted wrong expectation (+perturb_expected, which moves the expected code, not the
-   design) as a failure of every code check.
+   design) as a failure of every code check, and a clk_cmp that is not clk (the tree is ideal in
+   simulation) as a failure at every clock edge. With +vcd it writes the flow's power workload.
 2. A d_cosim smoke run in ngspice (tests/cases/cosim_smoke.sp): track high for 2 of 14 clocks,
    every output 0.5 ns (+-0.1 ns) after CLK's falling edge, and a fixed cmp pattern giving the
    codes 707, 316 and 1023 on dout's pins. The vvp file is built by the Makefile's rule in a
@@ -52,7 +53,7 @@ def figures(text, required):
 BENCH_FIGURES = ["checks", "conversions", "expected_misses", "unknown_outputs", "failures"]
 
 
-def run_bench(tmp_path, *plusargs, sources=None):
+def run_bench(tmp_path, *plusargs, sources=None, required=BENCH_FIGURES):
     """Compile and run the bench; returns (exit code, output, figures)."""
     sources = RTL + [BENCH] if sources is None else sources
     vvp_file = tmp_path / "tb_sar_logic.vvp"
@@ -65,7 +66,7 @@ def run_bench(tmp_path, *plusargs, sources=None):
     run = subprocess.run([tool("vvp"), "-n", str(vvp_file)] + list(plusargs),
                          capture_output=True, text=True, timeout=600, cwd=tmp_path)
     out = run.stdout + run.stderr
-    return run.returncode, out, figures(out, BENCH_FIGURES)
+    return run.returncode, out, figures(out, required)
 
 
 def test_bench_passes(tmp_path):
@@ -88,6 +89,31 @@ def test_bench_reports_planted_expectation(tmp_path):
     assert rc != 0
     assert f["failures"] == f["conversions"] - f["expected_misses"] == 6830
     assert f["unknown_outputs"] == 0
+
+
+def test_bench_reports_a_wrong_clk_cmp(tmp_path):
+    # clk_cmp inverted: the comparator would evaluate on the logic's edge; every clk_cmp check fails
+    rtl = RTL[0].read_text()
+    assert "assign clk_cmp = clk;" in rtl
+    bad = tmp_path / "sar_logic.sv"
+    bad.write_text(rtl.replace("assign clk_cmp = clk;", "assign clk_cmp = ~clk;"))
+    rc, out, f = run_bench(tmp_path, sources=[bad, RTL[1], BENCH])
+    assert rc != 0
+    assert f["failures"] > 2 * 6831 * 14 * 0.9, out[-2000:]   # two edges a clock
+    assert "clk_cmp = 0 with clk = 0" not in out
+    assert "clk_cmp = 1 with clk = 0" in out
+
+
+def test_bench_writes_the_workload(tmp_path):
+    # +vcd: the flow's power workload, the logic over the 1000 random conversions, then a stop
+    vcd = tmp_path / "w.vcd"
+    rc, out, f = run_bench(tmp_path, f"+vcd={vcd}", required=["failures", "vcd_conversions"])
+    assert rc == 0, out[-2000:]
+    assert f["failures"] == 0 and f["vcd_conversions"] == 1000
+    head = vcd.read_text()[:20000]
+    for port in ["clk", "clk_cmp", "cmp", "rst_n", "ctl", "track", "eq", "dout", "eoc"]:
+        assert f" {port} " in head, port
+    assert "$scope module dut $end" in head
 
 
 def test_bench_fails_without_the_design(tmp_path):

@@ -20,7 +20,9 @@
 // logic's (the 0.5 ns clock-to-output is d_cosim's delay; tests/test_logic.py measures it in ngspice).
 //
 // Plusargs: +perturb_expected=N adds N to every expected code (a planted wrong expectation that
-// must be reported). Prints "failures = N", "unknown_outputs = N" and exits non-zero on a failure.
+// must be reported); +vcd=FILE dumps the logic over the 1000 random conversions and stops there
+// (the flow's power workload). Prints "failures = N", "unknown_outputs = N" and exits non-zero on
+// a failure.
 `timescale 1ns / 1ps
 
 module tb_sar_logic;
@@ -34,11 +36,11 @@ module tb_sar_logic;
 
   // ---------------------------------------------------------------- DUT and wrapper
   logic        clk = 1'b0, rst_n = 1'b1, cmp = 1'b0;  // rst_n falls at 0.2 ns (power-up reset)
-  logic        track, eq, eoc;
+  logic        clk_cmp, track, eq, eoc;
   logic [35:0] ctl;
   logic [9:0]  dout;
 
-  sar_logic dut (.clk, .rst_n, .cmp, .track, .eq, .ctl, .dout, .eoc);
+  sar_logic dut (.clk, .rst_n, .cmp, .clk_cmp, .track, .eq, .ctl, .dout, .eoc);
 
   logic [16:0] w_hi;
   logic [31:0] w_lo;
@@ -49,6 +51,7 @@ module tb_sar_logic;
   // ---------------------------------------------------------------- bookkeeping
   int failures = 0, checks = 0, unknown_outputs = 0, expected_misses = 0;
   int perturb = 0;
+  string vcd_file = "";
 
   task automatic fail(input string what);
     failures++;
@@ -135,6 +138,12 @@ module tb_sar_logic;
   always @(negedge rst_n) begin
     seq_on  = 1'b0;
     f0_edge = -1000;
+  end
+
+  // clk_cmp is clk (the tree is ideal here), in reset too.
+  always @(clk) begin
+    #1ps;
+    if ($realtime > 1ns) `CHECK(clk_cmp === clk, $sformatf("clk_cmp = %b with clk = %b", clk_cmp, clk));
   end
 
   // Outputs change only at falling edges (reset assertion aside).
@@ -247,6 +256,7 @@ module tb_sar_logic;
     int code, want, n0;
     realtime t_rel;
     if (!$value$plusargs("perturb_expected=%d", perturb)) perturb = 0;
+    if (!$value$plusargs("vcd=%s", vcd_file)) vcd_file = "";
 
     // ---- reset at power-up: rst_n falls at 0.2 ns while the clock runs
     #0.2ns rst_n = 1'b0;
@@ -288,8 +298,19 @@ module tb_sar_logic;
       conv_check(real'(i), 0, 0, 0, 0, "edge");
       conv_check(real'(i) + 1.0 / 64, 0, 0, 0, 0, "edge");
     end
-    // random inputs with fractional parts
+    // random inputs with fractional parts; with +vcd=FILE, the logic's ports and registers over
+    // these conversions are the flow's power workload, and the run stops after them
+    if (vcd_file != "") begin
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+    end
     repeat (1000) conv_check(rnd(-540 * 64, 540 * 64), 0, 0, 0, 0, "random");
+    if (vcd_file != "") begin
+      $display("vcd_conversions = 1000");
+      $display("failures = %0d", failures);
+      if (failures != 0) $fatal(1, "sar_logic bench: %0d failures", failures);
+      $finish;
+    end
     $display("ideal: %0d conversions, %0d exact, worst |error| %0d", n_conv, exact, max_abs_err);
 
     // ---- early-decision errors, up to 12 LSB, must be corrected (within 1 LSB)
