@@ -1,0 +1,88 @@
+# SAR logic
+
+`rtl/sar_logic.sv`: the sequencer, the decision registers and the RS code correction. Ports:
+`clk rst_n cmp -> clk_cmp track eq ctl[35:0] dout[9:0] eoc`.
+
+## Sequence
+
+The comparator evaluates on each rising edge of its clock `clk_cmp` and holds its decision in an SR
+latch. The logic works on the falling edge of `clk` only: it captures `cmp` there and changes all
+its outputs there. One conversion is 14 clocks (100 ns at 140 MHz), falling edges F0 to F13:
+
+| edge | action |
+|---|---|
+| F0 | track = 1, eq = 0, eoc = 0; bottom plates in the start state |
+| F2 | track = 0 (sampling instant) |
+| F3 | capture D9 (MSB), the ±256 step (split bit k = 0) |
+| F4 | capture D_RS, the ±16 RS step (one side's RS capacitor GND → VREF) |
+| F5…F11 | capture D8…D2, the ±128…±2 steps (split bits k = 1…7) |
+| F12 | capture D1, the ±1 step (one side's LSB unit VREF → GND) |
+| F13 | capture D0 (no step); dout = clamp({D9..D0} + 32·D_RS − 16, 0, 1023), eoc = 1, bottom plates back to the start state, eq = 1 (switches still off) |
+
+F14 is the next conversion's F0; dout holds until the next F13. After the MSB step the weights left
+are 16 + 128 + … + 1 + ½ = 271.5 LSB, so an MSB or RS decision wrong by up to 15.5 LSB is taken back
+by the later bits; the −16 removes the known shift of the RS pair's ground start.
+
+Reset (rst_n low) acts at once: track = 0, eq = 1, ctl in the start state, dout = 0, eoc = 0. The
+first falling edge after its release is F0. It must be released away from a falling edge
+(recovery and removal); the benches release it a quarter period after a rising edge.
+
+## ctl layout
+
+`cmp` = 1 means TOPP > TOPN (a positive residue). ctl = 1 puts a bottom plate at VREF, 0 at ground.
+Offset o = 0 for the P side, 18 for the N side:
+
+| bit | capacitor | start | step |
+|---|---|---|---|
+| ctl[o+2k] | half "a" of split bit k (k = 0: 128 units … k = 7: 1 unit) | VREF | can only fall |
+| ctl[o+2k+1] | half "b" of split bit k | GND | can only rise |
+| ctl[o+16] | LSB unit, 1 Cu | VREF | after D1 |
+| ctl[o+17] | RS capacitor, 16 Cu | GND (both sides) | after D_RS |
+
+Steps, after decision D:
+- split bit k: D = 1: P a-half 1 → 0 and N b-half 0 → 1 (the residue falls by 2^(8−k) LSB);
+  D = 0: P b-half 0 → 1 and N a-half 1 → 0 (it rises by as much);
+- LSB: D1 = 1: P LSB unit 1 → 0 (falls by 1); D1 = 0: N LSB unit 1 → 0 (rises by 1);
+- RS: D_RS = 1: N RS 0 → 1 (falls by 16); D_RS = 0: P RS 0 → 1 (rises by 16).
+
+## Timing: clk_cmp and the 0.5 ns
+
+Each step has T/2 − 0.5 ns = 3.07 ns to settle before the next compare: the logic's outputs change
+at most 0.5 ns after the comparator's clock edge. The routed clock tree takes about 0.6 ns at the
+slow corner, so this holds only against a clock that has passed through the same tree (review R18).
+`clk_cmp` is that clock: in RTL it is `clk` itself, and the flow balances its port with the
+registers' clock pins once the tree is built. The comparator takes `clk_cmp`.
+
+In simulation the tree is ideal: the comparator and d_cosim both take CLK (`spice/sar_logic.spice`
+has no clk_cmp pin), and d_cosim's 0.5 ns delay stands for the routed clock-to-output. From CLK's
+falling edge through vdd/2 to an output's vdd/2 crossing: adc_bridge 1 ps + d_cosim 0.5 ns + half of
+the 50 ps output edge = 0.526 ns (`tests/test_logic.py` measures 0.4–0.6 ns).
+
+## The flow (`flow/`, bench `logic_flow`)
+
+`flow/logic_flow.sh` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, CORNERS = slow
+fast, the platform's Liberty) on `rtl/sar_logic.sv` at 140 MHz with `flow/config.mk`, then times
+the routed block (6_final.odb with its SPEF) at slow and at fast, each in an OpenROAD session of its
+own, and takes the power at typical. The work folder is `$SIGNOFF_DIR/orfs` (or
+`build/logic_flow/orfs`); `make flow` runs it by hand.
+
+Constraints (`flow/sar_logic.sdc`): clk at 7.143 ns, 5 % derate early and late. Once the tree is
+built, clk_cmp is a generated clock on its port; ctl, track and eq carry an output delay of
+3.071 ns (−1.5 ns for hold: they hold until the decision) against it, and cmp arrives 1.5 ns after
+its rising edge (the decision-time limit). Loads are the input inverters of the receiving blocks.
+
+Steps the flow adds (`flow/pre_cts.tcl`, `flow/post_cts.tcl`, `flow/balance.tcl`):
+1. Before the tree, the buffer that `buffer_ports` put before clk_cmp is marked as netlist: as a
+   timing buffer the tree builder skips the whole clock net (CTS-0105) and builds no tree.
+2. After the tree: the SDC again (with the generated clock); the port buffers in front of ctl,
+   track and eq removed (0.13 ns of the 0.5 ns at slow); then buffers inserted before clk_cmp's port
+   until its rising edge lies within 0.03 ns of the registers' mean clock-pin latency at slow, the
+   cells of the chain chosen together for the smallest skew; then the stock timing repair.
+3. The skew is read where clk's edge leaves the chain (the generated clock's latency at the port
+   mixes the corners in the flow's two-corner session); the sign-off sessions read it at the port.
+
+Figures (`flow/flow_figures.py`): setup_slack_ns (slow), hold_slack_ns (fast), route_violations
+(last DRT-0199 count), clk_to_out_ns (0.5 ns minus the worst slack of ctl, track and eq at slow:
+the latest output after clk_cmp's edge as timed, derates included), clk_cmp_skew_ns (slow; also at
+fast), logic_power_uw (typical Liberty, 1.2 V, 25 °C, activity from the logic bench's 1000 random
+conversions as a VCD, `+vcd=FILE`).
