@@ -74,9 +74,19 @@ build/crossings/%.log:
 	-signoff sim $(CROSS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 -j 1 \
 	  --out build/crossings/$* > $@ 2>&1
 
+# The logic's stock flow by hand (the bench logic_flow runs the same script; ORFS on two cores).
+flow:
+	flow/logic_flow.sh
+
+# The input capacitance behind the loads of flow/sar_logic.sdc (the kit's .spiceinit, one thread).
+flow-loads:
+	mkdir -p build/flow-loads
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/flow-loads/
+	cd build/flow-loads && PDK=ihp-sg13g2 ngspice -b ../../flow/inv_cin.sp | grep '^cin_'
+
 # The README's test command: the project's own tests, then signoff on each configuration, whole.
 check: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
-.PHONY: all tables conv7 conv7-mismatch crossings check
+.PHONY: all tables conv7 conv7-mismatch crossings check flow flow-loads
