@@ -680,3 +680,43 @@ short t_int (0.073 ns) is the pessimistic side of this estimate.
   is in the comparator: keep the tail current flowing while tracking, steered to VDD by a second
   switch, so that the mirror's drain and the IBIAS node do not move. Not made in this step (it
   changes the drawn cell); listed in signoff/pending.
+
+## Logic flow
+
+flow/logic_flow.sh (bench `logic_flow`): ORFS on rtl/sar_logic.sv, ihp-sg13g2, 140 MHz, CORNERS slow
+fast, 5 % derate; clk_cmp balanced after the tree (review R18). Failures met on the way:
+
+- yosys stopped in ABC: "mkdtemp failed". Cause: TMPDIR pointed at a folder of the work tree that
+  did not exist yet. Fix: the script makes `$work/tmp` before the flow.
+- The SDC did not read ("47 extra characters after close-brace"). Cause: port names built with
+  escaped brackets inside `"..."` in a loop. Fix: `[format {ctl[%d]} $i]`.
+- No clock tree at all: CTS-0105 "Net clk already has clock buffer output3. Skipping..." and 0
+  clock nets; every register hung on the clock port. Cause: `buffer_ports` puts a buffer of source
+  TIMING before clk_cmp, on the clock net, and the tree builder takes that for an existing tree.
+  Fix: flow/pre_cts.tcl marks that buffer as netlist; it is then a sink of its own short branch.
+- At the tree's estimates the step outputs missed by 0.15-0.16 ns at slow (clock-to-output 0.49 ns:
+  flip-flop 0.30, the inverter of a set-type bit 0.06, the port buffer 0.13). Fix: post_cts.tcl
+  removes the port buffers before ctl, track and eq (the receiving inverters are 1.2-18 fF).
+- `remove_buffers $list` removed every buffer of the design (146, clock port buffer included).
+  Cause: it takes instance names as separate words; one list word matched nothing ("instance
+  'output32 output31 ...' not found") and an empty set means all. Fix: `remove_buffers {*}$list`,
+  and an error if the list is empty.
+- After balancing to -0.005 ns in the flow, the routed block's clk_cmp was 0.22 ns late at slow
+  (separate session). Cause: in the flow's session with both corners loaded, the generated clock's
+  latency at the port is one value for both (the port printed 0.58 ns at slow and at fast, where
+  clk's edge at the driving pin was 0.80 and 0.33 ns); the balance was judged on the wrong corner.
+  Fix: the balance reads clk's edge at the pin that drives the port, right in any session, and the
+  sign-off sessions read the generated clock at the port with one corner loaded.
+
+Result, `signoff sim signoff/opampfreesar.toml logic_flow --corner tt -j 1` at commit 65c4179
+(routed, SPEF of 6_final; slow = sg13g2 slow 1.08 V 125 °C, fast = 1.32 V −40 °C Liberty):
+setup slack 0.060 ns at slow (0.310 at fast), hold slack 0.177 ns at fast (0.419 at slow), 0
+routing violations (the last DRT-0199), 63 registers, 6624 µm² at 51 % utilisation. clk_cmp: 0.116
+ns early after the tree (at the flow's estimates); one sg13g2_buf_16 before its port left
+-0.009 ns in the flow, and the routed block reads -0.007 ns at slow and -0.007 ns at fast. The
+worst setup path is a step output: 0.440 ns from clk_cmp's edge to ctl[2] at slow, derates
+included, so the 0.5 ns of d_cosim and the model holds with 0.060 ns to spare (R18); a clk_cmp late
+by 0.06 ns, or an output 0.06 ns slower, turns logic_setup_slack negative. Power at typical
+(1.2 V, 25 °C Liberty) from the logic bench's 1000 random conversions: 1.12 mW, of which the clock
+tree 0.44 mW and the flip-flops' internal power 0.58 mW: more than the analog part (0.30 mW at tt).
+Run time 3.3 min of wall clock (ORFS on two cores, then three OpenROAD sessions).
