@@ -1,28 +1,10 @@
-// tb_sar_logic -- self-checking Icarus bench of sar_logic (and of its d_cosim wrapper's timing).
+// tb_sar_logic: self-checking Icarus bench of sar_logic and its d_cosim wrapper.
 //
-// Models, independent of the design's internals:
-//   CDAC    residue = vin_s + Q(ctl P side) - Q(ctl N side), in LSB, where Q sums w_i * (ctl_i -
-//           start_i) over one side's capacitors (split halves 128 >> k, LSB unit 1, RS 16) and vin_s
-//           is the differential input held when track falls. One LSB is one code.
-//   compare cmp <= (residue seen > 0) on each rising edge; the residue seen is the residue plus an
-//           injected early-decision error at the MSB compare (1st after sampling) and the RS compare
-//           (2nd). Outside the eleven compares of a conversion cmp is random: the logic must not
-//           use it there.
-// Expected code, from the code formula {D9..D0} + 32*D_RS - 16 of a converged search (final residue
-// in (-1, 1], D0 = residue > 0): DOUT = ceil(vin) + 511, clamped to 0..1023. Code k covers
-// vin in (k - 512, k - 511], centred on k - 511.5; vin = 0 gives 511, vin = 1/64 gives 512.
-//
-// Sections: reset (unknown outputs, reset values, first edge after release is F0); ideal sweep of
-// -540..+540 LSB (exact codes); early-decision errors of up to 12 LSB at the MSB and RS compares
-// (codes within 1 LSB); one error of 20 LSB, beyond the redundancy, listed as an expected miss that
-// must be missed; reset in mid-conversion. Throughout: the 14-clock sequence edge by edge, outputs
-// changing only at falling edges, no unknown output, and the wrapper's outputs equal to the
-// logic's (the 0.5 ns clock-to-output is d_cosim's delay; tests/test_logic.py measures it in ngspice).
-//
-// Plusargs: +perturb_expected=N adds N to every expected code (a planted wrong expectation that
-// must be reported); +vcd=FILE dumps the logic over the 1000 random conversions and stops there
-// (the flow's power workload). Prints "failures = N", "unknown_outputs = N" and exits non-zero on
-// a failure.
+// A CDAC and comparator model independent of the design's internals feeds cmp, with early-decision
+// errors injected at the MSB and RS compares, and each code is checked against ceil(vin) + 511,
+// clamped. Throughout, the 14-clock sequence is checked edge by edge, with no unknown output and
+// clk_cmp equal to clk. Models, sections and plusargs: doc/logic.md. Prints "failures = N" and
+// "unknown_outputs = N" and exits non-zero on a failure.
 `timescale 1ns / 1ps
 
 module tb_sar_logic;

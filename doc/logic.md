@@ -45,6 +45,31 @@ Steps, after decision D:
 - LSB: D1 = 1: P LSB unit 1 → 0 (falls by 1); D1 = 0: N LSB unit 1 → 0 (rises by 1);
 - RS: D_RS = 1: N RS 0 → 1 (falls by 16); D_RS = 0: P RS 0 → 1 (rises by 16).
 
+## Bench (`tests/logic/tb_sar_logic.sv`, bench `logic_bench`)
+
+Models, independent of the design's internals:
+- CDAC: residue = vin_s + Q(ctl P side) − Q(ctl N side), in LSB, where Q sums w_i·(ctl_i − start_i)
+  over one side's capacitors (split halves 128 >> k, LSB unit 1, RS 16) and vin_s is the
+  differential input held when track falls. One LSB is one code.
+- comparator: cmp <= (residue seen > 0) on each rising edge; the residue seen is the residue plus
+  an injected early-decision error at the MSB compare (first after sampling) and the RS compare
+  (second). Outside the eleven compares of a conversion cmp is random: the logic must not use it.
+
+Expected code, from {D9..D0} + 32·D_RS − 16 of a converged search (final residue in (−1, 1],
+D0 = residue > 0): DOUT = ceil(vin) + 511, clamped to 0…1023. Code k covers vin in (k − 512,
+k − 511], centred on k − 511.5; vin = 0 gives 511, vin = 1/64 gives 512.
+
+Sections: reset (unknown outputs, reset values, the first edge after release is F0); the ideal
+sweep of −540…+540 LSB, every code edge and 1000 random inputs (exact codes); early-decision errors
+of up to 12 LSB at the MSB and RS compares (codes within 1 LSB); one error of 20 LSB, beyond the
+redundancy, an expected miss that must be missed; reset in mid-conversion. Throughout: the 14-clock
+sequence edge by edge, outputs changing only at falling edges, no unknown output, clk_cmp equal to
+clk, and the wrapper's outputs equal to the logic's.
+
+Plusargs: `+perturb_expected=N` adds N to every expected code (a planted wrong expectation that
+must be reported); `+vcd=FILE` dumps the logic over the 1000 random conversions and stops there
+(the flow's power workload).
+
 ## Timing: clk_cmp and the 0.5 ns
 
 Each step has T/2 − 0.5 ns = 3.07 ns to settle before the next compare: the logic's outputs change
