@@ -78,6 +78,10 @@ build/crossings/%.log:
 flow:
 	flow/logic_flow.sh
 
+# The routed logic's picture (generated, committed), from the last `make flow`.
+doc/sar_logic_layout.png: doc/plot_logic_layout.py
+	$(PYTHON_EXE) doc/plot_logic_layout.py build/logic_flow/orfs/results/ihp-sg13g2/sar_logic/base/6_final.gds $@
+
 # The input capacitance behind the loads of flow/sar_logic.sdc (the kit's .spiceinit, one thread).
 flow-loads:
 	mkdir -p build/flow-loads

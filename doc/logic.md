@@ -111,3 +111,29 @@ Figures (`flow/flow_figures.py`): setup_slack_ns (slow), hold_slack_ns (fast), r
 the latest output after clk_cmp's edge as timed, derates included), clk_cmp_skew_ns (slow; also at
 fast), logic_power_uw (typical Liberty, 1.2 V, 25 °C, activity from the logic bench's 1000 random
 conversions as a VCD, `+vcd=FILE`).
+
+## Results
+
+One run of `signoff sim signoff/opampfreesar.toml logic_flow --corner tt -j 1` at commit 65c4179
+(routed block, SPEF of 6_final; slow: the platform's sg13g2 Liberty at 1.08 V, 125 °C; fast: 1.32 V,
+−40 °C; typical: 1.2 V, 25 °C):
+
+| figure | value | limit |
+|---|---|---|
+| setup slack at slow, 5 % derate (setup_slack_ns) | 0.060 ns | ≥ 0 |
+| hold slack at fast, 5 % derate (hold_slack_ns) | 0.177 ns | ≥ 0 |
+| routing violations, last DRT-0199 (route_violations) | 0 | 0 |
+| setup slack at fast / hold slack at slow | 0.310 / 0.419 ns | — |
+| clk_cmp's edge to the latest of ctl, track, eq at slow (clk_to_out_ns) | 0.440 ns | 0.5 ns (the SDC's budget) |
+| clk_cmp against the registers' mean clock-pin latency, slow / fast (clk_cmp_skew_ns) | −0.007 / −0.007 ns | ±0.03 ns (balance) |
+| power at typical, the bench's 1000 random conversions (logic_power_uw) | 1116 µW | — |
+| registers; core area | 63; 6624 µm² at 51 % | — |
+| run time (wall clock, ORFS on two cores) | 3.3 min | — |
+
+The worst setup path is the step output: ctl[2], 0.060 ns inside the 0.5 ns that d_cosim and the
+model assume. Of the power, the clock tree takes 0.44 mW and the flip-flops' internal power 0.58 mW.
+
+![routed sar_logic](sar_logic_layout.png)
+
+The picture: `make doc/sar_logic_layout.png` on that run's 6_final.gds (152.9 × 152.9 µm with the
+power ring).
