@@ -135,5 +135,6 @@ model assume. Of the power, the clock tree takes 0.44 mW and the flip-flops' int
 
 ![routed sar_logic](sar_logic_layout.png)
 
-The picture: `make doc/sar_logic_layout.png` on that run's 6_final.gds (152.9 × 152.9 µm with the
-power ring).
+The picture: `$PYTHON_EXE doc/plot_logic_layout.py GDS doc/sar_logic_layout.png` on that run's
+6_final.gds (152.9 × 152.9 µm with the power ring); `make doc/sar_logic_layout.png` does the same
+after `make flow`.
