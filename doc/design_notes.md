@@ -720,3 +720,8 @@ by 0.06 ns, or an output 0.06 ns slower, turns logic_setup_slack negative. Power
 (1.2 V, 25 °C Liberty) from the logic bench's 1000 random conversions: 1.12 mW, of which the clock
 tree 0.44 mW and the flip-flops' internal power 0.58 mW: more than the analog part (0.30 mW at tt).
 Run time 3.3 min of wall clock (ORFS on two cores, then three OpenROAD sessions).
+- Sensitivity, not a row: the SDC's loads are the receiving inverters' gates only (1.2-18 fF);
+  the wires between the logic and the CDAC, switches and comparator are not drawn yet. Timing the
+  same routed block at slow (flow/timing.tcl with each step output's load raised) gave setup slack
+  0.037 / 0.013 / -0.038 ns for 10 / 20 / 40 fF more on every ctl, track and eq: about 2.4 ps a
+  fF, so the top level must keep those wires under about 25 fF, or the flow must see them.
