@@ -1,5 +1,4 @@
-* comparator: preamp + latch of opampfreesar (the drawn cell; each block keeps its own file).
-* q = 1 (qb = 0) when inp > inn at CLK's rising edge; TRACK high cuts the preamp off.
+* comparator: preamp + latch of opampfreesar (the drawn cell)
 .include preamp.spice
 .include latch.spice
 .subckt comparator inp inn clk ibias track q qb vdd vss

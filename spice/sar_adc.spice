@@ -1,8 +1,7 @@
-* sar_adc: opampfreesar, the whole converter (included by the benches; its blocks are the leaf cells).
-* Two bootstrapped switches sample VINP/VINN onto the CDAC's top plates; the comparator (preamp +
-* StrongARM) compares TOPP with TOPN on each rising edge of CLK; the SAR logic (SystemVerilog in
-* d_cosim, with its bridges) takes each decision on the falling edge and drives TRACK, EQ and the
-* 36 bottom-plate controls; DOUT and EOC are registered at the end of each 14-clock conversion.
+* sar_adc: opampfreesar, the whole converter (included by the benches)
+* Two bootstrapped switches sample VINP/VINN onto the CDAC's top plates, the comparator compares
+* them on each rising edge of CLK, and the SAR logic (d_cosim) steps the bottom plates on the falling
+* edges. DOUT and EOC are registered at the end of each 14-clock conversion (doc/datasheet.md).
 .include bootsw.spice
 .include cdac.spice
 .include comparator.spice
@@ -15,7 +14,7 @@ xdac topp topn ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl
 + ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 ctl30 ctl31 ctl32 ctl33 ctl34 ctl35
 + eq vref vdda vssa cdac
 xcmp topp topn clk ibias track cmp cmpb vdda vssa comparator
-* estimated wiring from the comparator's outputs to the logic's input pin (and its pin capacitance)
+* estimated wiring to the logic's pin
 xwcmp cmp vssa cparasitic c=5f
 xwcmpb cmpb vssa cparasitic c=5f
 xlog clk rst_n cmp track eq ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15

@@ -1,0 +1,184 @@
+# Circuits of opampfreesar: operation and sizing
+
+How each analog block works and why its devices have their sizes, at more length than the short
+reasons beside the devices in `spice/`. Tables cited are in `char/tables/` (`gmid_*`, `ron_*`,
+`inv_delay_*` from `char/sweep.py`; `boot_ron_nmos_*` from `char/boot_ron.py`). Figures name their
+bench and corner; "drawn" means the extracted layout, as in `signoff/opampfreesar.toml`. Failures
+met on the way are in [design_notes.md](design_notes.md).
+
+## bootsw (`spice/bootsw.spice`)
+
+### Operation
+- track high = switch on (vout follows vin); track falls at the sampling instant.
+- The boot capacitor cb is charged to VDD while holding (cbp = VDD, cbn = 0) and placed across gate
+  and source while tracking (cbn = vin, g = cbp = vin + Vb).
+- The gate is driven by a latch that floats on cb: mp/mx (g = NOT p) and mr/mpn (p = NOT g), both
+  between the rails cbp and cbn, so no latch device sees more than Vb. The kick capacitor ck flips
+  the latch from the clock node k: k falls at turn-on (p kicked down, mp lifts g), k rises at
+  turn-off (p kicked up to cbp, mx takes g down to cbn).
+- The turn-off is vin-referred: g falls from vin + Vb to cbn = vin, held there by the transmission
+  gate mbn/mbp, and only the late hold signal hl then grounds cbn (and with it g). No device returns
+  g from vin + Vb to ground directly, which in an Abo-Gray cell puts vin + Vth (static) and about
+  2 V (turn-off) across the discharge cascode. Stress limits: |Vds| ≤ 1.5 V, |Vgs|, |Vgd| ≤ 1.65 V
+  (`bootsw_stress`).
+- Power-up: mc charges cbp with g = 0 (the discharged state) and needs no boosted node; md clamps g
+  to 0 while holding, which sets the latch's state; mq1/mq2 tie p to cbp while holding, so that this
+  hold state is the only one (`bootsw_stuck` starts the cell in the other one).
+- Clock chain: track → tb (small inverter, the logic's bridge drives it) → t (buffered track) →
+  k = NOT t (drives ck and n1) and the delay line t → d1 → td; hl = NOT td. n1 = NAND(k, hl) is high
+  from the start of track (k low) until hl rises.
+
+### Sizes
+- ms (main switch), W 9 µm, set by the held sample's droop (`hold_droop` ≤ 0.25 LSB at ff_hot): both
+  of its causes scale with W. Leakage: off current 0.94 nA/µm at ff_hot (vin 0.05 V, vout 1.15 V,
+  gate 0) → 8.5 nA, plus junctions (0.25 LSB over 86 ns on 5.4 pF is 29 nA). Feedthrough: drawn,
+  the interleaved source and drain Metal1 strips face each other over W and couple vin to vout by
+  about 0.096 fF/µm (1.06 fF at 9 µm; the model lacks it). Extracted droop at ff_hot
+  (`bootsw_stress`): 0.429 LSB at 16 µm, 0.265 at 10, 0.239 at 9, 0.214 at 8.
+  Not narrower because of track settling: R·W 1810 Ω·µm at vin 1.09 V, Vb 0.92 V
+  (boot_ron_nmos_ss_hot) → 201 Ω (`bootsw_stress` ron_ohm, ss_hot, drawn: 200), τ = (50 + 201 Ω) ·
+  5.45 pF = 1.37 ns, 10.4 τ in 14.3 ns (7.6 for ½ LSB). `cdac_settle` at ss_hot, drawn: the 14.3 ns
+  track falls about 0.24 LSB short at 9 µm and 0.42 LSB at 8 µm (err_lsb 0.035 and 0.152 against
+  0.272 at 16 µm, where the track settles and err_lsb is the comparator's memory of the track
+  length, of the other sign). L minimum: longer L leaks more (Vth 0.35 V at 0.13 µm, 0.28 V at
+  0.18 µm, gmid_nmos_ff_hot).
+- mb (bottom plate to vin while tracking, gate on g): 2 µm (R·W 1810 → 0.9 kΩ) drives the gate-side
+  parasitic through cb in about 50 ps; kept small, so g rises no faster than vout follows.
+- mbn/mbp, transmission gate vin–cbn, on while tracking and for the turn-off window (td high, hl
+  low): holds cbn at vin while g's charge (about 45 fC) is dumped into cbn at turn-off, after mb has
+  turned off. 2 µm each: R about 1 kΩ at the ends of the range, where mb is weakest (mbp at high vin).
+- mn, bottom plate to ground while holding, on hl: late at turn-off (after g has reached cbn), and
+  late at turn-on, so cbn stays grounded while the latch flips. 2 µm.
+- ca, anchor of cbn, 11.5 × 11.5 µm cap_cmim (200 fF): the kick of p (through mx) and g's charge
+  move cbn by less. Without it cbn rose 0.1 V at turn-off at high vin, which slowed mx (body effect)
+  and made the turn-off instant depend on vin: HD3 −66.5 dBc at ss_hot; with it −75 dBc, and
+  −79.5 dBc with ms at 9 µm (`char/bootsw_sampling.py`). Charged from vin at each track start,
+  emptied by mn.
+- cb, 20 × 20 µm cap_cmim: 600 fF area + 3.2 fF perimeter. The boost it gives in `bootsw_stress`
+  (1.05 V of 1.2 V at vin 1.1 V, tt, with ms at 16 µm) implied 42 fF of gate-side capacitance
+  charged to vin + Vb; ms at 9 µm takes about 12 fF of it away (boot_start_v, tt, schematic:
+  1.093 V, was 1.074 V), so cb is about 20× the rest. Top plate (PLUS, less substrate capacitance)
+  on the boosted node.
+- mc recharges cbp to VDD while holding (g = 0); off while tracking (g = cbp). Well on cbp, the
+  highest node of the boosted side. Its gate at g needs no boosted node: at power-up g = 0 and it
+  conducts. 1 µm: cb charged within 10 ns of the supply ramp (boot_start_v).
+- mp, gate pull-up to cbp, 4 µm: with p kicked down it lifts g (about 45 fF) by 1 V in about 100 ps,
+  before mr restores p.
+- mx, vin-referred gate discharge into cbn; sets the sampling instant (g − vin falls from Vb through
+  Vth, for any vin): 2 µm, g falls in about 0.3 ns.
+- Keepers of p: p = cbn while g is high (mpn), p = cbp while g is low (mr). mr, 2 µm, also takes p
+  (and ck's charge) down with cbp when hl grounds cbn, so p − cbn stays near Vb; mpn, 1 µm, lets p
+  follow cbn as it rises with vin at turn-on.
+- ck, kick capacitor, 13 × 13 µm cap_cmim (256 fF) against about 35 fF on p (devices, and 18 fF of
+  wiring in the drawn cell): p moves 0.88 VDD when k switches, enough to turn mp fully off (p at cbp)
+  at turn-off. 10 × 10 µm (152 fF) kicked p by only 0.55 VDD in the drawn cell at ff_hot, mr
+  restored p and the first track never boosted. Top plate on p.
+- mq1, mq2, mqp, hold-state reset of p: while holding (tb high) mq1 and mq2 tie p to cbp (up to
+  VDD − Vth), so mp is off and md clamps g to 0 whatever the latch held. Without them the latch has
+  a second hold state (g 0.60 V, cbp 0.66 V, p at cbn, mpn on, current VDD–mc–mp–md–n1) that kept
+  the boost at 0.64 V instead of 1.06 V (tt). mq1, gate VDD, is the cascode that keeps cbp (up to
+  vin + Vb) off mq2; mqp holds q at VDD from hl falling to hl rising (track and turn-off window), so
+  mq1 sees cbp − VDD at most. mq2's gate is tb, which falls first at turn-on: p's kick is not fought
+  (with hl there, the boost lost 17 mV at tt). mq1 and mq2 1 µm each: they must beat mpn (1 µm, its
+  gate at 0.6 V in that state); at 0.3 µm each the state was left at tt, ss_cold and ss_hot but held
+  at ff_hot (69 µA), at 0.6 µm it was left in 2.0 ns there (`bootsw_stuck`); 1 µm costs under 1 mV
+  of boost. mqp, 0.3 µm, only charges q.
+- md blocks g (up to vin + Vb) from n1, which is at VDD from the start of track until hl rises
+  (|Vds| = vin + Vb − VDD ≤ 1.1 V); n1 goes low only when g is already at cbn. Weak (0.3/1 µm): while
+  g sits at cbn < VDD − Vth in the turn-off window, it lifts g by about 10 mV only.
+- Clock inverters: tb, Wn 1 µm (inv_delay_tt: Wn 0.5 µm, 55 ps into 10 fF); tb carries 13 fF of
+  wiring in the layout and must fall before k does, so that mq2 (gate tb) is off while p is kicked.
+  t drives the kick inverter (about 18 fF) and the delay line. k drives ck and the n1 gate: Wn 4 µm,
+  about 90 ps (inv_delay_tt: Wn 2 µm, 176 ps into 200 fF).
+- Delay line t → td: two minimum-size inverters, each loaded by a 20 fF cap_cmim (3.6 × 3.6 µm),
+  about 0.25 ns each at tt (inv_delay_tt: Wn 0.5 µm, 184 ps into 50 fF). Minimum L: long-channel
+  inverters couple the input edge into their output, above VDD.
+- hl = NOT td, the late hold signal. Its rise is slow on purpose (PMOS 0.3/0.5 µm into a 16 fF
+  cap_cmim, about 1 ns): mn then grounds cbn gradually and mr keeps p within Vb of cbn.
+- No estimated wire loads: the cell is drawn (`layout/bootsw.py`), and the benches simulate its
+  extraction, whose wire capacitance takes their place.
+
+## preamp (`spice/preamp.spice`)
+
+### Operation
+NMOS differential pair on rppd loads, NMOS tail mirror (IBIAS × 16) and the track-mode cut-off:
+while TRACK is high the tail switch is open and the common source is held at VDD, so the pair is off
+(Vgs ≤ 0) and, with no current in the loads, both outputs sit at VDD; the pair's gate charge is then
+overlap and depletion charge only, nearly linear in the input (`preamp_qin`). Polarity: outp − outn
+> 0 when inp > inn. TRACK arrives as a 0/VDD logic level; one inverter makes trackb (high while
+converting).
+
+### Sizes
+- Track inverter: load about 15 fF (tail switch and hold gates): 55 ps at Wn 1 µm (inv_delay_ss_hot,
+  10–50 fF).
+- Bias diode, one unit: 10 µA at 2.5 µA/µm, L 1 µm: vgs 0.37–0.41 V, gm/id 13–15 (gmid_nmos_tt,
+  gmid_nmos_ss_cold), so the tail needs only about 0.15 V.
+- Tail, sixteen units of the diode: 160 µA nominal (eight units, 80 µA, with 28 µm loads, left the
+  drawn preamp's pole at 329 MHz and the overload recovery short). Twice the current into half the
+  load keeps the gain and the output common mode and halves R·C.
+- Tail switch (on while converting): 20 µm at 700–1040 Ω·µm (ron_nmos_tt, ron_nmos_ss_hot) is about
+  50 Ω, an 8 mV drop at 160 µA. Common-source hold (on while tracking) pulls cs to VDD so the pair's
+  Vgs ≤ 0.
+- Input pair: W·L = 25 µm² each (σ of the pair's Vth difference √2 · 3.9 mV·µm / 5 µm = 1.1 mV).
+  80 µA each at 1.6 µA/µm, L 0.5 µm: gm/id about 19 at tt (gmid_nmos_tt; 22 at half the current), so
+  gm·R stays near the 4.1–5.6 that 40 µA into 28 µm loads gave: a0 4.34 at tt (`comp_noise`). Input
+  per side while converting 255 fF drawn, 217 fF on the schematic (`comp_noise` cin_ff, tt); 90 fF
+  while tracking (`preamp_qin` qin_lin_ff, tt, drawn).
+- Loads: rppd 1 × 14 µm, half the 28 µm ones, for twice the current: 3.67 kΩ at tt, 4.08 at ss_hot
+  (`comp_noise` rload_kohm, drawn); about 0.3 V drop, output common mode about 0.78 V at ss_hot. The
+  pole has to be well above the 50 Ω / 5.4 pF input pole (0.27 ns) for the overload to be gone 3 ns
+  after a +128 LSB step (review R12: `comp_delay` recovery_min_lsb): 625 MHz at tt drawn
+  (`comp_noise` pole_mhz; 1215 MHz on the schematic, which has no wires). 1 µm wide: rsh mismatch
+  1.5 %/√µm² gives 0.37 % per 28 µm resistor (a 200-instance op run at tt with the kit's mismatch
+  library; its script is not kept), about 0.5 % at 14 µm, 0.4 mV at the input.
+
+## latch (`spice/latch.spice`)
+
+### Operation
+Clock buffer (two inverters), StrongARM with NMOS input pair and PMOS precharge, two-inverter
+buffers, NAND SR latch. The StrongARM evaluates while CLK is high and resets (all four inner nodes
+at VDD) while CLK is low; the SR holds the decision through the reset. q = 1 (qb = 0) when inp > inn
+at CLK's rise. The NAND SR: q = NAND(sn, qb), qb = NAND(rn, q); sn follows op, rn follows on, both
+high during reset (hold).
+
+### Sizes
+- Clock buffer. CLK comes from a 50 Ω source and sees only the first inverter (about 12 fF). The
+  second inverter drives the tail (2 µm), four 1 µm precharge gates and the drawn clock wire, about
+  25 fF: 45 ps at Wn 4 µm (inv_delay_ss_hot, 20–50 fF rows); the first drives the second and its wire
+  (about 25 fF) at Wn 4 µm too. Widths of 1 and 2 µm took 0.23 ns from CLK to cki at tt on the drawn
+  cell.
+- StrongARM tail: 2 µm. A weak tail integrates longer at a lower overdrive, so the cross-coupled
+  pair's mismatch counts less. Latch offset alone (a 10-seed bisection of the latch alone at tt,
+  inputs at 0.93 V; its script is not kept): 3.2 mV σ with a 2 µm tail, 2.3 mV with 1 µm. The 1 µm
+  tail was chosen on the schematic (decision time at ss_cold 0.94 ns, 1.00 ns with the wire
+  estimates); the drawn wires made it 1.8 ns at ss_hot, and 2 µm is taken back for speed.
+- Input pair, driven at 0.75–1.05 V common mode by the preamp: W·L = 3.6 µm² each, σ of the Vth
+  difference √2 · 3.9 mV·µm / 1.9 µm = 2.9 mV, about 0.6 mV at the comparator input through the
+  preamp's gain of 4–5.5; 12 µm at L 0.3 µm is about 20 fF of gate (cgg 1.3–2.1 fF/µm at vgs 0.6 V
+  between L 0.25 and 0.35, gmid_nmos_ss_hot), within the preamp's 45 fF load budget.
+- Cross-coupled NMOS: its mismatch is the latch's largest offset term (it switches on while the pair
+  integrates), so L 0.3 µm and W·L 1.2 µm² (σ 5 mV) rather than minimum length. Cross-coupled PMOS:
+  L 0.2 µm, 0.6 µm² (PMOS 2.2 mV·µm: σ 4 mV); it acts only in regeneration.
+- Buffers between the StrongARM and the SR latch. Each output drives one inverter whose input
+  capacitance is the same on both sides at the start of evaluation (both inputs high): a NAND SR
+  driven directly loads the two outputs by its state (the conducting side's channel charge), an
+  imbalance that made the latch favour its last decision. First inverter Wn 2 µm, Wp 4 µm (2:1): a
+  threshold nearer VDD/2 than the 3:1 skew first chosen (0.5/1.5 µm), so that the common fall of
+  both outputs while the pair integrates (to about VDD − |Vtp|) does not pull sn and rn low together.
+  It drives about 20 fF of drawn wire to the second inverter: from op to opb the first choice took
+  0.22 ns at tt and 2/2 µm took 0.40 ns at ss_hot on the drawn cell. The second is skewed low
+  (Wn 2 µm) for a fast falling edge into the NAND.
+- NAND SR: each output drives the other NAND, one logic input and the drawn wire to the pin (about
+  30 fF on the drawn cell): Wp 2 µm, Wn 4 µm (two in series).
+
+## comparator (`spice/comparator.spice`)
+The drawn cell: preamp + latch, each block keeping its own file. q = 1 (qb = 0) when inp > inn at
+CLK's rising edge; TRACK high cuts the preamp off.
+
+## sar_adc (`spice/sar_adc.spice`)
+The whole converter, `.include`d by the benches; its blocks are the leaf cells. Two bootstrapped
+switches sample VINP/VINN onto the CDAC's top plates; the comparator compares TOPP with TOPN on each
+rising edge of CLK; the SAR logic (SystemVerilog in d_cosim, with its bridges) takes each decision on
+the falling edge and drives TRACK, EQ and the 36 bottom-plate controls; DOUT and EOC are registered
+at the end of each 14-clock conversion. The comparator's outputs carry 5 fF each of estimated wiring
+to the logic's input pin (and its pin capacitance).
