@@ -1,33 +1,4 @@
-bootsw_stress: device stress, on-resistance, boot start-up and hold droop of the bootstrapped switch
-* Two bootsw instances (P and N sides) sample onto the top plates of the CDAC itself (cell cdac,
-* bottom plates held in the start state, as during track and DONE) with the comparator on them as
-* in the converter (its own TRACK, CLK 140 MHz through 50 ohm, IBIAS, the logic's input inverter on
-* its outputs). EQ drives the CDAC's own top-plate equalizer as the logic does, during the last
-* clock before each TRACK, so each track starts from what the equalizer left (eq_residue_mv).
-* A third instance (xhold, same input as P, no EQ) holds its sample for the droop; its load stays a
-* 5.41 pF cap_cmim: the droop is the switch's leakage integrated on the held capacitance, which the
-* stand-in equals (CDAC 5.2 pF, top-plate wiring and the preamp's input), and a held plate of its
-* own has no second plate to equalize with.
-* Every node starts at 0 V (uic, supplies and inputs ramp from 0 in 10 ns); TRACK first rises at
-* 20 ns, then every 100 ns (14 clocks of 140 MHz), high for 2 clocks (14.29 ns).
-* P-side input by conversion k (N side mirrored about vcm), changed 10-12 ns after each sampling:
-*   k = 0: 1.1 V (first track, from vout = 0 at power-up)   k = 1: 0.1 V   k = 2: 1.1 V (ron)
-*   k = 3: 0.05 V (over-range)   k = 4: 1.15 V (over-range)   after k = 4: 0.05 V
-* Figures:
-*   vds_max_v     largest |Vds| of any device of xdutp, xdutn from 30 ns on (all conversions that
-*                 start from the EQ level, both TRACK edges, holding)
-*   vg_max_v      largest |Vgs| or |Vgd| of any device, same window
-*   vds_first_v, vg_first_v   the same over the first track after power-up (vout from 0 V)
-*   ron_ohm       switch resistance of xdutp at vin = 1.1 V (conversion 2), when 20 mV is left across it
-*   boot_start_v  boot capacitor voltage at the end of the first TRACK, lower of P and N
-*   droop_lsb     change of the held xhold output from 8 ns after sampling (the gate has reached 0 V
-*                 at every corner; what moves vout before that is the sampling pedestal) to 0.1 ns before
-*                 the next TRACK (77.6 ns, input step 10-12 ns after sampling included), scaled to the
-*                 86 ns hold; worse of the 1.15 V sample (input then 0.05 V) and the 0.05 V sample
-*                 (input then 1.15 V); in LSB of 1.80 mV (the CDAC's code width at the top plate: cdac_weights lsb_mv 1.793-1.796 over the corners)
-*   power_mw      VDD power of the two switches (P and N), conversions 1-4
-*   eq_residue_mv |v(topp) - v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
-*                 conversions 1-4 (each starts after an opposite full-scale or over-range sample)
+bootsw_stress: stress, on-resistance, start-up and droop of the switch (doc/benches.md)
 
 .include ../spice/bootsw.spice
 .include ../spice/cdac.spice
@@ -38,20 +9,20 @@ bootsw_stress: device stress, on-resistance, boot start-up and hold droop of the
 .param ttr = 14.2857n
 .param teq = 7.142857n
 
-* supplies through 0.2 ohm: the two switches under test on one pin (for power), helpers on another
+* supplies: switches under test apart
 vdds vdd_s 0 pwl(0 0 10n {vdd})
 rdds vdd_s vdd 0.2
 vddh vddh_s 0 pwl(0 0 10n {vdd})
 rddh vddh_s vddh 0.2
 
-* TRACK: 0/VDD logic level through 50 ohm, 50 ps edges
+* TRACK
 vtrk trk_s 0 pulse(0 {vdd} {t0} 50p 50p {ttr-50p} {tp})
 rtrk trk_s trk 50
-* EQ: the last clock before each TRACK (from the second conversion on)
+* EQ, the clock before each TRACK
 veq eq_s 0 pulse(0 {vdd} {t0+tp-teq} 50p 50p {teq-50p} {tp})
 req eq_s eq 50
 
-* inputs through 50 ohm each, common mode vcm; levels change 10-12 ns after each sampling instant
+* inputs, stepped after each sample
 .param ts0 = {t0+ttr}
 vinp inp_s 0 pwl(0 0 10n {vcm+0.5}
 + {ts0+10n} {vcm+0.5} {ts0+12n} {vcm-0.5}
@@ -69,17 +40,16 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 rinh inp_s inh 50
 
-* devices under test; vout through a 0 V meter onto the CDAC's top plates
+* devices under test
 xdutp inp outp trk vdd 0 bootsw
 xdutn inn outn trk vdd 0 bootsw
 vmp outp topp 0
 vmn outn topn 0
 
-* reference 1.0 V through 50 ohm, ramped with the supplies
+* reference
 vref vref_s 0 pwl(0 0 10n {vref})
 rref vref_s vref 50
-* CDAC bottom plates in the start state (a halves and LSB units at VREF, b halves and RS at ground),
-* as logic levels through 50 ohm
+* CDAC, bottom plates in the start state
 vca ca_s 0 pwl(0 0 10n {vdd})
 rca ca_s ctla 50
 vcb cb_s 0 0
@@ -87,8 +57,7 @@ rcb cb_s ctlb 50
 xdac topp topn ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb
 + ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb eq vref vddh 0 cdac
 
-* comparator on the top plates, as in the converter: CLK 140 MHz through 50 ohm, 100 ps edges, its
-* falling edges 0.5 ns before TRACK and EQ change (the logic's clock-to-output); IBIAS 10 uA || 1 Mohm || 1 pF
+* comparator on the top plates
 .param tclk = 7.142857n
 vclk clk_s 0 pulse(0 {vdd} {t0-0.501n-tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_s clk 50
@@ -96,13 +65,13 @@ iib 0 ibias dc 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 xcmp topp topn clk ibias trk q qb vddh 0 comparator
-* the logic's input: one inverter on each output
+* logic input inverters
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddh vddh sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vddh vddh sg13_lv_pmos w=1u l=0.13u ng=1
 
-* hold instance: no EQ, its own top-plate stand-in (see above)
+* hold instance for the droop
 xhold inh outh trk vddh 0 bootsw
 xcth outh 0 cap_cmim w=60u l=60u
 
@@ -116,9 +85,8 @@ save inp inn outp outn topp topn trk vdd outh i(vdds) i(vmp) eq
 + xdutn.g xdutn.cbp xdutn.cbn xdutn.p xdutn.k xdutn.n1 xdutn.tb xdutn.t xdutn.d1 xdutn.td xdutn.hl xdutn.n2 xdutn.q
 tran 5p 520n 0 100p uic
 
-* --- device stress: every terminal pair (d-s; g-s, g-d) of every device of both instances ---
-* The pairs are listed by hand from spice/bootsw.spice, device by device: a device added or rewired
-* there needs its pairs here, or its stress goes unseen.
+* device stress
+* Pairs listed by hand from spice/bootsw.spice: a device added or rewired there needs its pairs here.
 let tw = 30e-9
 let tend = 520e-9
 let vds_max_v = 0
@@ -143,9 +111,10 @@ foreach s p n
   let a14 = v(xdut{$s}.hl)
   let a15 = v(xdut{$s}.n2)
   let a16 = v(xdut{$s}.q)
-* drain-source pairs: ms, mb (mbn, mbp), mn, mc, mp, mx, mpn (mr), md, mk (mk2), mc2, mc3, then each
-* inverter's output to both rails, then mq1, mq2, mqp (a0 vin, a1 vout, a2 track, a3 vdd, a4 g,
-* a5 cbp, a6 cbn, a7 p, a8 k, a9 n1, a10 tb, a11 t, a12 d1, a13 td, a14 hl, a15 n2, a16 q; vss is 0)
+* drain-source pairs
+* ms, mb (mbn, mbp), mn, mc, mp, mx, mpn (mr), md, mk (mk2), mc2, mc3, inverters, mq1, mq2, mqp;
+* a0 vin, a1 vout, a2 track, a3 vdd, a4 g, a5 cbp, a6 cbn, a7 p, a8 k, a9 n1, a10 tb, a11 t, a12 d1,
+* a13 td, a14 hl, a15 n2, a16 q; vss is 0
   let ds1 = abs(a0 - a1)
   let ds2 = abs(a0 - a6)
   let ds3 = abs(a6)
@@ -174,7 +143,8 @@ foreach s p n
   let ds26 = abs(a5 - a16)
   let ds27 = abs(a16 - a7)
   let ds28 = abs(a16 - a3)
-* gate-source and gate-drain pairs not listed above (mq1's are ds28 and ds4)
+* gate pairs not listed above
+* mq1's are ds28 and ds4.
   let gg1 = abs(a4 - a0)
   let gg2 = abs(a4 - a1)
   let gg3 = abs(a4 - a3)
@@ -213,7 +183,7 @@ foreach s p n
   end
 end
 
-* --- on-resistance at vin = 1.1 V: conversion 2, P side ---
+* on-resistance at vin 1.1 V
 let vsw = v(inp) - v(outp)
 let tr0 = ts0 + 2*tp - ttr
 let tr1 = ts0 + 2*tp
@@ -222,7 +192,7 @@ meas tran iron find i(vmp) at=$&tron
 meas tran vinron find v(inp) at=$&tron
 let ron_ohm = 0.02 / iron
 
-* --- boot capacitor voltage at the end of the first TRACK ---
+* boot voltage after the first track
 let vbp = v(xdutp.cbp) - v(xdutp.cbn)
 let vbn = v(xdutn.cbp) - v(xdutn.cbn)
 let tb0 = ts0 - 0.1e-9
@@ -230,7 +200,7 @@ meas tran bsp find vbp at=$&tb0
 meas tran bsn find vbn at=$&tb0
 let boot_start_v = min(bsp, bsn)
 
-* --- hold droop of xhold: conversion 3 (0.05 V held, input 1.15 V) and 4 (1.15 V held, input 0.05 V) ---
+* hold droop, conversions 3 and 4
 let h3a = ts0 + 3*tp + 8e-9
 let h3b = ts0 + 4*tp - ttr - 0.1e-9
 let h4a = ts0 + 4*tp + 8e-9
@@ -241,14 +211,14 @@ meas tran d4a find v(outh) at=$&h4a
 meas tran d4b find v(outh) at=$&h4b
 let droop_lsb = max(abs(d3b - d3a), abs(d4b - d4a)) * 86e-9 / (h3b - h3a) / 1.80e-3
 
-* --- power of the two switches, conversions 1-4 ---
+* power, conversions 1-4
 let p0 = ts0 - ttr + tp
 let p1 = p0 + 4*tp
 meas tran iavg avg i(vdds) from=$&p0 to=$&p1
 meas tran vavg avg v(vdd) from=$&p0 to=$&p1
 let power_mw = -iavg * vavg * 1e3
 
-* --- what the equalizer left: top plates' difference as TRACK rises, conversions 1-4 ---
+* equalizer residue at TRACK's rise
 let vdiff = v(topp) - v(topn)
 let vhalf = vecmax(v(vdd))/2
 let eq_residue_mv = -1

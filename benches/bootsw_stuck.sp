@@ -1,18 +1,4 @@
-bootsw_stuck: the switch started in its second hold state must leave it within one hold
-* Design review R14: the gate latch of bootsw could hold g at 0.60 V with cbp at 0.66 V and p at cbn
-* (mpn on, mp feeding g from cbp against md), drawing current from VDD through mc, mp, md and n1,
-* and the next track then boosted by 0.64 V instead of 1.06 V. This bench starts one bootsw in that
-* state by .ic (g 0.60 V, cbp 0.66 V, p 0.01 V, cbn 0 V; the clock nodes at their hold values:
-* TRACK, t, td, n1, n2 low; tb, k, d1, hl at VDD), with the operating point solved around those
-* values (no uic), holds for one hold (85.7 ns), then tracks once (14.29 ns).
-* The switch loads a 5.41 pF cap_cmim (the CDAC's top plate and the preamp), input at vcm through
-* 50 ohm, TRACK through 50 ohm with 50 ps edges.
-* Figures:
-*   stuck_exit_ns      time from the start until g has fallen below 0.1 V (1000 if it never does)
-*   stuck_margin_ns    the hold (85.71 ns) minus stuck_exit_ns
-*   boost_v            cbp - cbn 0.1 ns before the end of the following track (a normal start
-*                      gives 1.06 V at tt; the review's stuck state gave 0.64 V)
-*   stuck_ivdd_ua      VDD current over the last 10 ns of the hold (28 uA at tt while stuck)
+bootsw_stuck: the switch leaves its second hold state (doc/benches.md)
 
 .include ../spice/bootsw.spice
 
@@ -39,7 +25,7 @@ save vin vout trk vdd i(vdds) xdut.g xdut.cbp xdut.cbn xdut.p
 tran 5p 110n 0 50p
 let thold = 85.714e-9
 let ttr = 14.2857e-9
-* sentinels: a measure that does not run leaves these
+* sentinels
 let texit = 1e-6
 let boost = -1
 let ivdd = 1

@@ -1,39 +1,9 @@
-* comp_delay: comparator decision time at +-1 mV, overload recovery and its margin (R5, R12), the
-* metastable case (R8, R13), power
-*
-* The comparator runs one conversion-like frame of 14 clocks (140 MHz, T = 7.142857 ns): TRACK high
-* from the start to F2 (falling edge 2, preamp cut off), then compares on rising edges R3..R13 with
-* the input changed on the falling edges before them, as the SAR logic does. Rising edge k is at
-* k*T + 0.05 ns (50 %), falling edge k at k*T + T/2 + 0.05 ns.
-*   R3  -10 mV      sets q = 0 (a defined state before the first timed compare)
-*   R4  +1 mV       t_pos: CLK (50 % at the clk pin) to q rising through VDD/2
-*   R5  -1 mV       t_neg: CLK to q falling through VDD/2 (q is the output the logic reads; qb
-*                   rises one NAND delay earlier)   -> t_dec_ns = max(t_pos, t_neg)
-*   R6  +128 LSB    +0.232 V differential (1 LSB = 1.81 mV, cdac_weights lsb_mv): preamp and latch in overload
-*   R7  -1/4 LSB    -0.45 mV, the step starts 3.0 ns before R7 (0.3 ns ramp into the 50 ohm and
-*                   5.4 pF input RC, 0.27 ns): recovery_ok = 1 if q < VDD/2 at F7 (the capture edge);
-*                   recovery_out_mv: the preamp's differential output at R7 (gain times -0.45 mV
-*                   when fully recovered, about -2 mV; a positive value is overload left over)
-*   R8  0 V         (the metastable case below moves it)
-*   R9..R13         +-4 mV, as late bits, so that the frame's supply current is a conversion's
-* power_uw: VDD supply and IBIAS pin power averaged over F0..F14 (100 ns, one conversion at 10 MS/s).
-*
-* Margin of the overload recovery (review R12): the R7 residue is bisected, frame by frame
-* (alterparam and reset; a mismatch sample keeps its draw across them; frames cut after the capture
-* edge, 10 ps steps as in comp_offset), over -2..0 LSB in ten
-* halvings (0.002 LSB). recovery_min_lsb is the smallest residue, in LSB, that is still decided
-* right (q < VDD/2 at F7) 3.0 ns after the +128 LSB residue: the upper end of the last window. If
-* either end of the window is never moved the search did not close and no figure is printed.
-* Metastable case (review R13): the R8 input (after the R7 decision left q = 0) is bisected over
-* -2..+2 mV in 22 halvings, to 1 nV, below which the simulator's own tolerances (vntol 1 uV on
-* nodes of 1 V, reltol 1e-4) decide; the frame is then run at the middle of the last window, and
-* zero_defined = 1 if q at F8 (the capture edge) lies more than 0.1*VDD from VDD/2, the threshold
-* of the logic's single-threshold bridge; q_meta_v is that level, meta_in_uv the input.
+* comp_delay: decision time, overload recovery and the metastable case (doc/benches.md)
 
 .include ../spice/comparator.spice
 
 .param tper=7.142857n
-* supplies and sources (real source impedances)
+* supplies and sources
 vsup vsup 0 {vdd}
 rsup vsup vddc 0.2
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
@@ -41,10 +11,10 @@ rclk clks clkp 50
 ib 0 ibias dc 10u
 rib ibias 0 1meg
 cib ibias 0 1p
-* TRACK from the logic's bridge: high until F2, 50 ps edges
+* TRACK, high until F2
 vtrk trks 0 pwl(0 {vdd} {2.5*tper} {vdd} {2.5*tper+50p} 0)
 rtrk trks track 50
-* differential input vd(t) around vcm, each side through 50 ohm into 5.4 pF (the CDAC top plate)
+* differential input, 50 ohm into 5.4 pF
 .param lsb=1.81m
 .param d3=-10m d4=1m d5=-1m d6={128*lsb} d7={-0.25*lsb} d8=0 d9=4m d10=-4m d11=4m d12=-4m d13=4m
 .param e=50p
@@ -65,13 +35,13 @@ xctn inn 0 cap_cmim w=60u l=60u
 
 xdut inp inn clkp ibias track q qb vddc 0 comparator
 
-* the logic's input on each output: one small inverter
+* logic input inverters
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
-* the SR latch starts from a defined state
+* defined SR state
 .ic v(q)=0 v(qb)={vdd}
 
 .control
@@ -122,7 +92,7 @@ else
   echo "ERROR: a measure of comp_delay did not run"
 end
 destroy all
-* --- margin of the overload recovery: bisect the R7 residue, -2..0 LSB (frames cut after F7)
+* recovery margin: bisect R7, -2..0 LSB
 let lsbv = 1.81e-3
 let lo = 0
 let hi = 2
@@ -161,7 +131,7 @@ if (n eq 10) & movedlo & movedhi
 else
   echo "ERROR: the recovery margin search did not close inside -2..0 LSB"
 end
-* --- metastable case: bisect the R8 input, -2..+2 mV, to 1 nV (R7 back at -1/4 LSB)
+* metastable case: bisect R8 to 1 nV
 let d7v = -0.25*1.81e-3
 alterparam d7 = $&d7v
 let lo = -2e-3

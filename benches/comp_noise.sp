@@ -1,48 +1,4 @@
-* comp_noise: input-referred noise of the comparator, an estimate from .noise (vn_mv, mV rms)
-*
-* ngspice has no periodic noise analysis and its devices are silent in a transient, so this is an
-* estimate from small-signal .noise runs at two operating points, made as follows:
-*  1. Preamp. The comparator converting (TRACK low) with its latch in reset (CLK low, the latch's
-*     input pair loading the preamp). The differential output noise v(outp,outn) is integrated
-*     from 10 kHz to 20 GHz (the preamp's own pole, 600-800 MHz, sets the bandwidth) and referred
-*     to the input by the DC gain a0 from an .ac run: vn_pre = onoise_total/a0. Integrating over
-*     the whole preamp bandwidth is pessimistic: the latch averages over its integration time.
-*  2. Latch. A second latch cell alone, its inputs at the preamp's output common mode and its clock
-*     held high, frozen in its integration phase: two bench sources hold its inner output nodes
-*     (xl2.op, xl2.on) at VDD, so the regenerating loop is open and the tail current flows through
-*     the input pair and the NMOS cross-coupled pair, as while the pair integrates (the free DC
-*     point of a clocked latch is its metastable state, with the pair in triode: no use here).
-*     The input-referred density of the latch, s_lat, is the mean of inoise^2 over 1-100 MHz at
-*     v(xl2.dp, xl2.dn) (flicker included: pessimistic). The latch integrates its input for t_int,
-*     an equivalent noise bandwidth 1/(2 t_int); t_int is measured by a transient of a third latch
-*     cell at 1 mV: from its internal clock at VDD/2 to the mean of its two output nodes falling
-*     0.2*VDD (the start of regeneration; an early end, so a wide bandwidth). vn_lat = sqrt(s_lat/(2 t_int)).
-*     The two latch copies are the schematic's latch cell (no wires: a shorter t_int, so a wider
-*     bandwidth than the drawn latch's, pessimistic) in both the schematic and the extracted run.
-*  vn_mv = sqrt(vn_pre^2 + (vn_lat/a0)^2). The 50 ohm input resistors are noiseless (noisy=0): the
-*  source's noise belongs to the CDAC's kT/C budget, not to the comparator.
-* Also printed: the preamp's pole (-3 dB of the gain from the comparator's pins to the preamp's
-* outputs, latch in reset as its load) and the input capacitance per side while converting
-* (cin_ff), both with a differential drive (inp and inn in opposite phase), at 10 MHz; and the
-* tail current (itail_ua).
-* Check of the rppd loads' noise: with TRACK high (pair off, no current) the output noise density
-* at 1 MHz is that of the two loads alone; rload_noise_ratio is it divided by sqrt(2*4kT*R), R from
-* the operating points (R = 2*(VDD - output common mode)/tail current, VDD at the comparator's
-* supply pin). It must be near 1 (0.8-1.25, else ERROR). The tail current is the comparator's own
-* supply current, read by a zero-volt source in its supply pin (vsd), converting minus cut off.
-* Defined states. The three SR latches (the comparator's, xl2's, xl3's) are bistable and
-* symmetric: an operating point reached from a poor start (by gmin stepping, or Newton from
-* partial starting values) leaves them metastable (q = qb = 0.54 V at tt), where each draws about
-* 0.1 mA through its NAND gates and the inverters that load q and qb, and the supply current no
-* longer reads the tail current. So every operating point starts from .nodeset values of a
-* defined state of every latch node (q low, qb high), and the state is checked after every op,
-* .ac and .noise run, each of which solves its own operating point: the NMOS of the bench's
-* inverters that load q and qb (of all three latches) must carry under 0.5 uA in all, as
-* inverters whose inputs are at the rails do (metastable: about 5 uA each at tt). The transient
-* of the third latch starts from .ic values of the same state, checked at t = 0 (|q - qb| over
-* 0.9*VDD for each latch). Any failed check, or a measure that did not run (its sentinel -1
-* kept), prints ERROR and no figure.
-* No KLU here (it breaks .noise).
+* comp_noise: comparator input noise, an estimate from .noise (doc/benches.md)
 
 .include ../spice/comparator.spice
 
@@ -61,10 +17,10 @@ rinp inps inp 50 noisy=0
 rinn inns inn 50 noisy=0
 xctp inp 0 cap_cmim w=60u l=60u
 xctn inn 0 cap_cmim w=60u l=60u
-* zero-volt sources at the comparator's pins read its input current (input capacitance)
+* input current meters
 vmp inp inpd dc 0
 vmn inn innd dc 0
-* zero-volt source in the comparator's supply pin: its own supply current (the tail current)
+* supply current meter
 vsd vddc vddd dc 0
 xdut inpd innd clkp ibias track q qb vddd 0 comparator
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -72,7 +28,7 @@ xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
-* latch alone, clock held high, frozen in its integration phase (inner output nodes held at VDD)
+* latch frozen while integrating
 vlp lp 0 dc 0.9 ac 1
 vln ln 0 dc 0.9
 vck2 ck2 0 dc {vdd}
@@ -84,7 +40,7 @@ xl2qp ql2 q2 vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xl2bn qbl2 qb2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xl2bp qbl2 qb2 vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
-* latch for the integration time: clock from 50 ohm, rising at 1 ns; inputs 1 mV apart
+* latch for the integration time
 vl3p l3p 0 dc 0.9005
 vl3n l3n 0 dc 0.8995
 vck3 ck3s 0 pulse(0 {vdd} 1n 100p 100p 5n 20n)
@@ -95,17 +51,12 @@ xl3qp ql3 q3 vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xl3bn qbl3 qb3 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xl3bp qbl3 qb3 vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
-* the simulation temperature, for kT (a bench-only reading of the temperature)
+* temperature, for kT
 btemp tc 0 v=temper
 rtc tc 0 1meg noisy=0
 
-* Defined states of the latches as starting values of every operating point: every node of each
-* latch at its level in reset (the comparator's and xl3: clock low, StrongARM nodes high, buffers'
-* outputs low) or in the frozen integration phase (xl2: clock high, op and on held), with q low,
-* qb high and the NANDs' inputs sn and rn high; and the preamp's outputs near their converting
-* level. With only q and qb given, or without the clock buffers' or the StrongARM's nodes, Newton
-* ended at the metastable point (directly, or after gmin stepping) in some of the analyses.
-* Whether the state held is checked after each analysis (.control).
+* defined latch states
+* Every latch node is needed: with q and qb alone Newton ended metastable in some analyses.
 .nodeset v(q)=0 v(qb)={vdd} v(xdut.xlat.sn)={vdd} v(xdut.xlat.rn)={vdd} v(xdut.xlat.sq)=0
 .nodeset v(xdut.xlat.cki)=0 v(xdut.xlat.ck1)={vdd} v(xdut.xlat.op)={vdd} v(xdut.xlat.on)={vdd}
 .nodeset v(xdut.xlat.dp)={vdd} v(xdut.xlat.dn)={vdd} v(xdut.xlat.opb)=0 v(xdut.xlat.onb)=0
@@ -118,12 +69,10 @@ rtc tc 0 1meg noisy=0
 .ic v(q)=0 v(qb)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
 
 .control
-* results are kept in control variables (set), which outlive the plots of each analysis
-* i_meta: the largest sum, over all analyses run, of the currents in the NMOS of the six
-* inverters that load q and qb (all three latches), read in the operating point that each
-* analysis solved; under 0.5 uA when every latch is at a rail
+* Results are kept with set: they outlive each analysis's plot.
+* i_meta: worst load-inverter current over all analyses, under 0.5 uA with latches at the rails
 set i_meta = -1
-* --- operating point with the preamp cut off (TRACK high, here 1.5 V: cut off at every corner)
+* op, preamp cut off (TRACK 1.5 V)
 alter vtrk dc = 1.5
 op
 let x = i(vsd)
@@ -132,7 +81,7 @@ let x = v(tc) + 273.15
 set tk = "$&x"
 let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
 set i_meta = "$&x"
-* --- output noise density of the loads alone at 1 MHz (plots noise1, noise2)
+* loads' noise at 1 MHz
 noise v(xdut.outp,xdut.outn) vinp lin 3 0.9e6 1.1e6
 let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
 if x gt $i_meta
@@ -141,7 +90,7 @@ end
 setplot noise1
 let x = onoise_spectrum[1]
 set e_off = "$&x"
-* --- operating point converting (TRACK low), latch in reset
+* op converting, latch in reset
 alter vtrk dc = 0
 op
 let x = i(vsd)
@@ -154,7 +103,7 @@ let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(
 if x gt $i_meta
   set i_meta = "$&x"
 end
-* --- DC gain of the preamp (differential output per input volt)
+* preamp DC gain
 ac lin 1 1e6 1e6
 let x = abs(v(xdut.outp) - v(xdut.outn))
 set a0 = "$&x"
@@ -162,7 +111,7 @@ let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(
 if x gt $i_meta
   set i_meta = "$&x"
 end
-* --- preamp output noise, 10 kHz .. 20 GHz (plots noise3, noise4)
+* preamp output noise, 10 kHz-20 GHz
 noise v(xdut.outp,xdut.outn) vinp dec 20 1e4 2e10
 let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
 if x gt $i_meta
@@ -171,7 +120,7 @@ end
 setplot noise4
 let x = onoise_total
 set on_pre = "$&x"
-* --- pole and input capacitance, differential drive (vinn in opposite phase, reset afterwards)
+* pole and input capacitance
 alter @vinn[acmag] = 1
 alter @vinn[acphase] = 180
 ac dec 40 1e6 1e10
@@ -191,7 +140,7 @@ set cin = "$&x"
 let x = frequency[40]
 set fcin = "$&x"
 alter @vinn[acmag] = 0
-* --- latch alone in its integration phase, inputs at the preamp's output common mode
+* frozen latch at the preamp's output level
 alter vlp dc = $vcmo
 alter vln dc = $vcmo
 let x = $vcmo + 0.5e-3
@@ -205,7 +154,7 @@ let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(
 if x gt $i_meta
   set i_meta = "$&x"
 end
-* --- input-referred density of the latch, 1-100 MHz (plots noise5, noise6)
+* latch input noise, 1-100 MHz
 noise v(xl2.dp,xl2.dn) vlp dec 20 1e6 1e8
 let x = abs(@n.xlqn.nsg13_lv_nmos[ids]) + abs(@n.xlbn.nsg13_lv_nmos[ids]) + abs(@n.xl2qn.nsg13_lv_nmos[ids]) + abs(@n.xl2bn.nsg13_lv_nmos[ids]) + abs(@n.xl3qn.nsg13_lv_nmos[ids]) + abs(@n.xl3bn.nsg13_lv_nmos[ids])
 if x gt $i_meta
@@ -214,7 +163,7 @@ end
 setplot noise5
 let x = mean(inoise_spectrum*inoise_spectrum)
 set s_lat = "$&x"
-* --- integration time of the latch (from the .ic state; q - qb of each latch checked at t = 0)
+* latch integration time
 save v(xl3.cki) v(xl3.op) v(xl3.on) v(vsup) v(q) v(qb) v(q2) v(qb2) v(q3) v(qb3)
 tran 2p 3n
 let x = abs(v(q)[0] - v(qb)[0])

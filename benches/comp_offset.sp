@@ -1,14 +1,4 @@
-* comp_offset: input offset of the comparator by bisection (vos_mv, signed, mV)
-*
-* The deck draws nothing: signoff runs it once per mismatch sample (seeds 1..30 at tt) and the
-* mismatch of a sample stays the same across alterparam and reset. Each trial is a short transient
-* of the converter's sequence with a constant differential input vd around vcm: TRACK high until
-* F0 (preamp cut off), then compares on R1 and R2 (140 MHz clock through 50 ohm); the decision is
-* q at F2, the capture edge. q = 1 means vd is above the offset. Thirteen halvings of the window
-* -20..+20 mV leave 5 uV. vos_mv is the middle of the last window; if a window edge is never moved
-* the offset lies outside the window and the run fails. Every trial starts with q = 0, so the
-* search ends on the side that flips the SR latch (the worse one for a converter that keeps the
-* latch's last state); the hysteresis against a start with q = 1 is checked in doc/design_notes.md.
+* comp_offset: comparator offset by bisection, one mismatch sample (doc/benches.md)
 
 .include ../spice/comparator.spice
 

@@ -1,15 +1,4 @@
-* preamp_qin: track-mode input charge of the preamp, Q_in(v), and its nonlinear part (review R3)
-*
-* TRACK is high: the preamp's tail is cut off and its common source held at VDD. Both inputs move
-* as a differential full-scale input around vcm does: inp = v, inn = 2*vcm - v, v ramped slowly
-* from 0.1 to 1.1 V in 1 us (1 V/us: about 0.2 uA of displacement current, quasi-static) through
-* 50 ohm each. Q_in(v) is the charge that the inp source delivers, the time integral of its current,
-* against v at the inp pin. Only the comparator's input is loaded: the CDAC's own capacitor is left
-* out, as it is linear and would hide the preamp's charge. CLK is held low (latch in reset) so that
-* only the static charge is seen; the outputs sit at VDD through the loads, as in the converter.
-* qin_lin_ff: the slope of the least-squares line through Q_in(v) on a 1 mV grid.
-* qin_nl_lsb: the largest deviation of Q_in(v) from that line, in LSB of top-plate charge
-*             (1 LSB = VREF*Cu = 1.0 V * 9.8 fF = 9.8 fC).
+* preamp_qin: track-mode input charge of the preamp (doc/benches.md)
 
 .include ../spice/comparator.spice
 
@@ -41,7 +30,7 @@ save v(inp) i(vinp)
 tran 1n 1.1u 0 1n
 linearize v(inp) i(vinp)
 let qall = integ(-i(vinp))
-* keep the ramp itself: 0.1 V + 1 mV .. 1.1 V - 1 mV, on the 1 ns (1 mV) grid
+* the ramp alone, 1 mV grid
 let npt = length(time)
 if npt lt 1100
   echo "ERROR: the ramp of preamp_qin has too few points"

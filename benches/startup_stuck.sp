@@ -1,39 +1,27 @@
-* startup_stuck: the whole converter with both input switches starting in the switch's second hold
-* state (design review R14): g 0.60 V, cbp 0.66 V, p at cbn (0.01 V), cbn 0 V, and the switch's
-* clock nodes at their hold values (TRACK, t, td, n1, n2 low; tb, k, d1, hl at VDD), set by .ic
-* with the supplies up and the operating point solved around those values (no uic; rshunt, 1 Tohm
-* from every node to ground, lets gmin stepping converge: ngspice's transient fallback would not
-* hold the .ic values, and 1 pA/V is nothing to any node here). Such a state
-* follows a brown-out or a long reset (reset holds TRACK low). Reset is released at 20 ns, then
-* five conversions alternate between two levels (A B A B A), as in benches/startup.sp, but with A
-* at +0.80 V (vinp 1.0 V), where a switch whose boost is short (0.64 V instead of 1.06 V, the
-* review's figure) is nearly off and its first sample is late.
-* benches/startup_check.py prints first_good: the index (1 = the first conversion after reset)
-* from which every code equals the settled code of its level within 1 LSB.
+* startup_stuck: the whole converter from the switches' second hold state (doc/benches.md)
 .include ../spice/sar_adc.spice
 
 .param lva=0.80 lvb=-0.41
 .param tclk=7.142857n
 
-* Supply and reference up from the start, each through its source impedance
+* supply and reference
 vdd vdds 0 {vdd}
 rdd vdds vdda 0.2
 vref vrefs 0 {vref}
 rref vrefs vref 50
-* IBIAS: 10 uA into the pin from a current source with 1 Mohm || 1 pF
+* IBIAS
 iib 0 ibias dc 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 
-* CLK 140 MHz, 0..VDD, 100 ps edges, through 50 ohm, running from the start
+* CLK
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
-* Reset held low until 20 ns; conversion 0 starts at the next falling edge (25.05 ns) and
-* conversion n at 25.05 + 100 n ns
+* reset released at 20 ns
 vrst rsts 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rsts rst_n 50
 
-* Inputs through 50 ohm each: level A, then B, A, B, A, each changing 30 ns before its conversion
+* inputs A B A B A
 vinp vps 0 pwl(0 {vcm+lva/2} 95.05n {vcm+lva/2} 96.05n {vcm+lvb/2} 195.05n {vcm+lvb/2} 196.05n {vcm+lva/2}
 + 295.05n {vcm+lva/2} 296.05n {vcm+lvb/2} 395.05n {vcm+lvb/2} 396.05n {vcm+lva/2})
 vinn vns 0 pwl(0 {vcm-lva/2} 95.05n {vcm-lva/2} 96.05n {vcm-lvb/2} 195.05n {vcm-lvb/2} 196.05n {vcm-lva/2}
@@ -45,6 +33,7 @@ xadc vinp vinn clk rst_n vref ibias dout0 dout1 dout2 dout3 dout4 dout5 dout6 do
 + sar_adc
 
 * both switches in the second hold state
+* rshunt lets gmin stepping hold the .ic values; the transient fallback would not.
 .option rshunt=1e12
 .ic v(xadc.xswp.g)=0.6 v(xadc.xswp.cbp)=0.66 v(xadc.xswp.p)=0.01 v(xadc.xswp.cbn)=0
 + v(xadc.xswp.tb)={vdd} v(xadc.xswp.t)=0 v(xadc.xswp.k)={vdd} v(xadc.xswp.d1)={vdd}
@@ -59,8 +48,7 @@ save eoc dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda vps vn
 + xadc.xswp.g xadc.xswp.cbp xadc.xswn.g xadc.xswn.cbp xadc.track
 tran 0.1n 527n
 let vin = v(vps) - v(vns)
-* the switches' gates at the start (0.6 V when the run starts in the second hold state) and the boot
-* capacitors' top plates just before the first track (VDD once the state has been left)
+* gates at the start, boot plates before the first track
 let gp0 = -1
 let gn0 = -1
 let cbpp = -1

@@ -1,0 +1,243 @@
+# Benches of opampfreesar
+
+One section a bench of `signoff/opampfreesar.toml`: what it drives, which node it reads at which
+instant, and what it prints. Every bench feeds its signals through a real source impedance (CLK,
+inputs, logic levels through 50 Ω with 50–100 ps edges; VDD through 0.2 Ω; VREF through 50 Ω;
+IBIAS 10 µA from a current source with 1 MΩ ‖ 1 pF) and loads the comparator's outputs with the
+logic's input inverter (0.5/1 µm). The clock is 140 MHz (T = 7.142857 ns); F*n* and R*n* are its
+falling and rising edges, as in the conversion sequence of [datasheet.md](datasheet.md). 1 LSB at
+the top plates is 1.81 mV (`cdac_weights` lsb_mv) unless a section says otherwise. Run one with
+`signoff sim signoff/opampfreesar.toml BENCH --corner tt -j 1 --out build/sim-BENCH`.
+
+## conv7 (`benches/conv7.sp`, post `benches/conv7_fit.py`)
+The whole converter (`spice/sar_adc.spice`, logic in d_cosim) converts one over-range warm-up level
+and then seven DC levels spread over ±0.85 V. The post script decodes DOUT at each EOC and prints
+`code1`..`code7`, a least-squares gain and offset fit (`gain` in × 512 codes/V, `offset_lsb`), the
+worst code error after the fit (`max_err_lsb`) and the analog power at 10 MS/s (`power_mw`: VDDA,
+VREF and IBIAS pins). `doc/plot_conv7.py RUN_FOLDER` draws the codes' errors and the residue.
+
+## startup (`benches/startup.sp`, post `benches/startup_check.py`)
+- Drives: VDDA and VREF ramp from 0 in 200 ns, every node starts at 0 V (uic, no operating point),
+  reset released at 220 ns; conversion 0 starts at the next falling edge (225.05 ns) and conversion
+  *n* at 225.05 + 100 *n* ns. Five conversions alternate between two levels (A B A B A), each input
+  changing 30 ns before its conversion.
+- Reads: DOUT at each EOC (`startup_wave.txt`).
+- Prints: `first_good`, the index (1 = the first conversion after reset) from which every code
+  equals the settled code of its level (its last conversion) within 1 LSB; `code1`..`code5`. The
+  script fails when the two settled codes are not as far apart as a gain of 1.00–1.15 × 512 codes/V
+  gives.
+
+## startup_stuck (`benches/startup_stuck.sp`, post `benches/startup_check.py`)
+- Drives: the whole converter with both input switches started by `.ic` in the switch's second hold
+  state (review R14): g 0.60 V, cbp 0.66 V, p at cbn (0.01 V), cbn 0 V, the switch's clock nodes at
+  their hold values (TRACK, t, td, n1, n2 low; tb, k, d1, hl at VDD). Supplies are up from the start
+  and the operating point is solved around those values (no uic). rshunt, 1 TΩ from every node to
+  ground, lets gmin stepping converge: ngspice's transient fallback would not hold the `.ic` values,
+  and 1 pA/V is nothing to any node here. Such a state follows a brown-out or a long reset (reset
+  holds TRACK low). Reset is released at 20 ns; conversion *n* starts at 25.05 + 100 *n* ns; five
+  conversions A B A B A as in `startup`, with A at +0.80 V (vinp 1.0 V), where a switch whose boost
+  is short (0.64 V instead of 1.06 V) is nearly off and its first sample late.
+- Reads and prints: as `startup` (`first_good`); also the switches' gates at the start and the boot
+  capacitors' top plates just before the first track.
+
+## comp_delay (`benches/comp_delay.sp`)
+The comparator runs one conversion-like frame of 14 clocks: TRACK high until F2 (preamp cut off),
+then compares on R3..R13, the input changed on the falling edge before each, as the logic does.
+Rising edge *k* is at *k*·T + 0.05 ns (50 %), falling edge *k* at *k*·T + T/2 + 0.05 ns. Each input
+side comes through 50 Ω onto a 5.4 pF cap_cmim (the CDAC's top plate).
+
+| edge | differential input | read |
+|---|---|---|
+| R3 | −10 mV | sets q = 0, a defined state before the first timed compare |
+| R4 | +1 mV | t_pos: CLK (50 % at the clk pin) to q rising through VDD/2 |
+| R5 | −1 mV | t_neg: CLK to q falling through VDD/2 (q is what the logic reads; qb rises one NAND delay earlier) |
+| R6 | +128 LSB (+0.232 V) | preamp and latch in overload |
+| R7 | −¼ LSB (−0.45 mV) | the step starts 3.0 ns before R7 (0.3 ns ramp into the 0.27 ns input RC); recovery_ok = 1 if q < VDD/2 at F7 (the capture edge); recovery_out_mv = the preamp's differential output at R7 (about −2 mV when recovered; positive is overload left over) |
+| R8 | 0 V | moved by the metastable search below |
+| R9..R13 | ±4 mV | late bits, so that the frame's supply current is a conversion's |
+
+Prints `t_dec_ns` = max(t_pos, t_neg), `t_pos_ns`, `t_neg_ns`, `recovery_ok`, `recovery_out_mv`,
+and `power_uw` (VDD and IBIAS pin power averaged over F0..F14, one conversion at 10 MS/s).
+
+Margin of the overload recovery (review R12): the R7 residue is bisected frame by frame
+(`alterparam` and `reset`; a mismatch sample keeps its draw across them; frames cut after the
+capture edge, 10 ps steps) over −2..0 LSB in ten halvings (0.002 LSB). `recovery_min_lsb` is the
+smallest residue still decided right (q < VDD/2 at F7) 3.0 ns after the +128 LSB residue, the upper
+end of the last window. If either end of the window never moved the search did not close and no
+figure is printed.
+
+Metastable case (review R13): the R8 input (after R7 left q = 0) is bisected over −2..+2 mV in 22
+halvings, to 1 nV, below which the simulator's own tolerances (vntol 1 µV, reltol 1e-4) decide; the
+frame is then run at the middle of the last window. `zero_defined` = 1 if q at F8 lies more than
+0.1·VDD from VDD/2, the threshold of the logic's single-threshold bridge; `q_meta_v` is that level,
+`meta_in_uv` the input.
+
+## comp_noise (`benches/comp_noise.sp`)
+ngspice has no periodic noise analysis and its devices are silent in a transient, so `vn_mv` is an
+estimate from small-signal `.noise` runs at two operating points.
+1. Preamp. The comparator converting (TRACK low) with its latch in reset (CLK low, the latch's input
+   pair loading the preamp). The differential output noise v(outp,outn) is integrated from 10 kHz to
+   20 GHz (the preamp's pole, 600–800 MHz, sets the bandwidth) and referred to the input by the DC
+   gain a0 from an `.ac` run: vn_pre = onoise_total/a0. Integrating over the whole preamp bandwidth
+   is pessimistic: the latch averages over its integration time.
+2. Latch. A second latch cell alone (xl2), its inputs at the preamp's output common mode and its clock
+   held high, frozen in its integration phase: two bench sources hold its inner output nodes
+   (xl2.op, xl2.on) at VDD, so the regenerating loop is open and the tail current flows through the
+   input pair and the NMOS cross-coupled pair, as while the pair integrates (the free DC point of a
+   clocked latch is its metastable state, with the pair in triode: no use here). The input-referred
+   density s_lat is the mean of inoise² over 1–100 MHz at v(xl2.dp, xl2.dn) (flicker included:
+   pessimistic). The latch integrates its input for t_int, an equivalent noise bandwidth
+   1/(2 t_int); t_int comes from a transient of a third latch cell (xl3) at 1 mV: from its internal
+   clock at VDD/2 to the mean of its two output nodes falling 0.2·VDD (the start of regeneration; an
+   early end, so a wide bandwidth). vn_lat = √(s_lat/(2 t_int)). Both latch copies are the
+   schematic's latch cell (no wires: a shorter t_int, a wider bandwidth than the drawn latch's,
+   pessimistic) in both the schematic and the extracted run.
+
+`vn_mv` = √(vn_pre² + (vn_lat/a0)²). The 50 Ω input resistors are noiseless (`noisy=0`): the
+source's noise belongs to the CDAC's kT/C budget. Also printed: `vn_pre_mv`, `vn_latch_own_mv`,
+`a0`, `t_int_ns`; the preamp's pole `pole_mhz` (−3 dB of the gain from the comparator's pins to the
+preamp's outputs, latch in reset as its load) and the input capacitance per side while converting
+`cin_ff`, both with a differential drive at 10 MHz; the tail current `itail_ua`, from the
+comparator's own supply current (a zero-volt source in its supply pin) converting minus cut off;
+`rload_kohm`.
+
+Check of the rppd loads' noise: with TRACK high (pair off, no current) the output noise density at
+1 MHz is that of the two loads alone; `rload_noise_ratio` is it divided by √(2·4kT·R), R from the
+operating points (R = 2·(VDD − output common mode)/tail current, VDD at the comparator's pin). It
+must lie in 0.8–1.25, else ERROR.
+
+Defined states. The three SR latches (the comparator's, xl2's, xl3's) are bistable and symmetric:
+an operating point reached from a poor start (gmin stepping, or Newton from partial starting values)
+leaves them metastable (q = qb = 0.54 V at tt), each drawing about 0.1 mA through its NAND gates and
+the inverters that load q and qb, and the supply current no longer reads the tail current. So every
+operating point starts from `.nodeset` values of a defined state of every latch node (q low, qb
+high), and the state is checked after every op, `.ac` and `.noise` run (each solves its own
+operating point): the NMOS of the bench's six inverters that load q and qb must carry under 0.5 µA
+in all (metastable: about 5 µA each at tt). The transient of xl3 starts from `.ic` values of the same
+state, checked at t = 0 (|q − qb| over 0.9·VDD for each latch). Any failed check, or a measure that
+did not run, prints ERROR and no figure. No KLU here (it breaks `.noise`).
+
+## comp_offset (`benches/comp_offset.sp`)
+- Drives: a constant differential input vd around vcm through 50 Ω onto 5.4 pF; TRACK high until F0
+  (preamp cut off), then compares on R1 and R2. The deck draws nothing itself: signoff runs it once a
+  mismatch sample (seeds 1..30 at tt), and a sample keeps its mismatch across `alterparam` and
+  `reset`.
+- Reads: q at F2, the capture edge; q = 1 means vd is above the offset. Thirteen halvings of the
+  window −20..+20 mV leave 5 µV.
+- Prints: `vos_mv`, signed, the middle of the last window; a window edge never moved (offset outside
+  the window) fails the run. Every trial starts with q = 0, so the search ends on the side that
+  flips the SR latch (the worse one for a converter that keeps the latch's last state); the
+  hysteresis against a start with q = 1 is in the design notes.
+
+## preamp_qin (`benches/preamp_qin.sp`)
+- Drives: TRACK high (tail cut off, common source at VDD), CLK low (latch in reset, static charge
+  only). Both inputs move as a differential full-scale input around vcm does: inp = v,
+  inn = 2·vcm − v, v ramped from 0.1 to 1.1 V in 1 µs (about 0.2 µA of displacement current,
+  quasi-static) through 50 Ω each. Only the comparator loads the inputs: the CDAC's own capacitor is
+  linear and would hide the preamp's charge.
+- Reads: Q_in(v), the time integral of the inp source's current, against v at the inp pin, on a
+  1 mV grid (0.1 V + 1 mV .. 1.1 V − 1 mV).
+- Prints: `qin_lin_ff`, the slope of the least-squares line through Q_in(v); `qin_nl_lsb`, the largest
+  deviation from that line in LSB of top-plate charge (VREF·Cu = 1.0 V · 9.8 fF = 9.8 fC).
+
+## cdac_settle (`benches/cdac_settle.sp`)
+A full-scale step from 50 Ω sources, sampled in one 14.3 ns track, read as the comparator sees it
+(review R11). Both switches sample onto the CDAC with the comparator (its own TRACK `ctrk`, CLK,
+IBIAS) on the top plates. TRACK, EQ and the bottom-plate controls change 0.526 ns after a falling
+CLK edge, as the logic's do. Every node starts at 0 V (uic); supplies, reference, inputs and the
+high logic levels ramp up over 10 ns, and F0 is at 30 ns (the boot capacitors charge within 10 ns,
+`bootsw_stress` boot_start_v). An operating point of the floating top plates, the boot latches and
+the SR latch does not always converge (x_sf: "timestep too small").
+
+| phase | edges | what happens |
+|---|---|---|
+| A | F0–F2 | track −FS (vinp 0.1 V, vinn 1.1 V); hold; EQ F13–F14 (DONE) |
+| B | F14–F16 | the sources step to +FS as TRACK rises (100 ps edges); TRACK falls at F16, 14.3 ns later; hold; EQ F27–F28 |
+| — | F24–F26 | in B's hold, P's LSB unit (ctl16) steps from VREF to ground and back: 1 LSB of the code |
+| C | F28–F40 | a long track (12 clocks, 86 ns) at the same +FS, the reference of settled plates; the preamp is cut off only for its last two clocks (ctrk F38–F40), as in B; hold; EQ F51–F52 |
+| D | F52–F64 | C again with the preamp cut off for the whole long track (ctrk = TRACK) |
+
+The held differential top-plate voltage is read 2.9 ns after TRACK falls: the switches have opened
+(about 0.3 ns after TRACK), the preamp is on, and the first compare's CLK edge is 3.05 ns after
+TRACK. The LSB is the change of the top plates' difference averaged over the clock before (F23–F24)
+and the clock after (F25–F26) the ctl16 step, less the drift of the held difference (F22–F23 to
+F23–F24, times two). The preamp has settled there: the held difference moves by about 1 mV over the
+first 40 ns of a hold as the preamp settles after turning on, and within each clock by the latch's
+kickback, so one instant early in a hold would not do. Where a plate sits above VDD (ff, 1.08 V,
+105 °C: +FS puts TOPP at 1.1 V) the equalizer's PMOS leaks between the plates and the held
+difference drifts.
+
+Prints (LSB = the measured ctl16 step, differential):
+- `err_lsb`: |held after B − held after C|, what the 14.3 ns track left of the step (row
+  cdac_settling); the comparator's history is the same at both reads.
+- `cmp_memory_lsb`: held after D − held after C, signed: what the comparator adds to the held sample
+  after an 86 ns cut-off against a 14.3 ns one. The preamp's tail mirror loses its drain while cut
+  off and kicks the IBIAS node, which recovers over some 10 ns; the converter's tracks all last
+  14.3 ns, so it is the same in every conversion, but the first conversion after a long track (a
+  paused clock) carries it. No row; an open item.
+- `pedestal_lsb`: held after C − tracked after C (as TRACK crosses VDD/2 falling), signed.
+- `err_half_lsb`: |tracked halfway through B (7.1 ns after the step) − tracked after C|, a margin.
+- `tau_ns`: settling time constant of B from 3 and 5 ns after the step, against tracked after C
+  (only where the track still approaches its level from below).
+- `lsb_mv`, `held_b_v`, `held_c_v`, `hold_drift_mv_ns` (drift late in B's hold, F22–F24).
+
+## cdac_weights (`benches/cdac_weights.sp`, generated by `benches/gen_cdac_weights.py`; post `benches/cdac_dnl.py`)
+- Drives: the CDAC alone; each of the 36 bottom-plate groups steps once from its start state to the
+  other level, 6 ns apart from 10 ns on, through 50 Ω. The top plates hang on 1 GΩ to vcm (τ 5 ms:
+  the run sees the array alone), each loaded by a 200 fF cap_cmim standing in for the comparator's
+  input while converting.
+- Reads: each top plate 0.2 ns before its group's step and 0.5 ns before the next one, echoed as
+  `cdac_step INDEX AFTER BEFORE`.
+- Prints (post script): `dnl_max_lsb`, the largest |DNL| of the inner codes from a fine ramp through
+  the SAR algorithm (`model/sar.py`) with these weights; `lsb_mv`, the average code width at the top
+  plates; `dnl_mid_lsb`, the DNL at the mid-scale transition (of codes 511 and 512 the larger in
+  magnitude, signed; its spread over mismatch samples is the CDAC's matching); `w_k0_lsb`, the MSB
+  step (256 when ideal); `w_rs_lsb`, the RS step (16 when ideal). The script fails when a step is
+  missing, repeated, garbled or of the wrong sign.
+
+## bootsw_stress (`benches/bootsw_stress.sp`)
+- Drives: two bootsw instances (P and N) sample onto the CDAC's own top plates (bottom plates held in
+  the start state) with the comparator on them as in the converter (CLK falling 0.5 ns before TRACK
+  and EQ change). EQ drives the CDAC's equalizer during the last clock before each TRACK. A third
+  instance (xhold, P's input, no EQ) holds its sample on a 5.41 pF cap_cmim for the droop (the
+  stand-in equals CDAC, wiring and preamp input; a held plate of its own has no second plate to
+  equalize with). Every node starts at 0 V (uic, supplies and inputs ramp in 10 ns); TRACK first
+  rises at 20 ns, then every 100 ns, high for 2 clocks (14.29 ns). P-side input by conversion *k*
+  (N mirrored about vcm), changed 10–12 ns after each sampling: *k* = 0: 1.1 V (first track, from
+  vout = 0); 1: 0.1 V; 2: 1.1 V (ron); 3: 0.05 V (over-range); 4: 1.15 V (over-range); then 0.05 V.
+- Reads and prints:
+  - `vds_max_v`, `vg_max_v`: largest |Vds|, and largest |Vgs| or |Vgd|, of any device of xdutp and
+    xdutn from 30 ns on (both TRACK edges, holding). The terminal pairs are listed by hand from
+    `spice/bootsw.spice`: a device added or rewired there needs its pairs in the bench.
+  - `vds_first_v`, `vg_first_v`: the same over the first track after power-up (vout from 0 V).
+  - `ron_ohm` (and `ron_vin_v`): xdutp's resistance at vin 1.1 V (conversion 2), when 20 mV is left
+    across it.
+  - `boot_start_v`: boot capacitor voltage at the end of the first TRACK, lower of P and N.
+  - `droop_lsb`: change of xhold's output from 8 ns after sampling (the gate has reached 0 V at every
+    corner; what moves vout before that is the pedestal) to 0.1 ns before the next TRACK (77.6 ns,
+    input step included), scaled to the 86 ns hold; worse of the 1.15 V and the 0.05 V sample; in LSB
+    of 1.80 mV (`cdac_weights` lsb_mv 1.793–1.796 over the corners).
+  - `power_mw`: VDD power of the two switches, conversions 1–4.
+  - `eq_residue_mv`: |v(topp) − v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
+    conversions 1–4, each after an opposite full-scale or over-range sample.
+
+## bootsw_stuck (`benches/bootsw_stuck.sp`)
+- Drives: one bootsw started by `.ic` in its second hold state (review R14: g 0.60 V, cbp 0.66 V,
+  p 0.01 V, cbn 0 V; clock nodes at their hold values), operating point solved around those values
+  (no uic); one hold (85.7 ns), then one track (14.29 ns). Load 5.41 pF cap_cmim, input at vcm.
+  That state (mpn on, mp feeding g from cbp against md) drew current from VDD through mc, mp, md and
+  n1, and the next track boosted by 0.64 V instead of 1.06 V, before mq1/mq2 were added.
+- Prints: `stuck_exit_ns`, from the start until g falls below 0.1 V (1000 if never);
+  `stuck_margin_ns`, the hold minus it; `boost_v`, cbp − cbn 0.1 ns before the end of the following
+  track (1.06 V at tt from a normal start); `stuck_ivdd_ua`, VDD current over the last 10 ns of the
+  hold (28 µA at tt while stuck); `g_start_v`.
+
+## logic_bench (`tests/logic/tb_sar_logic.sv`)
+The SAR logic's self-checking bench in Icarus; see [logic.md](logic.md).
+
+## Outside CI
+- `make conv7-mismatch`: conv7 at tt over five fixed seeds; `benches/conv7_seeds.py` tabulates the
+  run folders (one line a run: codes, gain, offset, worst error, power, or why the fit stopped).
+- `make crossings`: each block's shortest benches at six crossed corners
+  (`crossings/opampfreesar.toml`); `crossings/table.py` collects figures, limits, statuses and
+  margins into `build/crossings/table.md`, naming the commit.
