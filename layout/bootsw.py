@@ -1,18 +1,9 @@
 #!/usr/bin/env python3
-"""Layout of bootsw (spice/bootsw.spice) from the kit's PCells: writes the GDS named on the command line.
+"""Layout of bootsw (spice/bootsw.spice) from the kit's PCells.
 
-Run with $PYTHON_EXE (it has the klayout module): `$PYTHON_EXE layout/bootsw.py build/gds/bootsw.gds`.
-
-Floor plan, bottom to top (um):
-  NMOS gate channel | NMOS row | NMOS source/drain channel | PMOS source/drain channel | PMOS row
-  (mirrored) | PMOS gate channel | capacitor channel 1 | ck, cb | capacitor channel 2 | cd1, cd2, ch, ca
-Every device terminal rises (Metal1 strip, via stack) to a Metal2 stub that ends on its net's Metal3
-track in the channel beside its row; each net's tracks end on its own Metal4 column, placed near the
-middle of the net's pins (a first version put every column at the right edge: 380 fF of wiring,
-and the kick of p came too late to boost). vout's column is the right edge, the CDAC's side. The
-boosted nets g and cbp serve devices at the right end of the rows (ms, mb, mx, mpn, md, mp, mr, mc)
-and cb sits above them; the delay-line capacitors sit above the delay line at the left. Ports and the
-inner nets that benches probe are labelled on their Metal4 columns.
+`$PYTHON_EXE layout/bootsw.py OUT.gds` writes the cell and prints its size. An NMOS and a mirrored
+PMOS row, then two rows of capacitors, each with its channel of Metal3 tracks; each net's tracks end
+on its own Metal4 column. The floor plan is in doc/circuits.md.
 """
 import math
 import os
@@ -243,7 +234,7 @@ def main(out):
     d = Drawing()
     tracks = []   # (net, track y, pin x)
     cap_stack_x = []   # x of the capacitors' via stacks, whose Metal4 pads no column may cross
-    # --- NMOS row ---
+    # NMOS row
     npins = []
     ny0 = 0.0
     nright, nw = place_row(d, NROW, ny0, +1, npins)
@@ -254,7 +245,7 @@ def main(out):
         stub(d, x, y, ty)
         d.via("Metal2", "Metal3", x, ty)
         tracks.append((net, ty, x))
-    # --- PMOS row, mirrored: its source/drain channel right above the NMOS one ---
+    # PMOS row, mirrored: its source/drain channel right above the NMOS one
     ppins = []
     pnets = []
     for entry in PROW:
@@ -277,7 +268,7 @@ def main(out):
         stub(d, x, y, ty)
         d.via("Metal2", "Metal3", x, ty)
         tracks.append((net, ty, x))
-    # --- capacitor rows, each above its channel ---
+    # capacitor rows, each above its channel
     y = ptop
     for caps in CAPS:
         cpins = []
@@ -317,7 +308,7 @@ def main(out):
         # next channel: its TopMetal1 pads 1.64 um clear of this row's top plates
         y = max(row_top) + 2.2
     top_edge = y
-    # --- Metal4 columns: each net's column near the middle of its pins, vout's at the right edge ---
+    # Metal4 columns: each net's column near the middle of its pins, vout's at the right edge
     right_edge = max(nright, pright, max(sum(c[1] + 2.2 for c in caps) + 0.6 for caps in CAPS)) + 0.5
     colx = {"vout": right_edge}
     taken = [right_edge] + cap_stack_x

@@ -1,24 +1,8 @@
-"""Layout of the comparator (preamp + latch of spice/comparator.spice) from the kit's PCells.
+"""Layout of the comparator (spice/comparator.spice) from the kit's PCells.
 
-Run with $PYTHON_EXE (KLayout's Python module): `$PYTHON_EXE layout/comparator.py OUT.gds [OUT.png]`.
-Writes one top cell, `comparator`, with the kit's PCells (nmos, pmos, rppd, ptap1, ntap1,
-via_stack) as sub-cells, and prints the cell's area.
-
-Floor plan, bottom to top: preamp loads, preamp input pair, StrongARM input pair, StrongARM
-cross-coupled NMOS, StrongARM PMOS, the inverter buffers, the SR latch and the clock buffer (NMOS
-row, PMOS row), then the preamp's bias and tail. Each row is a mirror image about the cell's vertical
-axis x = 0: a device on the left has its partner mirrored on the right (inp side left, inn side
-right), lone devices sit on the axis.
-- Preamp pair: m1 (A, gate inp) and m2 (B, gate inn), ten fingers each, drawn as twenty one-gate
-  devices of 5 um in the order ABBA ABBA ... ABBA (common centroid; the pattern is its own mirror
-  image), with a shorted dummy at each end (gate, source and drain on vss).
-- Preamp loads: the two rppd side by side, one shorted dummy rppd on each side (both ends on vdd).
-- Wiring, the same for every row: each source or drain strip goes up, each gate down, on a
-  straight Metal2 wire to its net's Metal3 track in the channel above or below the row (one track
-  a net in each channel); a net with tracks in more than one channel is joined by a straight
-  Metal4 wire near its terminals, the two nets of a differential pair at mirrored places.
-Every port of spice/comparator.spice and the inner nets outp, outn are labelled on Metal3 in the
-top cell.
+`$PYTHON_EXE layout/comparator.py OUT.gds [OUT.png]` writes one top cell, `comparator`, and prints its
+area. Rows of devices, each a mirror image about the cell's axis, are placed bottom to top and wired
+through Metal3 tracks in the channels between them; the floor plan is in doc/circuits.md.
 """
 import os
 import sys
@@ -78,7 +62,7 @@ def boxes(cell, layer):
     return sorted(out)
 
 
-# --- devices: (kind, PCell parameters, nets) ------------------------------------------------
+# devices: (kind, PCell parameters, nets)
 def mos(kind, w, l, ng, d, g, s):
     return (kind, {"w": w, "l": l, "ng": str(ng)}, {"d": d, "g": g, "s": s})
 
@@ -193,7 +177,7 @@ def row_height(row):
     return h
 
 
-# --- the rows ------------------------------------------------------------------------------------
+# the rows
 unit_a = nm("5u", "0.5u", "outn", "inp", "cs")          # m1: gate inp, drain outn
 unit_b = nm("5u", "0.5u", "outp", "inn", "cs")          # m2: gate inn, drain outp
 dummy5 = nm("5u", "0.5u", "vss", "vss", "vss")
@@ -238,7 +222,7 @@ ROWS = [
          (PTAP, PTAP)], center=[PTAP]),
 ]
 
-# --- first pass: terminals of each row at y = 0, to size the channels ---------------------------
+# first pass: terminals of each row at y = 0, to size the channels
 probe = []
 for row in ROWS:
     terms, edge = layout_row(row, 0.0)
@@ -291,7 +275,7 @@ for k in range(len(ROWS) + 1):
         row_y.append(y0)
         y = y0 + row_height(ROWS[k]) + 0.6
 
-# --- second pass: place the rows --------------------------------------------------------------
+# second pass: place the rows
 terms_all, xmax = [], 0.0
 for k, row in enumerate(ROWS):
     terms, edge = layout_row(row, row_y[k])
@@ -299,7 +283,7 @@ for k, row in enumerate(ROWS):
     for t in terms:
         terms_all.append((k, t))
 
-# --- Metal4 wires joining a net's tracks in different channels -------------------------------
+# Metal4 wires joining a net's tracks in different channels
 # Each runs straight up at a slot x = (s + 1/2) * PITCH near the mean x of its net's terminals (it
 # crosses other nets' Metal3 tracks only); the two nets of a differential pair take mirrored slots.
 multi = sorted({n for n, _, _, _ in tracks if len({c for m, c, _, _ in tracks if m == n}) > 1})
@@ -354,7 +338,7 @@ def spine_xs(n):
 
 side = slot_of
 
-# --- tracks, terminal wires and their vias ----------------------------------------------------
+# tracks, terminal wires and their vias
 track_of = {}
 for n, k, ty, zone in tracks:
     track_of.setdefault((n, k, zone), []).append(ty)
@@ -397,7 +381,7 @@ for n in side:
     for xsp in spine_xs(n):
         box(M4, xsp - WIRE_W / 2, min(ys) - 0.1, xsp + WIRE_W / 2, max(ys) + 0.1)
 
-# --- labels: the ports and the inner nets that benches probe, on Metal3 ----------------------
+# labels: the ports and the inner nets that benches probe, on Metal3
 LABELS = ["inp", "inn", "clk", "ibias", "track", "q", "qb", "vdd", "vss", "outp", "outn"]
 for n in LABELS:
     n_, k, ty, zone = next(t for t in tracks if t[0] == n)

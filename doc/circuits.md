@@ -182,3 +182,36 @@ rising edge of CLK; the SAR logic (SystemVerilog in d_cosim, with its bridges) t
 the falling edge and drives TRACK, EQ and the 36 bottom-plate controls; DOUT and EOC are registered
 at the end of each 14-clock conversion. The comparator's outputs carry 5 fF each of estimated wiring
 to the logic's input pin (and its pin capacitance).
+
+## Layout of the comparator (`layout/comparator.py`)
+Run with `$PYTHON_EXE` (KLayout's Python module). One top cell, `comparator`, with the kit's PCells
+(nmos, pmos, rppd, ptap1, ntap1, via_stack) as sub-cells.
+
+Floor plan, bottom to top: preamp loads, preamp input pair, StrongARM input pair, StrongARM
+cross-coupled NMOS, StrongARM PMOS, the inverter buffers, the SR latch and the clock buffer (NMOS
+row, PMOS row), then the preamp's bias and tail. Each row is a mirror image about the cell's
+vertical axis x = 0: a device on the left has its partner mirrored on the right (inp side left, inn
+side right), lone devices sit on the axis.
+- Preamp pair: m1 (A, gate inp) and m2 (B, gate inn), ten fingers each, drawn as twenty one-gate
+  devices of 5 µm in the order ABBA ABBA ... ABBA (common centroid; the pattern is its own mirror
+  image), with a shorted dummy at each end (gate, source and drain on vss).
+- Preamp loads: the two rppd side by side, one shorted dummy rppd on each side (both ends on vdd).
+- Wiring, the same for every row: each source or drain strip goes up, each gate down, on a straight
+  Metal2 wire to its net's Metal3 track in the channel above or below the row (one track a net in
+  each channel); a net with tracks in more than one channel is joined by a straight Metal4 wire near
+  its terminals, the two nets of a differential pair at mirrored places.
+- Every port of `spice/comparator.spice` and the inner nets outp, outn are labelled on Metal3 in the
+  top cell.
+
+## Layout of bootsw (`layout/bootsw.py`)
+Floor plan, bottom to top: NMOS gate channel | NMOS row | NMOS source/drain channel | PMOS
+source/drain channel | PMOS row (mirrored) | PMOS gate channel | capacitor channel 1 | ck, cb |
+capacitor channel 2 | cd1, cd2, ch, ca.
+
+Every device terminal rises (Metal1 strip, via stack) to a Metal2 stub that ends on its net's Metal3
+track in the channel beside its row; each net's tracks end on its own Metal4 column, placed near the
+middle of the net's pins (a first version put every column at the right edge: 380 fF of wiring, and
+the kick of p came too late to boost). vout's column is the right edge, the CDAC's side. The boosted
+nets g and cbp serve devices at the right end of the rows (ms, mb, mx, mpn, md, mp, mr, mc) and cb
+sits above them; the delay-line capacitors sit above the delay line at the left. Ports and the inner
+nets that benches probe are labelled on their Metal4 columns.
