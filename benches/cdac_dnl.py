@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
-"""Post script of the bench cdac_weights: the CDAC's weights and the worst DNL from them (review R2).
+"""Post script of cdac_weights: the CDAC's weights and the worst DNL from them (review R2).
 
-Reads the lines `cdac_step INDEX AFTER BEFORE` that benches/cdac_weights.sp echoes into run.log in
-$SIGNOFF_DIR, and prints
-    dnl_max_lsb   largest |DNL| of the inner codes, from a fine ramp through the SAR with these weights
-    lsb_mv        average code width at the top plates (mV); 1000/lsb_mv is the gain in codes/V
-    dnl_mid_lsb   the DNL at the mid-scale (MSB) transition: of codes 511 and 512, the one larger in
-                  magnitude, with its sign (its spread over mismatch samples is the CDAC's matching)
-    w_k0_lsb      the MSB step (after D9), in average code widths (256 when ideal)
-    w_rs_lsb      the RS step (16 when ideal)
-Exits non-zero when a step is missing, repeated, garbled or of the wrong sign.
+Reads the `cdac_step INDEX AFTER BEFORE` lines of run.log in $SIGNOFF_DIR, turns the steps into
+weights, runs a fine ramp through the SAR with them, and prints dnl_max_lsb, lsb_mv, dnl_mid_lsb,
+w_k0_lsb and w_rs_lsb (doc/benches.md). Exits non-zero when a step is missing, repeated, garbled or
+of the wrong sign.
 """
 import os
 import pathlib

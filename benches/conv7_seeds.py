@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Table of the mismatch runs of conv7 (`make conv7-mismatch`): one line a run.
+"""Table of the mismatch runs of conv7 (`make conv7-mismatch`), one line a run.
 
     python3 benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
 
-Each run folder (tt, tt_sample_1 .. tt_sample_5, as signoff names them) holds run.log (the deck's
-power_mw) and post.log (benches/conv7_fit.py: code1..code7, gain, offset_lsb, max_err_lsb, or the
-reason it stopped). A run whose fit stopped is listed with that reason; a folder without post.log
-is listed as not run. Exits 1 if no run folder is found.
+Reads each run folder's run.log (power_mw) and post.log (codes, gain, offset_lsb, max_err_lsb, or
+why the fit stopped); a folder without post.log is listed as not run. Exits 1 if no run folder is
+found.
 """
 import pathlib
 import re

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Post script of the bench startup: the first conversion after power-up from which every code is right.
+"""Post script of startup and startup_stuck: the first conversion from which every code is right.
 
-Reads startup_wave.txt from $SIGNOFF_DIR (the same columns as conv7_wave.txt). The bench converts two
-levels in turn (A B A B A). A level's settled code is that of its last conversion; the two settled
-codes must be as far apart as a gain of 1.00 .. 1.15 x 512 codes/V gives (else the converter is not
-converting, and the script fails). A code is right when it is within 1 LSB of its level's settled
-code. Prints first_good: the 1-based index of the first conversion from which every code is right,
-and code1 .. code5.
+Reads startup_wave.txt from $SIGNOFF_DIR and decodes the five conversions (A B A B A). A code is
+right within 1 LSB of its level's settled (last) code; the two settled codes must lie as far apart
+as a gain of 1.00-1.15 x 512 codes/V gives, else it fails. Prints first_good (1-based) and
+code1 .. code5.
 """
 import os
 import pathlib

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Channel resistance of a bootstrapped sg13_lv NMOS switch, built by ngspice sweeps on the kit.
+"""Channel resistance of a bootstrapped sg13_lv NMOS switch, from ngspice sweeps on the kit.
 
-Writes char/tables/boot_ron_nmos_<corner>.csv (generated, committed; rerun with
-`python3 char/boot_ron.py`): R*W in ohm*um of an L = 0.13 um switch, W = 10 um, ng = 2, bulk at 0,
-10 mV across it, its gate held a fixed boost vboost above its source, against the source level.
-The bootstrapped input switch (spice/bootsw.spice) is sized from it: the boost it sees is the boot
-capacitor's VDD less the charge shared with the gate side.
+Writes char/tables/boot_ron_nmos_<corner>.csv (`python3 char/boot_ron.py`): R*W of a minimum-length
+switch whose gate is held a fixed boost above its source, against the source level. The method is in
+doc/benches.md.
 """
 import os
 import pathlib

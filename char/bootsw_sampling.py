@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Sampling distortion of the bootstrapped input switch pair, from ngspice transients on the kit.
+"""Sampling distortion of the bootstrapped switch pair, from ngspice transients on the kit.
 
-Writes char/tables/bootsw_sampling_<corner>.csv (generated, committed; rerun with
-`python3 char/bootsw_sampling.py [corner ...]`): harmonics of the held differential sample of two
-bootsw cells (spice/bootsw.spice) driven from 50 ohm by a -1 dBFS differential sine (0.891 V peak
-differential, common mode 0.6 V) at 31/64 * 10 MHz = 4.84 MHz, sampled 64 times at 10 MS/s
-(coherent: 31 cycles in 64 samples). Each switch drives a 5.41 pF cap_cmim top-plate stand-in; a
-transmission gate equalizes the two plates in the last clock before each track, as the CDAC's EQ
-does. The held value is read 8 ns after TRACK falls (after the sampling pedestal). The sine is fitted
-at the known frequency; HD2..HD5 are the DFT bins of the harmonics relative to the fundamental.
+Writes char/tables/bootsw_sampling_<corner>.csv (`python3 char/bootsw_sampling.py [corner ...]`):
+HD2..HD5 of the held differential sample of a coherent -1 dBFS sine near 4.84 MHz. The method is in
+doc/benches.md.
 """
 import math
 import pathlib

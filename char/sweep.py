@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Sizing tables of the sg13_lv devices, built by ngspice sweeps on the kit.
+"""Sizing tables of the sg13_lv devices, from ngspice sweeps on the kit.
 
-Writes char/tables/ (generated files, committed; rerun with `make tables`):
-  gmid_<dev>_<corner>.csv   per length: vgs, id/W (A/um), gm/id (1/V), gm/gds, cgg/W (fF/um), ft (GHz), vth
-                            at |vds| = 0.6 V, W = 5 um, ng = 1
-  ron_<dev>_<corner>.csv    channel resistance of a 1 um wide, minimum-length switch, gate at the rail,
-                            against the source level (bootstrap and top-plate switches, CDAC drivers)
-  inv_delay_<corner>.csv    50 % delay of an inverter (Wp = 2 Wn, L = 0.13 um) driving a load, 50 ps input edge
-
-Every run uses one thread; each corner is the one of signoff/opampfreesar.limits.toml.
+Writes char/tables/gmid_<dev>_<corner>.csv, ron_<dev>_<corner>.csv and inv_delay_<corner>.csv
+(`make tables`), one thread a run, at the corners of signoff/opampfreesar.limits.toml. Their columns
+and conditions are in doc/benches.md.
 """
 import csv
 import os

@@ -3,13 +3,9 @@
 
     python3 crossings/table.py CONFIG RUNS_FOLDER [COMMIT]      (from the project's root)
 
-RUNS_FOLDER holds one `signoff sim CONFIG BENCH --corner CROSSING --out RUNS_FOLDER/BENCH/CROSSING`
-folder per run. For each run the table gives every [[spec]] row of the configuration whose figure
-the bench prints: the value (from the run's log, `name = number`), the row's limit (from the
-configuration), signoff's own status for that row (from the run's spec/table.md) and the margin
-(positive inside the limit). Figures that no row reads are listed after the rows, without a limit.
-A run that left no log, or a row that signoff did not measure, appears as such and counts as a
-failure; the script then exits 1.
+For each run (RUNS_FOLDER/BENCH/CROSSING) it lists every row whose figure the bench prints: value,
+limit, signoff's status and margin, then the figures no row reads. A run without a log, or a row
+that signoff did not measure, counts as a failure and the script exits 1.
 """
 import pathlib
 import re

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Writes doc/bootsw_layout.png, the picture of the switch's layout, from build/gds/bootsw.gds.
+"""Writes doc/bootsw_layout.png from build/gds/bootsw.gds, in the kit's layer colours.
 
-Run with $PYTHON_EXE (it has the klayout module) after `make build/gds/bootsw.gds`:
-`$PYTHON_EXE doc/plot_bootsw_layout.py`. Colours are the kit's layer properties.
+Run with $PYTHON_EXE after `make build/gds/bootsw.gds`: `$PYTHON_EXE doc/plot_bootsw_layout.py`.
 """
 import os
 import sys

@@ -4,10 +4,8 @@
     signoff sim signoff/opampfreesar.toml conv7 --corner tt      (or: make conv7)
     python3 doc/plot_conv7.py [RUN_FOLDER]
 
-RUN_FOLDER defaults to that run's folder at tt. Left: the seven codes' errors after the fitted gain
-and offset. Right: the top-plate residue TOPP - TOPN through one conversion (level 5), in LSB of the
-fitted gain, with the comparator's decision at each capture edge and the RS step marked.
-Needs matplotlib (not needed by the tests or CI).
+Left: the seven codes' errors after the fitted gain and offset. Right: the top-plate residue through
+one conversion (level 5) with each decision and the RS step. Needs matplotlib (not CI).
 """
 import pathlib
 import sys

@@ -241,3 +241,27 @@ The SAR logic's self-checking bench in Icarus; see [logic.md](logic.md).
 - `make crossings`: each block's shortest benches at six crossed corners
   (`crossings/opampfreesar.toml`); `crossings/table.py` collects figures, limits, statuses and
   margins into `build/crossings/table.md`, naming the commit.
+
+## Sizing sweeps (`char/`, outside CI)
+Generated tables in `char/tables/`, committed; each run uses one thread at a corner of
+`signoff/opampfreesar.limits.toml`.
+- `char/sweep.py` (`make tables`):
+  - `gmid_<dev>_<corner>.csv`: per length, vgs, id/W (A/µm), gm/id (1/V), gm/gds, cgg/W (fF/µm), ft
+    (GHz), vth, at |vds| = 0.6 V, W = 5 µm, ng = 1 (NMOS: source and bulk at 0, drain at 0.6 V;
+    PMOS: source and bulk at VDD, drain at VDD − 0.6 V).
+  - `ron_<dev>_<corner>.csv`: channel resistance of a 1 µm wide, minimum-length switch, gate at the
+    rail, against the source level (bootstrap and top-plate switches, CDAC drivers).
+  - `inv_delay_<corner>.csv`: 50 % delay of an inverter (Wp = 2 Wn, L = 0.13 µm) driving a load,
+    50 ps input edge.
+- `char/boot_ron.py`: `boot_ron_nmos_<corner>.csv`, R·W in Ω·µm of an L = 0.13 µm switch, W = 10 µm,
+  ng = 2, bulk at 0, 10 mV across it, its gate held a fixed boost vboost above its source, against
+  the source level. The switch is sized from it: the boost it sees is the boot capacitor's VDD less
+  the charge shared with the gate side.
+- `char/bootsw_sampling.py`: `bootsw_sampling_<corner>.csv`, harmonics of the held differential
+  sample of two bootsw cells driven from 50 Ω by a −1 dBFS differential sine (0.891 V peak
+  differential, common mode 0.6 V) at 31/64 · 10 MHz = 4.84 MHz, sampled 64 times at 10 MS/s
+  (coherent: 31 cycles in 64 samples). Each switch drives a 5.41 pF cap_cmim top-plate stand-in; a
+  transmission gate equalizes the two plates in the last clock before each track, as the CDAC's EQ
+  does. The held value is read 8 ns after TRACK falls (after the sampling pedestal). The sine is
+  fitted at the known frequency; HD2..HD5 are the DFT bins of the harmonics relative to the
+  fundamental.
