@@ -1,5 +1,4 @@
 # opampfreesar: build what the benches use, run the tests, run the main job.
-# `make` builds from source; `make test` is the README's test command's first half.
 PYTHON ?= python3
 # KLayout's Python (the klayout module, for the layout scripts)
 PYTHON_EXE ?= python3
@@ -7,19 +6,19 @@ CONFIG := signoff/opampfreesar.toml
 
 all: build/sar_logic.vvp spice/cdac.spice benches/cdac_weights.sp build/gds/bootsw.gds build/gds/comparator.gds
 
-# The SAR logic, compiled for d_cosim (Icarus, through ngspice's ivlng).
+# SAR logic for d_cosim (Icarus)
 build/sar_logic.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ -s sar_cosim rtl/sar_logic.sv rtl/sar_cosim.sv
 
-# The CDAC netlist is generated (unit capacitor instances); the generated file is committed.
+# generated netlists (committed)
 spice/cdac.spice: spice/gen_cdac.py
 	$(PYTHON) spice/gen_cdac.py > $@
 
 benches/cdac_weights.sp: benches/gen_cdac_weights.py
 	$(PYTHON) benches/gen_cdac_weights.py > $@
 
-# Layouts: KLayout Python scripts on the kit's PCells (the GDS is built, never committed).
+# layouts (GDS never committed)
 build/gds/bootsw.gds: layout/bootsw.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/bootsw.py $@
@@ -28,7 +27,7 @@ build/gds/comparator.gds: layout/comparator.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/comparator.py $@
 
-# The layout plots of the datasheet (generated, committed).
+# layout plots (committed)
 doc/bootsw_layout.png: build/gds/bootsw.gds doc/plot_bootsw_layout.py
 	$(PYTHON_EXE) doc/plot_bootsw_layout.py build/gds/bootsw.gds $@
 
@@ -36,26 +35,22 @@ doc/comparator_layout.png: layout/comparator.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds $@
 
-# Sizing tables from ngspice sweeps on the kit (generated, committed).
+# sizing tables (committed)
 tables:
 	$(PYTHON) char/sweep.py
 
-# The main job: the seven conversions at typical, printing the codes and the fitted figures.
+# main job: seven conversions at tt
 conv7: all
 	signoff sim $(CONFIG) conv7 --corner tt
 
-# Mismatch, outside CI: conv7 at tt over five fixed seeds of the kit's mismatch libraries. No row of
-# conv7 has samples, so `--samples 5` gives the bench a row of its own with seeds 1..5 (signoff sim);
-# the plain tt run comes with it. At most four simulations at once; each run's log is printed.
+# mismatch, outside CI: conv7 at tt, seeds 1..5
+# No row of conv7 has samples: `--samples 5` gives it one; the plain tt run comes with it.
 conv7-mismatch: all
 	-signoff sim $(CONFIG) conv7 --corner tt --samples 5 -j 4 --out build/conv7-mismatch
 	$(PYTHON) benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
 
-# Crossed corners, outside CI: each block's shortest bench at the crossings of process, supply,
-# temperature and passives that the specification's ranges allow and the four locked corners leave
-# out (crossings/opampfreesar.toml, not under signoff/, so `make check` never runs it). One run a
-# bench and crossing, four at once; signoff judges each row, and crossings/table.py collects the
-# figures, limits, signoff's statuses and margins into build/crossings/table.md, naming the commit.
+# crossed corners, outside CI
+# crossings/opampfreesar.toml is not under signoff/, so `make check` never runs it.
 CROSS_CONFIG := crossings/opampfreesar.toml
 CROSSINGS := x_sf x_fs x_ff_lowv_hot x_ss_highv_cold x_ss_bcs_cold x_ff_wcs_hot
 CROSS_BENCHES := comp_delay comp_noise preamp_qin cdac_weights bootsw_stress cdac_settle
@@ -74,7 +69,7 @@ build/crossings/%.log:
 	-signoff sim $(CROSS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 -j 1 \
 	  --out build/crossings/$* > $@ 2>&1
 
-# The README's test command: the project's own tests, then signoff on each configuration, whole.
+# README's test command
 check: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
