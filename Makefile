@@ -35,6 +35,14 @@ doc/comparator_layout.png: layout/comparator.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds $@
 
+# timing diagram of one conversion (committed; needs matplotlib)
+doc/timing.png: doc/plot_timing.py rtl/sar_logic.sv rtl/sar_cosim.sv tests/logic/tb_sar_logic.sv
+	$(PYTHON) doc/plot_timing.py $@
+
+# datasheet table from CI's run folder (`make check` leaves it)
+datasheet:
+	$(PYTHON) doc/datasheet_table.py build/signoff/opampfreesar --command "signoff run signoff/opampfreesar.toml"
+
 # sizing tables (committed)
 tables:
 	$(PYTHON) char/sweep.py
@@ -74,4 +82,4 @@ check: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
-.PHONY: all tables conv7 conv7-mismatch crossings check
+.PHONY: all tables datasheet conv7 conv7-mismatch crossings check

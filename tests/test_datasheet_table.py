@@ -1,0 +1,154 @@
+"""doc/datasheet_table.py: min, typ and max over the corners, sources, and failing inputs."""
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_table as dt  # noqa: E402
+
+LIMITS = """
+kind = "models"
+[[spec]]
+name = "noise"
+figure = "nb.vn_mv"
+max = 0.5
+unit = "mV rms"
+[[spec]]
+name = "offset"
+figure = "ob.vos_mv"
+max = 2.0
+unit = "mV"
+samples = 30
+statistic = "sigma"
+[[spec]]
+name = "gain"
+figure = "gb.gain"
+min = 1.0
+max = 1.15
+"""
+CONFIG = """
+include = "limits.toml"
+[[cell]]
+name = "comparator"
+layout = "build/gds/comparator.gds"
+[[bench]]
+name = "nb"
+deck = "benches/nb.sp"
+[[bench]]
+name = "ob"
+deck = "benches/ob.sp"
+[[bench]]
+name = "gb"
+deck = "benches/gb.sp"
+"""
+HEADER = "row,where,value,unit,netlist\n"
+NOISE = {"tt": "0.24", "ss_cold": "0.18", "ss_hot": "0.27", "ff_hot": "0.43"}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "config.toml").write_text(CONFIG)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice" / "comparator.spice").write_text("* comparator\n.include preamp.spice\n")
+    (tmp_path / "spice" / "preamp.spice").write_text("* preamp\n")
+    (tmp_path / "spice" / "cdac.spice").write_text("* cdac\n")
+    (tmp_path / "benches" / "nb.sp").write_text("* nb\n.include ../spice/comparator.spice\n")
+    (tmp_path / "benches" / "ob.sp").write_text("* ob\n.include ../spice/comparator.spice\n")
+    (tmp_path / "benches" / "gb.sp").write_text("* gb\n.include ../spice/cdac.spice\n")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def write_csv(folder, lines):
+    (folder / "run" / "spec").mkdir(parents=True, exist_ok=True)
+    path = folder / "run" / "spec" / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def table(project, lines):
+    values = dt.read_values(write_csv(project, lines))
+    specs, benches, drawn = dt.read_config("config.toml")
+    return {line[0]: line for line in dt.summarise(values, specs, benches, drawn)}
+
+
+@pytest.mark.parametrize("order", [list(NOISE), list(reversed(NOISE))])
+def test_min_typ_max_in_both_orders(project, order):
+    line = table(project, [f"noise,{c},{NOISE[c]},mV rms,configured" for c in order])["noise"]
+    _, figure, unit, lo, typ, hi, limit, src, run = line
+    assert (lo, typ, hi) == (0.18, 0.24, 0.43)
+    assert (figure, unit, limit) == ("nb.vn_mv", "mV rms", "≤ 0.5")
+    assert src == "extracted comparator"
+    assert run.startswith("`nb` at ")
+
+
+def test_typ_is_tt_not_the_first_corner(project):
+    line = table(project, ["noise,ff_hot,0.43,mV rms,configured", "noise,tt,0.24,mV rms,configured"])["noise"]
+    assert line[4] == 0.24
+
+
+def test_no_tt_leaves_typ_empty(project):
+    line = table(project, ["noise,ss_hot,0.27,mV rms,configured", "noise,ff_hot,0.43,mV rms,configured"])["noise"]
+    assert (line[3], line[4], line[5]) == (0.27, None, 0.43)
+
+
+def test_sample_statistic_and_sources(project):
+    rows = table(project, ['offset,"tt, sigma of 30 samples",1.89,mV,configured',
+                           "gain,tt,1.065,,configured", "gain,ss_cold,1.063,,configured"])
+    assert rows["offset"][3:6] == (None, 1.89, None)
+    assert "sigma of 30 samples" in rows["offset"][8]
+    assert rows["gain"][6] == "≥ 1, ≤ 1.15"
+    assert rows["gain"][7] == "schematic"       # the CDAC has no layout
+    schematic = table(project, ["noise,tt,0.28,mV rms,schematic"])["noise"]
+    assert schematic[7] == "schematic"
+
+
+@pytest.mark.parametrize("lines", [
+    ["noise,tt,abc,mV rms,configured"],               # not a number
+    ["noise,tt,nan,mV rms,configured"],               # not finite
+    ["noise,tt,0.24,mV rms"],                         # a field short
+    ["noise,tt,0.24,mV rms,extracted"],               # unknown netlist
+    ["noise,tt at 1.0 V,0.24,mV rms,configured"],     # unknown where
+    ["unknown_row,tt,0.24,mV rms,configured"],        # row not in the configuration
+    ["noise,tt,0.24,mV rms,configured", "noise,tt,0.25,mV rms,configured"],   # corner twice
+    ["noise,tt,0.24,mV rms,configured", "noise,ss_hot,240,uV rms,configured"],  # two units
+])
+def test_garbled_input_fails(project, lines):
+    with pytest.raises(dt.TableError):
+        table(project, lines)
+
+
+def test_empty_or_headerless_file_fails(project):
+    path = write_csv(project, [])
+    with pytest.raises(dt.TableError):
+        dt.read_values(path)
+    path.write_text("noise,tt,0.24,mV rms,configured\n")
+    with pytest.raises(dt.TableError):
+        dt.read_values(path)
+
+
+def test_missing_file_fails(project):
+    with pytest.raises(dt.TableError):
+        dt.read_values(project / "nowhere" / "values.csv")
+    with pytest.raises(dt.TableError):
+        dt.read_config("nowhere.toml")
+
+
+def test_main_writes_between_markers_and_fails_without_them(project):
+    write_csv(project, [f"noise,{c},{v},mV rms,configured" for c, v in NOISE.items()])
+    sheet = project / "sheet.md"
+    sheet.write_text(f"# sheet\n{dt.BEGIN}\nSTALE\n{dt.END}\nafter\n")
+    args = ["run", "--command", "signoff sim config.toml nb", "--config", "config.toml",
+            "--datasheet", str(sheet), "--commit", "abc1234"]
+    assert dt.main(args) == 0
+    text = sheet.read_text()
+    assert "STALE" not in text and text.endswith(f"{dt.END}\nafter\n")
+    assert "| noise, `nb.vn_mv` | mV rms | 0.18 | 0.24 | 0.43 | ≤ 0.5 | extracted comparator |" in text
+    assert "Rows not in this run: gain, offset." in text
+    sheet.write_text("# sheet without markers\n")
+    assert dt.main(args) == 1
+    assert dt.main(["missing_run"] + args[1:]) == 1
