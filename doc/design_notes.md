@@ -680,3 +680,14 @@ short t_int (0.073 ns) is the pessimistic side of this estimate.
   is in the comparator: keep the tail current flowing while tracking, steered to VDD by a second
   switch, so that the mirror's drain and the IBIAS node do not move. Not made in this step (it
   changes the drawn cell); listed in signoff/pending.
+
+## House style of the analog files and the datasheet's frame
+
+- The planted faults (`tests/faults/eq_undersized.patch`, `bootsw_cb_plates_swapped.patch`) carry
+  comment lines of `spice/gen_cdac.py` and `layout/bootsw.py` as their context, so a comment-only
+  edit there can stop a fault from applying. Fix: the equalizer's constants in `gen_cdac.py` keep
+  their comments as they were; both patches still apply (`patch -p1 --dry-run`, `git apply --check`).
+- The first timing diagram found no signals in the logic bench's VCD: `$dumpvars(1,
+  tb_sar_logic.dut)` writes the ports one scope down (tb_sar_logic, then dut), where the reader only
+  looked at the first scope. Fix: `doc/plot_timing.py` takes the first declaration of each name,
+  whatever its scope.
