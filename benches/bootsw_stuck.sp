@@ -5,6 +5,7 @@ bootsw_stuck: the switch leaves its second hold state (doc/benches.md)
 .param thold = 85.714n
 .param ttr = 14.2857n
 
+* supply, input and TRACK
 vdds vdd_s 0 {vdd}
 rdds vdd_s vdd 0.2
 vin vin_s 0 {vcm}
@@ -12,9 +13,11 @@ rin vin_s vin 50
 vtrk trk_s 0 pwl(0 0 {thold} 0 {thold+50p} {vdd} {thold+ttr} {vdd} {thold+ttr+50p} 0)
 rtrk trk_s trk 50
 
+* switch on a 5.41 pF top-plate stand-in
 xdut vin vout trk vdd 0 bootsw
 xct vout 0 cap_cmim w=60u l=60u
 
+* the second hold state
 .ic v(xdut.g)=0.6 v(xdut.cbp)=0.66 v(xdut.p)=0.01 v(xdut.cbn)=0 v(vout)={vcm}
 + v(trk)=0 v(xdut.tb)={vdd} v(xdut.t)=0 v(xdut.k)={vdd} v(xdut.d1)={vdd} v(xdut.td)=0
 + v(xdut.hl)={vdd} v(xdut.n1)=0 v(xdut.n2)=0

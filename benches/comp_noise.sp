@@ -2,6 +2,7 @@
 
 .include ../spice/comparator.spice
 
+* supplies and sources
 vsup vsup 0 {vdd}
 rsup vsup vddc 0.2
 vclk clks 0 dc 0
@@ -11,6 +12,7 @@ rib ibias 0 1meg
 cib ibias 0 1p
 vtrk trks 0 dc 0
 rtrk trks track 50
+* inputs; the source's noise belongs to kT/C
 vinp inps 0 dc {vcm} ac 1
 vinn inns 0 dc {vcm}
 rinp inps inp 50 noisy=0
@@ -22,6 +24,7 @@ vmp inp inpd dc 0
 vmn inn innd dc 0
 * supply current meter
 vsd vddc vddd dc 0
+* comparator and logic input inverters
 xdut inpd innd clkp ibias track q qb vddd 0 comparator
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1

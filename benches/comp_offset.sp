@@ -4,6 +4,7 @@
 
 .param tper=7.142857n
 .param vd=0
+* supplies and sources
 vsup vsup 0 {vdd}
 rsup vsup vddc 0.2
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
@@ -20,16 +21,18 @@ rinn inns inn 50
 xctp inp 0 cap_cmim w=60u l=60u
 xctn inn 0 cap_cmim w=60u l=60u
 
+* comparator and logic input inverters
 xdut inp inn clkp ibias track q qb vddc 0 comparator
-
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
+* defined SR state
 .ic v(q)=0 v(qb)={vdd}
 
 .control
+* bisect -20..+20 mV to 5 uV
 let lo = -20e-3
 let hi = 20e-3
 let movedlo = 0

@@ -2,6 +2,7 @@
 
 .include ../spice/comparator.spice
 
+* supplies and sources
 vsup vsup 0 {vdd}
 rsup vsup vddc 0.2
 vclk clks 0 0
@@ -11,18 +12,20 @@ rib ibias 0 1meg
 cib ibias 0 1p
 vtrk trks 0 {vdd}
 rtrk trks track 50
+* differential ramp 0.1-1.1 V in 1 us
 vinp inps 0 pwl(0 0.1 50n 0.1 1.05u 1.1 1.1u 1.1)
 vinn inns 0 pwl(0 {2*vcm-0.1} 50n {2*vcm-0.1} 1.05u {2*vcm-1.1} 1.1u {2*vcm-1.1})
 rinp inps inp 50
 rinn inns inn 50
 
+* comparator and logic input inverters
 xdut inp inn clkp ibias track q qb vddc 0 comparator
-
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
+* defined SR state
 .ic v(q)=0 v(qb)={vdd}
 
 .control
