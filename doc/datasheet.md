@@ -101,10 +101,12 @@ holds every row.
 
 ## Input range — *to be filled*
 
-The code's input range is 1024 codes divided by the fitted gain: with conv7's gain of about
-1.065 × 512 codes/V (tt, extracted), 1 LSB is about 1.83 mV at the input and the code full scale
-about 1.88 Vpp, less than the nominal 2.0 Vpp; a −1 dBFS sine (1.78 Vpp) is not clamped. To be
-filled from CI's conv7 gain at every corner (min and max over the corners).
+The code's input range is 1024 codes divided by the fitted gain. With conv7's fitted gain of
+1.065 × 512 codes/V (tt, comparator and switches extracted, `make check` at commit 98387ef), 1 LSB
+is 1.83 mV at the input and the code full scale 1.88 Vpp, less than the nominal 2.0 Vpp; a −1 dBFS
+sine (1.78 Vpp) is not clamped. The gain is above the CDAC weights' because the preamp loads the top
+plates with less capacitance while tracking than while converting (review R17). To be filled from
+CI's conv7 gain at every corner (least and greatest range).
 
 ## Power — *to be filled*
 
@@ -162,6 +164,8 @@ What was not run, and why: *to be filled* from CI's run and the pending list.
 ## Unmet rows — *to be filled*
 
 Every row of `signoff/pending` with its best figure, from CI's run: *to be filled*. At this draft
-the pending list holds the model's rows (sndr, model_agreement), the logic's flow (setup and hold
-slack, routing), the stretch decision time (missed on the extracted comparator) and the comparator's
-memory of a long cut-off (an open design item).
+the pending list holds the model's rows (sndr, model_agreement: no figure yet), the logic's flow
+(setup and hold slack, routing: no figure yet), the stretch decision time (1.31 ns at ss_cold and
+1.37 ns at ss_hot on the extracted comparator against 1.0 ns; it gates nothing) and the comparator's
+memory of a long cut-off (an open design item: up to 1.08 LSB on the first conversion after a track
+longer than 14.3 ns, `cdac_settle` cmp_memory_lsb at ff_hot, extracted).
