@@ -97,6 +97,21 @@ run** (`signoff run signoff/opampfreesar.toml`, whose folder is build/signoff/op
 holds every row.
 
 <!-- datasheet_table begin -->
+From `signoff sim signoff/opampfreesar.toml comp_noise preamp_qin cdac_weights bootsw_stuck comp_delay --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/sim-datasheet` at commit 100a4ff; typ is the tt value (a sample row's statistic).
+
+| row, `figure` | unit | min | typ (tt) | max | limit | source | run |
+|---|---|---|---|---|---|---|---|
+| decision_time, `comp_delay.t_dec_ns` | ns | 0.6267 | 0.8188 | 1.37 | ≤ 1.5 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| decision_time_stretch, `comp_delay.t_dec_ns` | ns | 0.6267 | 0.8188 | 1.37 | ≤ 1 (stretch) | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| comparator_noise, `comp_noise.vn_mv` | mV rms | 0.1747 | 0.2384 | 0.4252 | ≤ 0.5 | extracted comparator | `comp_noise` at tt, ss_cold, ss_hot, ff_hot |
+| cdac_dnl, `cdac_weights.dnl_max_lsb` | LSB | 0.03084 | 0.03084 | 0.06237 | ≤ 0.25 | schematic | `cdac_weights` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_hold_unique, `bootsw_stuck.stuck_exit_ns` | ns | 1.357 | 1.381 | 2.491 | ≤ 85.7 | extracted bootsw | `bootsw_stuck` at tt, ss_cold, ss_hot, ff_hot |
+| preamp_track_charge, `preamp_qin.qin_nl_lsb` | LSB | 0.0359 | 0.03628 | 0.04769 | ≤ 0.25 | extracted comparator | `preamp_qin` at tt, ss_cold, ss_hot, ff_hot |
+| overload_recovery, `comp_delay.recovery_ok` | 1 = right | 1 | 1 | 1 | ≥ 1 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| recovery_margin, `comp_delay.recovery_min_lsb` | LSB | 0.05664 | 0.05664 | 0.08398 | ≤ 0.25 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| unresolved_bit_defined, `comp_delay.zero_defined` | 1 = defined | 1 | 1 | 1 | ≥ 1 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+
+Rows not in this run: bootsw_vds, bootsw_vds_power_up, bootsw_vg, bootsw_vg_power_up, cdac_mid_dnl_mismatch, cdac_settling, comparator_offset, conversion, conversion_typical, early_errors_corrected, eq_residue, hold_droop, logic_bench, logic_hold_slack, logic_reset, logic_route, logic_setup_slack, model_agreement, power, sndr, startup, startup_from_stuck.
 <!-- datasheet_table end -->
 
 ## Input range — *to be filled*
