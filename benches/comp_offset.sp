@@ -1,19 +1,10 @@
-* comp_offset: input offset of the comparator by bisection (vos_mv, signed, mV)
-*
-* The deck draws nothing: signoff runs it once per mismatch sample (seeds 1..30 at tt) and the
-* mismatch of a sample stays the same across alterparam and reset. Each trial is a short transient
-* of the converter's sequence with a constant differential input vd around vcm: TRACK high until
-* F0 (preamp cut off), then compares on R1 and R2 (140 MHz clock through 50 ohm); the decision is
-* q at F2, the capture edge. q = 1 means vd is above the offset. Thirteen halvings of the window
-* -20..+20 mV leave 5 uV. vos_mv is the middle of the last window; if a window edge is never moved
-* the offset lies outside the window and the run fails. Every trial starts with q = 0, so the
-* search ends on the side that flips the SR latch (the worse one for a converter that keeps the
-* latch's last state); the hysteresis against a start with q = 1 is checked in doc/design_notes.md.
+* comp_offset: comparator offset by bisection, one mismatch sample (doc/benches.md)
 
 .include ../spice/comparator.spice
 
 .param tper=7.142857n
 .param vd=0
+* supplies and sources
 vsup vsup 0 {vdd}
 rsup vsup vddc 0.2
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
@@ -30,16 +21,18 @@ rinn inns inn 50
 xctp inp 0 cap_cmim w=60u l=60u
 xctn inn 0 cap_cmim w=60u l=60u
 
+* comparator and logic input inverters
 xdut inp inn clkp ibias track q qb vddc 0 comparator
-
 xlqn ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlqp ql q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 xlbn qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 
+* defined SR state
 .ic v(q)=0 v(qb)={vdd}
 
 .control
+* bisect -20..+20 mV to 5 uV
 let lo = -20e-3
 let hi = 20e-3
 let movedlo = 0

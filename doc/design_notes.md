@@ -725,3 +725,14 @@ Run time 3.3 min of wall clock (ORFS on two cores, then three OpenROAD sessions)
   same routed block at slow (flow/timing.tcl with each step output's load raised) gave setup slack
   0.037 / 0.013 / -0.038 ns for 10 / 20 / 40 fF more on every ctl, track and eq: about 2.4 ps a
   fF, so the top level must keep those wires under about 25 fF, or the flow must see them.
+
+## House style of the analog files and the datasheet's frame
+
+- The planted faults (`tests/faults/eq_undersized.patch`, `bootsw_cb_plates_swapped.patch`) carry
+  comment lines of `spice/gen_cdac.py` and `layout/bootsw.py` as their context, so a comment-only
+  edit there can stop a fault from applying. Fix: the equalizer's constants in `gen_cdac.py` keep
+  their comments as they were; both patches still apply (`patch -p1 --dry-run`, `git apply --check`).
+- The first timing diagram found no signals in the logic bench's VCD: `$dumpvars(1,
+  tb_sar_logic.dut)` writes the ports one scope down (tb_sar_logic, then dut), where the reader only
+  looked at the first scope. Fix: `doc/plot_timing.py` takes the first declaration of each name,
+  whatever its scope.
