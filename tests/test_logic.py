@@ -86,7 +86,7 @@ def test_bench_reports_planted_expectation(tmp_path):
     # +2 on every expected code is outside both tolerances (0 ideal, 1 with injected errors), so
     # each of the 6830 code checks fails; the design is untouched.
     rc, out, f = run_bench(tmp_path, "+perturb_expected=2")
-    assert rc != 0
+    assert rc == 0   # a completed run: its failures are the figure that fails the row
     assert f["failures"] == f["conversions"] - f["expected_misses"] == 6830
     assert f["unknown_outputs"] == 0
 
@@ -98,7 +98,7 @@ def test_bench_reports_a_wrong_clk_cmp(tmp_path):
     bad = tmp_path / "sar_logic.sv"
     bad.write_text(rtl.replace("assign clk_cmp = clk;", "assign clk_cmp = ~clk;"))
     rc, out, f = run_bench(tmp_path, sources=[bad, RTL[1], BENCH])
-    assert rc != 0
+    assert rc == 0
     assert f["failures"] > 2 * 6831 * 14 * 0.9, out[-2000:]   # two edges a clock
     assert "clk_cmp = 0 with clk = 0" not in out
     assert "clk_cmp = 1 with clk = 0" in out

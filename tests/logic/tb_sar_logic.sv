@@ -4,7 +4,7 @@
 // errors injected at the MSB and RS compares, and each code is checked against ceil(vin) + 511,
 // clamped. Throughout, the 14-clock sequence is checked edge by edge, with no unknown output and
 // clk_cmp equal to clk. Models, sections and plusargs: doc/logic.md. Prints "failures = N" and
-// "unknown_outputs = N" and exits non-zero on a failure.
+// "unknown_outputs = N"; exits non-zero only when it cannot finish (time-out) or its workload fails.
 `timescale 1ns / 1ps
 
 module tb_sar_logic;
@@ -344,7 +344,7 @@ module tb_sar_logic;
     $display("expected_misses = %0d", expected_misses);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "sar_logic bench: %0d failures", failures);
+    // a completed run exits 0: its failures are a measured figure, judged by the row logic_bench
     $finish;
   end
 
