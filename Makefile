@@ -92,8 +92,24 @@ flow-loads:
 	cd build/flow-loads && PDK=ihp-sg13g2 ngspice -b ../../flow/inv_cin.sp | grep '^cin_'
 
 # README's test command
+# The configurations run at once (the drawn cells' on two cores each); their logs follow in turn.
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 check: all
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+	rm -rf build/check && mkdir -p build/check
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in opampfreesar) cores=8 ;; *) cores=2 ;; esac; \
+	  echo "signoff run -j $$cores $$config: log in build/check/$$name.log"; \
+	  (signoff run -j $$cores $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.rc)" = 0 ] || { echo "signoff run $$config exited non-zero" >&2; status=1; }; \
+	done; \
+	exit $$status
 
 .PHONY: all tables datasheet conv7 conv7-mismatch crossings check flow flow-loads
