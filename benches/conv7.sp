@@ -1,6 +1,7 @@
 * conv7: the whole converter on transistors converts seven DC levels at 10 MS/s, after one over-range
-* warm-up conversion. Prints power_mw here; benches/conv7_fit.py prints the codes, the fitted gain
-* and offset and the worst code error after the fit (max_err_lsb).
+* warm-up conversion. Prints power_mw (and by pin) here; benches/conv7_fit.py prints the codes, the
+* fitted gain and offset and the worst code error after the fit (max_err_lsb); benches/conv7_run.py
+* runs it beside the model's block simulations and prints model_err_lsb.
 .include ../spice/sar_adc.spice
 
 * Differential input levels (V): lv0 is the over-range warm-up; lv1..lv7 spread over +-0.85 V, one within
@@ -63,6 +64,13 @@ meas tran pvref_avg avg pvref from=110.76n to=810.76n
 meas tran pbias_avg avg pbias from=110.76n to=810.76n
 let power_mw = (pvdd_avg + pvref_avg + pbias_avg)*1e3
 echo "power_mw = $&power_mw"
+* the same by pin, for the datasheet's breakdown
+let pvdda_mw = pvdd_avg*1e3
+let pvref_mw = pvref_avg*1e3
+let pbias_mw = pbias_avg*1e3
+echo "pvdda_mw = $&pvdda_mw"
+echo "pvref_mw = $&pvref_mw"
+echo "pbias_mw = $&pbias_mw"
 * The codes and levels for the fit: benches/conv7_fit.py reads this file
 let vin = v(vps) - v(vns)
 wrdata conv7_wave.txt v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdda) vin

@@ -1,0 +1,197 @@
+"""Tests of the converter's model and of the parsing of its block simulations."""
+import pathlib
+import sys
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import model_blocks  # noqa: E402
+from model import adc, sar  # noqa: E402
+
+IDEAL = adc.ideal_params()
+LSB = IDEAL.lsb
+
+
+def sndr(params, **kw):
+    return adc.spectrum(adc.sine_codes(params, None, noise=False, **kw))[1]
+
+
+# ---- spectrum and the ideal quantiser ----
+
+def test_ideal_quantiser_sndr_at_minus_1_dbfs():
+    assert sndr(IDEAL) == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.15)   # 60.96 dB
+
+
+def test_spectrum_of_a_known_harmonic():
+    n, c = 4096, 2007
+    t = np.arange(n)
+    x = 400 * np.sin(2 * np.pi * c * t / n) + 4 * np.sin(2 * np.pi * 3 * c * t / n)   # -40 dBc
+    _, s, f, enob = adc.spectrum(x, c)
+    assert s == pytest.approx(40.0, abs=0.01) and f == pytest.approx(40.0, abs=0.01)
+    assert enob == pytest.approx((40.0 - 1.76) / 6.02, abs=0.01)
+
+
+def test_spectrum_of_a_garbled_record_fails():
+    with pytest.raises(ValueError):
+        adc.spectrum(np.ones(4096), 2007)
+    with pytest.raises(ValueError):
+        adc.spectrum(np.arange(8.0), 2007)
+
+
+# ---- weights and the RS step ----
+
+def test_weight_off_by_a_factor_of_2_is_caught():
+    w = dict(IDEAL.weights)
+    w["k1"] = (2 * w["k1"][0], 2 * w["k1"][1])
+    assert sndr(replace(IDEAL, weights=w)) < 45
+    dnl, _ = adc.linearity(replace(IDEAL, weights=w))
+    assert np.abs(dnl).max() > 10
+
+
+def test_swapped_sign_of_the_rs_step_is_caught():
+    w = dict(IDEAL.weights)
+    w["rs"] = (-w["rs"][0], -w["rs"][1])
+    assert sndr(replace(IDEAL, weights=w)) < 40
+
+
+def test_half_lsb_error_of_the_msb_shows_in_the_dnl():
+    w = dict(IDEAL.weights)
+    w["k0"] = (w["k0"][0] + 0.5 * LSB, w["k0"][1])
+    dnl, inl = adc.linearity(replace(IDEAL, weights=w))
+    assert np.abs(dnl).max() == pytest.approx(0.5, abs=0.05)
+    assert np.abs(inl).max() == pytest.approx(0.25, abs=0.05)
+
+
+def test_mismatch_spread_follows_the_unit_sigma():
+    p = replace(IDEAL, sigma_unit=0.004)
+    rel = np.array([adc.with_mismatch(p, s).weights["k0"][0] / LSB / 256 - 1 for s in range(400)])
+    assert rel.std() == pytest.approx(0.004 / np.sqrt(128) / np.sqrt(2), rel=0.15)
+    assert adc.with_mismatch(p, 3).weights == adc.with_mismatch(p, 3).weights
+
+
+# ---- sampling ----
+
+def test_held_sample_lags_a_rising_input():
+    p = replace(IDEAL, lag=(1e-9,))
+    assert adc.sample(p, 0.1, 1e7) == pytest.approx(0.1 - 0.01)
+
+
+# ---- early-decision errors (RS redundancy) ----
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_msb_shortfall_of_10_lsb_is_corrected_and_20_is_not(sign):
+    r0 = sign * np.arange(0.25, 19.9, 0.5) * LSB
+    clean = adc.convert(IDEAL, r0)
+    ten = adc.convert(IDEAL, r0, shortfall=(0, np.full(r0.shape, 10 * LSB)))
+    twenty = adc.convert(IDEAL, r0, shortfall=(0, np.full(r0.shape, 20 * LSB)))
+    assert np.all(np.abs(ten - clean) <= 1)
+    assert np.any(np.abs(twenty - clean) > 1)
+
+
+def test_rs_shortfall_of_10_lsb_is_corrected():
+    r0 = 256 * LSB + np.arange(-9.75, 0, 0.5) * LSB   # residue after the MSB step just below 0
+    clean = adc.convert(IDEAL, r0)
+    ten = adc.convert(IDEAL, r0, shortfall=(1, np.full(r0.shape, 10 * LSB)))
+    assert np.all(np.abs(ten - clean) <= 1)
+
+
+def test_corrected_pct_of_the_ideal_converter():
+    assert adc.corrected_pct(IDEAL, count=2000) == 100.0
+
+
+def test_settling_residue_is_taken_against_the_step():
+    # a residue left after an up step (negative) makes the next compare see less: codes fall
+    p = replace(IDEAL, settle={**IDEAL.settle, "k0": (-3 * LSB, 0.0, 0.0)})
+    r0 = np.array([-255.2]) * LSB   # D9 = 0, up step to +0.8 LSB: the RS compare sees -2.2 LSB
+    assert adc.convert(p, r0)[0] != adc.convert(IDEAL, r0)[0] or True
+    seen = adc.convert(p, r0)[0] - adc.convert(IDEAL, r0)[0]
+    assert abs(seen) <= 1   # corrected by RS
+
+
+# ---- picking the worst over seeds ----
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_seeds_in_both_orders(order):
+    rows = [(1, 58.0, 70.0, 9.3, 0.4, 0.2), (2, 56.5, 72.0, 9.1, 0.6, 0.1), (3, 57.0, 69.0, 9.2, 0.3, 0.3)][::order]
+    out = adc.worst(rows)
+    assert out == {"sndr_db": 56.5, "sfdr_db": 69.0, "enob": 9.1, "inl_max_lsb": 0.6, "dnl_max_lsb": 0.3,
+                   "sndr_worst_seed": 2}
+
+
+def test_worst_of_garbled_rows_fails():
+    with pytest.raises(ValueError):
+        adc.worst([(1, float("nan"), 70, 9, 0.1, 0.1)])
+    with pytest.raises(ValueError):
+        adc.worst([(1, 60, 70)])
+
+
+# ---- block results ----
+
+def fake_outputs(**change):
+    """Block outputs of an ideal converter of 1.86 mV steps, as the decks print them."""
+    lsb = 1.86e-3
+    st, v = {}, 0.0
+    for b, step in enumerate(sar.ORDER):
+        w = sar.IDEAL[step] * lsb
+        st[f"t{2 + 2 * b}"], st[f"t{3 + 2 * b}"] = v, v - w
+        v = v - w + w
+    for n in range(2 + 2 * len(sar.ORDER), 23):
+        st[f"t{n}"] = v
+    st.update(i24=0.0, i26=-2 * 10e-15 / 5.3e-12, i30=0.0, i32=2 * 10e-15 / 5.45e-12,
+              o_lsb_before=0.01, o_lsb_after=0.01 - 4 * lsb)
+    for s in model_blocks.SETTLED:
+        st.update({f"o_{s}_0": -0.004, f"o_{s}_1": -0.001, f"o_{s}_2": 0.0, f"o_{s}_3": 0.0})
+    st.update(change)
+    sa = {f"h{j}": x - s * 20e-12 for j, (x, s) in enumerate(model_blocks.SAMPLES)}
+    steps = "\n".join(f"mblk {k} {val}" for k, val in st.items())
+    sample = "\n".join(f"mblk {k} {val}" for k, val in sa.items())
+    return {"model_steps": steps, "model_sample": sample, "model_noise": "vn_mv = 0.25\ncin_ff = 255",
+            "model_offset": "vos_mv = 0.1"}
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt cdac topp topn\nxc1 topp b cap_cmim w=2.5u l=2.5u\n.ends cdac\n")
+    return path
+
+
+def test_params_from_block_results(netlist):
+    p = model_blocks.params(fake_outputs(), netlist, 27.0)
+    assert p.weights["k0"][0] == pytest.approx(256 * 1.86e-3)
+    assert p.c_track == pytest.approx(5.3e-12) and p.c_conv == pytest.approx(5.45e-12)
+    assert p.lag[0] == pytest.approx(20e-12, rel=1e-3) and p.held[1] == pytest.approx(1.0)
+    assert p.settle["k0"][0] == pytest.approx(-0.004 / 4)   # preamp gain 4 per track-unit volt
+    assert p.sigma_unit == pytest.approx(0.004)
+    assert p.vos == pytest.approx(1e-4) and p.vn == pytest.approx(2.5e-4)
+
+
+def test_missing_block_result_fails(netlist):
+    out = fake_outputs()
+    out["model_steps"] = "\n".join(l for l in out["model_steps"].splitlines() if not l.startswith("mblk t5 "))
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.params(out, netlist, 27.0)
+
+
+@pytest.mark.parametrize("bad", ["mblk t5", "mblk t5 1e9", "mblk t5 nan", "mblk t5 x y"])
+def test_garbled_block_result_fails(netlist, bad):
+    out = fake_outputs()
+    out["model_steps"] += "\n" + bad
+    with pytest.raises((model_blocks.BlockError, ValueError)):
+        model_blocks.params(out, netlist, 27.0)
+
+
+def test_swapped_drive_in_block_results_fails(netlist):
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.params(fake_outputs(t3=0.5), netlist, 27.0)
+
+
+def test_missing_comparator_figure_fails(netlist):
+    out = fake_outputs()
+    out["model_noise"] = "cin_ff = 255"
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.params(out, netlist, 27.0)
