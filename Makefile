@@ -44,6 +44,21 @@ tables:
 conv7: all
 	signoff sim $(CONFIG) conv7 --corner tt
 
+# Outside CI: 32 DC levels around the major carries (D8..D4) on transistors at tt, each code against
+# the model's (benches/model_ramp.toml: four conversion decks and the model's block decks, three
+# processes at once, about 20 minutes).
+ramp: all
+	signoff sim benches/model_ramp.toml ramp --corner tt -j 1 --out build/ramp
+
+# Outside CI: the model's SNDR against input frequency at every corner, from the bench model's own
+# block simulations at each corner (one corner at a time, two processes); a table in
+# build/spectrum/sndr_vs_fin.md and, where matplotlib is installed, doc/sndr_vs_fin.png. A corner
+# whose row fails still gives its table column; a corner whose run failed stops the table.
+spectrum: all
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/spectrum
+	$(PYTHON) benches/model_spectrum.py build/spectrum doc/sndr_vs_fin.png > build/spectrum/sndr_vs_fin.md
+	cat build/spectrum/sndr_vs_fin.md
+
 # Mismatch, outside CI: conv7 at tt over five fixed seeds of the kit's mismatch libraries. No row of
 # conv7 has samples, so `--samples 5` gives the bench a row of its own with seeds 1..5 (signoff sim);
 # the plain tt run comes with it. At most four simulations at once; each run's log is printed.
@@ -79,4 +94,4 @@ check: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
-.PHONY: all tables conv7 conv7-mismatch crossings check
+.PHONY: all tables conv7 ramp spectrum conv7-mismatch crossings check

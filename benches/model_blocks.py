@@ -24,11 +24,11 @@ TCLK = 7.142857      # ns
 TF0 = 30.0           # ns: first falling CLK edge F0
 TCO = 0.526          # ns: CLK fall to the logic's outputs (d_cosim 0.5 ns, bridge, half an edge)
 I_INJ, T_INJ = 2e-6, 5.0   # A, ns: charge injected to measure the top plates' capacitance
-SETTLED = ["k0", "rs", "k1", "k2", "k3", "k4", "k5"]  # steps whose settling is simulated
+SETTLED = ["k0", "rs", "k1", "k2", "k3"]  # steps whose settling is simulated
 SLOPE = 2 * np.pi * 4.9e6 * 0.891  # V/s: the -1 dBFS sine's steepest slope at 4.9 MHz
-SAMPLES = [(v, 0.0) for v in (-0.95, -0.7, -0.45, -0.2, 0.0, 0.2, 0.45, 0.7, 0.95)] + \
+SAMPLES = [(v, 0.0) for v in (-0.95, -0.6, -0.25, 0.0, 0.25, 0.6, 0.95)] + \
           [(0.0, SLOPE), (0.0, -SLOPE), (-0.6, 0.75 * SLOPE), (0.6, 0.75 * SLOPE)]
-SLOT = 6             # clocks a sample: TRACK 2, hold 3, EQ 1
+SLOT = 4             # clocks a sample: TRACK 2, hold 1, EQ 1
 LINE = re.compile(r"^mblk\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -80,44 +80,39 @@ def ctl_index(step, event):
 START = [1, 0] * 8 + [1, 0]
 
 
+def pulse(t0, amps):
+    """A current source's PWL: amps for T_INJ from t0 (ns)."""
+    return (f"0 0 {t0:.4f}n 0 {t0 + 0.05:.4f}n {amps} {t0 + T_INJ:.4f}n {amps} "
+            f"{t0 + T_INJ + 0.05:.4f}n 0")
+
+
+def meas(lines, name, vec, t):
+    lines.extend([f"let {name} = 1e9", f"meas tran {name} find {vec} at={t:.4f}n", f'echo "mblk {name} $&{name}"'])
+
+
 def steps_deck(header, netlist):
-    """CDAC + comparator + both switches (off). Phase T, preamp cut off: each step's down event,
-    then its up event, one clock apart (weights); all back to the start state; charge injected
-    (C_track). Phase C, converting: charge injected (C_conv); then for each step in SETTLED, down,
-    two clocks of overload, up, and the preamp's output at the next compares and 4 clocks later;
-    last, the LSB's down step for the preamp's gain."""
+    """CDAC + comparator converting + both switches (off), CLK running: charge injected (C_conv);
+    then for each step in SETTLED, down, two clocks of overload, up, and the preamp's output at
+    the next three compares and three clocks later; last, the LSB's down step (the preamp's gain)."""
     toggles = {i: [] for i in range(36)}
-    reads_t = []
-    for b, step in enumerate(sar.ORDER):
-        for e, event in enumerate(("down", "up")):
-            for i in ctl_index(step, event):
-                toggles[i].append(2 + 2 * b + e)
-    for i in range(36):
-        if toggles[i]:
-            toggles[i].append(22)  # back to the start state
-    m0 = 32
+    m0 = 6
     for c, step in enumerate(SETTLED):
-        m = m0 + 7 * c
+        m = m0 + 6 * c
         for i in ctl_index(step, "down"):
             toggles[i].append(m)
         for i in ctl_index(step, "up"):
             toggles[i].append(m + 2)
-    m_lsb = m0 + 7 * len(SETTLED)
+    m_lsb = m0 + 6 * len(SETTLED)
     for i in ctl_index("lsb", "down"):
         toggles[i].append(m_lsb)
-    t_stop = F(m_lsb + 4)
     lines = ["* model_steps: CDAC steps with the comparator (written by benches/model_blocks.py)",
              f".include {header}", f".include {netlist}", *COMMON,
              f"vclk clks 0 pulse(0 {{vdd}} {F(0) - TCLK / 2 - 0.05:.4f}n 100p 100p {TCLK / 2 - 0.1:.4f}n {TCLK}n)",
              "rclk clks clk 50",
              "vin vins 0 {vcm}", "rinp vins vinp 50", "rinn vins vinn 50",
-             "vtrk trks 0 0", "rtrk trks track 50", "veq eqs 0 0", "req eqs eq 50",
-             *level("ctrk", 1, [26]),
+             "vtrk trks 0 0", "rtrk trks track 50", "veq eqs 0 0", "req eqs eq 50", "vctk ctrk 0 0",
              "rtp topp vcms 1g", "rtn topn vcms 1g", "vcm vcms 0 {vcm}",
-             f"iinj topp topn pwl(0 0 {F(24) + TCO:.4f}n 0 {F(24) + TCO + 0.05:.4f}n {I_INJ} "
-             f"{F(24) + TCO + T_INJ:.4f}n {I_INJ} {F(24) + TCO + T_INJ + 0.05:.4f}n 0 "
-             f"{F(30) + TCO:.4f}n 0 {F(30) + TCO + 0.05:.4f}n {-I_INJ} "
-             f"{F(30) + TCO + T_INJ:.4f}n {-I_INJ} {F(30) + TCO + T_INJ + 0.05:.4f}n 0)"]
+             f"iinj topp topn pwl({pulse(F(2) + TCO, -I_INJ)})"]
     for i in range(36):
         lines += level(f"ctl{i}", START[i % 18], toggles[i])
     lines += ["xswp vinp topp track vdd 0 bootsw", "xswn vinn topn track vdd 0 bootsw",
@@ -125,32 +120,25 @@ def steps_deck(header, netlist):
               "xcmp topp topn clk ibias ctrk q qb vdd 0 comparator", *LOADS,
               ".nodeset v(topp)={vcm} v(topn)={vcm}",
               ".control", "save topp topn xcmp.outp xcmp.outn",
-              f"tran 0.1n {t_stop:.3f}n",
+              f"tran 0.1n {F(m_lsb + 4):.3f}n",
               "let vt = v(topp) - v(topn)", "let vo = v(xcmp.outp) - v(xcmp.outn)"]
-
-    def meas(name, vec, t):
-        lines.extend([f"let {name} = 1e9", f"meas tran {name} find {vec} at={t:.4f}n",
-                      f'echo "mblk {name} $&{name}"'])
-
-    for n in range(2, 23):
-        reads_t.append(n)
-        meas(f"t{n}", "vt", F(n) + TCO - 0.1)
-    for n in (24, 26, 30, 32):
-        meas(f"i{n}", "vt", F(n) + TCO - 0.1)
+    meas(lines, "cc0", "vt", F(2) + TCO - 0.1)
+    meas(lines, "cc1", "vt", F(4) + TCO - 0.1)
     for c, step in enumerate(SETTLED):
-        m = m0 + 7 * c
-        for j, n in enumerate((m + 2, m + 3, m + 4, m + 6)):
-            meas(f"o_{step}_{j}", "vo", R(n))
-    meas("o_lsb_before", "vo", R(m_lsb - 1))
-    meas("o_lsb_after", "vo", R(m_lsb + 3))
+        m = m0 + 6 * c
+        for j, n in enumerate((m + 2, m + 3, m + 4, m + 5)):
+            meas(lines, f"o_{step}_{j}", "vo", R(n))
+    meas(lines, "o_lsb_before", "vo", R(m_lsb - 1))
+    meas(lines, "o_lsb_after", "vo", R(m_lsb + 3))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def sample_deck(header, netlist):
-    """Both switches sample each of SAMPLES (level, slope) onto the CDAC in its start state, the
-    comparator's preamp cut off (its track-mode charge is part of the sample); the held difference
-    is read 2 ns after TRACK falls."""
+    """Preamp cut off, CLK low. Both switches sample each of SAMPLES (level, slope) onto the CDAC in
+    its start state (the preamp's track-mode charge is part of the sample); the held difference is
+    read 2 ns after TRACK falls. Then, plates equalized, each step's down event and its up event one
+    clock apart (the weights), all controls back to the start state, and charge injected (C_track)."""
     n_slots = len(SAMPLES)
     track_edges, eq_edges, t_s = [], [], []
     for j in range(n_slots):
@@ -158,27 +146,43 @@ def sample_deck(header, netlist):
         eq_edges += [base, base + 1]
         track_edges += [base + 1, base + 3]
         t_s.append(F(base + 3) + TCO)
+    e0 = SLOT * n_slots + 2   # first weight event
+    eq_edges += [e0 - 2, e0 - 1]
+    toggles = {i: [] for i in range(36)}
+    for b, step in enumerate(sar.ORDER):
+        for e, event in enumerate(("down", "up")):
+            for i in ctl_index(step, event):
+                toggles[i].append(e0 + 2 * b + e)
+    back = e0 + 2 * len(sar.ORDER)
+    for i in range(36):
+        toggles[i].append(back)
     pos, neg = ["0 {vcm}"], ["0 {vcm}"]
     for (v, s), t in zip(SAMPLES, t_s):
         for t_pt, v_pt in ((t - 15.0, v - s * 15e-9), (t + 1.0, v + s * 1e-9)):
             pos.append(f"{t_pt:.4f}n {{vcm+{v_pt / 2:.6f}}}")
             neg.append(f"{t_pt:.4f}n {{vcm-{v_pt / 2:.6f}}}")
-    lines = ["* model_sample: the switches' held samples (written by benches/model_blocks.py)",
+    lines = ["* model_sample: the switches' held samples and the CDAC's weights (written by benches/model_blocks.py)",
              f".include {header}", f".include {netlist}", *COMMON,
              "vclk clk 0 0",
              *level("track", 0, track_edges), *level("eq", 0, eq_edges),
-             "vctk ctrk 0 {vdd}", "vca ctla 0 {vdd}", "vcb ctlb 0 0",
+             "vctk ctrk 0 {vdd}",
              f"vinp vps 0 pwl({' '.join(pos)})", f"vinn vns 0 pwl({' '.join(neg)})",
              "rinp vps vinp 50", "rinn vns vinn 50",
+             f"iinj topp topn pwl({pulse(F(back + 1) + TCO, -I_INJ)})",
              "xswp vinp topp track vdd 0 bootsw", "xswn vinn topn track vdd 0 bootsw",
-             "xdac topp topn " + " ".join(("ctla" if START[i % 18] else "ctlb") for i in range(36))
-             + " eq vref vdd 0 cdac",
-             "xcmp topp topn clk ibias ctrk q qb vdd 0 comparator", *LOADS,
-             ".control", "save topp topn vinp vinn",
-             f"tran 0.1n {t_s[-1] + 2.5:.3f}n",
-             "let vt = v(topp) - v(topn)"]
+             "xdac topp topn " + " ".join(f"ctl{i}" for i in range(36)) + " eq vref vdd 0 cdac",
+             "xcmp topp topn clk ibias ctrk q qb vdd 0 comparator", *LOADS]
+    for i in range(36):
+        lines += level(f"ctl{i}", START[i % 18], toggles[i])
+    lines += [".control", "save topp topn",
+              f"tran 0.1n {F(back + 3):.3f}n",
+              "let vt = v(topp) - v(topn)"]
     for j, t in enumerate(t_s):
-        lines += [f"let h{j} = 1e9", f"meas tran h{j} find vt at={t + 2.0:.4f}n", f'echo "mblk h{j} $&h{j}"']
+        meas(lines, f"h{j}", "vt", t + 2.0)
+    for b in range(2 * len(sar.ORDER) + 1):
+        meas(lines, f"t{b}", "vt", F(e0 + b) + TCO - 0.1)
+    meas(lines, "ct0", "vt", F(back + 1) + TCO - 0.1)
+    meas(lines, "ct1", "vt", F(back + 3) - 0.1)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -266,29 +270,29 @@ def unit_sigma(netlist):
 def params(outputs, netlist, temp_c):
     """model.adc.Params from the four decks' outputs."""
     st, sa = values(outputs["model_steps"]), values(outputs["model_sample"])
-    need = [f"t{n}" for n in range(2, 23)] + ["i24", "i26", "i30", "i32", "o_lsb_before", "o_lsb_after"] + \
-        [f"o_{s}_{j}" for s in SETTLED for j in range(4)]
-    missing = [k for k in need if k not in st] + [f"h{j}" for j in range(len(SAMPLES)) if f"h{j}" not in sa]
+    need_st = ["cc0", "cc1", "o_lsb_before", "o_lsb_after"] + [f"o_{s}_{j}" for s in SETTLED for j in range(4)]
+    need_sa = [f"h{j}" for j in range(len(SAMPLES))] + [f"t{b}" for b in range(2 * len(sar.ORDER) + 1)] + ["ct0", "ct1"]
+    missing = [k for k in need_st if k not in st] + [k for k in need_sa if k not in sa]
     if missing:
         raise BlockError(f"block results missing: {', '.join(missing)}")
     weights = {}
     for b, step in enumerate(sar.ORDER):
-        before, mid, after = st[f"t{2 + 2 * b}"], st[f"t{3 + 2 * b}"], st[f"t{4 + 2 * b}"]
+        before, mid, after = sa[f"t{2 * b}"], sa[f"t{2 * b + 1}"], sa[f"t{2 * b + 2}"]
         weights[step] = (before - mid, after - mid)
     bad = [s for s, (d, u) in weights.items() if not (d > 0 and u > 0)]
     if bad:
         raise BlockError(f"steps of the wrong sign (a swapped drive?): {', '.join(bad)}")
     # C = Q / dV per side; the differential voltage moves by 2 dV
     q = I_INJ * T_INJ * 1e-9
-    c_track = 2 * q / abs(st["i26"] - st["i24"])
-    c_conv = 2 * q / abs(st["i32"] - st["i30"])
+    c_track = 2 * q / abs(sa["ct1"] - sa["ct0"])
+    c_conv = 2 * q / abs(st["cc1"] - st["cc0"])
     # the preamp's differential output per track-unit volt, near balance
     gain = (st["o_lsb_before"] - st["o_lsb_after"]) / weights["lsb"][0]
     if not gain > 0:
         raise BlockError(f"the preamp's gain from the LSB step is not positive ({gain})")
     settle = {s: tuple((st[f"o_{s}_{j}"] - st[f"o_{s}_3"]) / gain for j in range(3)) for s in SETTLED}
-    for s in ("k6", "k7", "lsb"):  # small steps: the 8-unit step's residue in proportion
-        settle[s] = tuple(e * sar.IDEAL[s] / sar.IDEAL["k5"] for e in settle["k5"])
+    for s in ("k4", "k5", "k6", "k7", "lsb"):  # small steps: the 32-unit step's residue in proportion
+        settle[s] = tuple(e * sar.IDEAL[s] / sar.IDEAL["k3"] for e in settle["k3"])
     v = np.array([x for x, _ in SAMPLES])
     s = np.array([y for _, y in SAMPLES])
     h = np.array([sa[f"h{j}"] for j in range(len(SAMPLES))])

@@ -131,26 +131,24 @@ def test_worst_of_garbled_rows_fails():
 
 # ---- block results ----
 
-def fake_outputs(**change):
+def fake_outputs(steps=None, sample=None):
     """Block outputs of an ideal converter of 1.86 mV steps, as the decks print them."""
     lsb = 1.86e-3
-    st, v = {}, 0.0
+    sa, v = {}, 0.0
     for b, step in enumerate(sar.ORDER):
         w = sar.IDEAL[step] * lsb
-        st[f"t{2 + 2 * b}"], st[f"t{3 + 2 * b}"] = v, v - w
-        v = v - w + w
-    for n in range(2 + 2 * len(sar.ORDER), 23):
-        st[f"t{n}"] = v
-    st.update(i24=0.0, i26=-2 * 10e-15 / 5.3e-12, i30=0.0, i32=2 * 10e-15 / 5.45e-12,
-              o_lsb_before=0.01, o_lsb_after=0.01 - 4 * lsb)
+        sa[f"t{2 * b}"], sa[f"t{2 * b + 1}"] = v, v - w
+    sa[f"t{2 * len(sar.ORDER)}"] = v
+    sa.update(ct0=0.0, ct1=-2 * 10e-15 / 5.3e-12)
+    sa.update({f"h{j}": x - s * 20e-12 for j, (x, s) in enumerate(model_blocks.SAMPLES)})
+    st = dict(cc0=0.0, cc1=2 * 10e-15 / 5.45e-12, o_lsb_before=0.01, o_lsb_after=0.01 - 4 * lsb)
     for s in model_blocks.SETTLED:
         st.update({f"o_{s}_0": -0.004, f"o_{s}_1": -0.001, f"o_{s}_2": 0.0, f"o_{s}_3": 0.0})
-    st.update(change)
-    sa = {f"h{j}": x - s * 20e-12 for j, (x, s) in enumerate(model_blocks.SAMPLES)}
-    steps = "\n".join(f"mblk {k} {val}" for k, val in st.items())
-    sample = "\n".join(f"mblk {k} {val}" for k, val in sa.items())
-    return {"model_steps": steps, "model_sample": sample, "model_noise": "vn_mv = 0.25\ncin_ff = 255",
-            "model_offset": "vos_mv = 0.1"}
+    st.update(steps or {})
+    sa.update(sample or {})
+    return {"model_steps": "\n".join(f"mblk {k} {x}" for k, x in st.items()),
+            "model_sample": "\n".join(f"mblk {k} {x}" for k, x in sa.items()),
+            "model_noise": "vn_mv = 0.25\ncin_ff = 255", "model_offset": "vos_mv = 0.1"}
 
 
 @pytest.fixture
@@ -172,7 +170,7 @@ def test_params_from_block_results(netlist):
 
 def test_missing_block_result_fails(netlist):
     out = fake_outputs()
-    out["model_steps"] = "\n".join(l for l in out["model_steps"].splitlines() if not l.startswith("mblk t5 "))
+    out["model_sample"] = "\n".join(l for l in out["model_sample"].splitlines() if not l.startswith("mblk t5 "))
     with pytest.raises(model_blocks.BlockError):
         model_blocks.params(out, netlist, 27.0)
 
@@ -180,14 +178,14 @@ def test_missing_block_result_fails(netlist):
 @pytest.mark.parametrize("bad", ["mblk t5", "mblk t5 1e9", "mblk t5 nan", "mblk t5 x y"])
 def test_garbled_block_result_fails(netlist, bad):
     out = fake_outputs()
-    out["model_steps"] += "\n" + bad
+    out["model_sample"] += "\n" + bad
     with pytest.raises((model_blocks.BlockError, ValueError)):
         model_blocks.params(out, netlist, 27.0)
 
 
 def test_swapped_drive_in_block_results_fails(netlist):
     with pytest.raises(model_blocks.BlockError):
-        model_blocks.params(fake_outputs(t3=0.5), netlist, 27.0)
+        model_blocks.params(fake_outputs(sample={"t1": 0.5}), netlist, 27.0)
 
 
 def test_missing_comparator_figure_fails(netlist):
