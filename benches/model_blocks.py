@@ -28,7 +28,7 @@ SETTLED = ["k0", "rs", "k1", "k2", "k3"]  # steps whose settling is simulated
 SLOPE = 2 * np.pi * 4.9e6 * 0.891  # V/s: the -1 dBFS sine's steepest slope at 4.9 MHz
 SAMPLES = [(v, 0.0) for v in (-0.95, -0.6, -0.25, 0.0, 0.25, 0.6, 0.95)] + \
           [(0.0, SLOPE), (0.0, -SLOPE), (-0.6, 0.75 * SLOPE), (0.6, 0.75 * SLOPE)]
-SLOT = 4             # clocks a sample: TRACK 2, hold 1, EQ 1
+SLOT = 5             # clocks a sample: TRACK 2, preamp on 1, hold 1, EQ 1
 LINE = re.compile(r"^mblk\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -135,17 +135,20 @@ def steps_deck(header, netlist):
 
 
 def sample_deck(header, netlist):
-    """Preamp cut off, CLK low. Both switches sample each of SAMPLES (level, slope) onto the CDAC in
-    its start state (the preamp's track-mode charge is part of the sample); the held difference is
-    read 2 ns after TRACK falls. Then, plates equalized, each step's down event and its up event one
-    clock apart (the weights), all controls back to the start state, and charge injected (C_track)."""
+    """CLK low. Both switches sample each of SAMPLES (level, slope) onto the CDAC in its start state;
+    the preamp turns on as TRACK falls, as in the converter, and is cut off again one clock later, so
+    that the held difference, read a clock after that, is the held charge over C_track. Then, preamp
+    cut off and plates equalized, each step's down event and its up event one clock apart (the
+    weights), all controls back to the start state, and charge injected (C_track)."""
     n_slots = len(SAMPLES)
-    track_edges, eq_edges, t_s = [], [], []
+    track_edges, eq_edges, ctrk_edges, t_s, t_read = [], [], [], [], []
     for j in range(n_slots):
         base = SLOT * j
         eq_edges += [base, base + 1]
         track_edges += [base + 1, base + 3]
+        ctrk_edges += [base + 3, base + 4]
         t_s.append(F(base + 3) + TCO)
+        t_read.append(F(base + 5) + TCO - 0.1)
     e0 = SLOT * n_slots + 2   # first weight event
     eq_edges += [e0 - 2, e0 - 1]
     toggles = {i: [] for i in range(36)}
@@ -165,7 +168,7 @@ def sample_deck(header, netlist):
              f".include {header}", f".include {netlist}", *COMMON,
              "vclk clk 0 0",
              *level("track", 0, track_edges), *level("eq", 0, eq_edges),
-             "vctk ctrk 0 {vdd}",
+             *level("ctrk", 1, ctrk_edges),
              f"vinp vps 0 pwl({' '.join(pos)})", f"vinn vns 0 pwl({' '.join(neg)})",
              "rinp vps vinp 50", "rinn vns vinn 50",
              f"iinj topp topn pwl({pulse(F(back + 1) + TCO, -I_INJ)})",
@@ -177,8 +180,8 @@ def sample_deck(header, netlist):
     lines += [".control", "save topp topn",
               f"tran 0.1n {F(back + 3):.3f}n",
               "let vt = v(topp) - v(topn)"]
-    for j, t in enumerate(t_s):
-        meas(lines, f"h{j}", "vt", t + 2.0)
+    for j, t in enumerate(t_read):
+        meas(lines, f"h{j}", "vt", t)
     for b in range(2 * len(sar.ORDER) + 1):
         meas(lines, f"t{b}", "vt", F(e0 + b) + TCO - 0.1)
     meas(lines, "ct0", "vt", F(back + 1) + TCO - 0.1)
