@@ -56,7 +56,8 @@ def main():
     try:
         if not folder:
             raise model_blocks.BlockError("SIGNOFF_DIR is not set")
-        params = model_blocks.simulate(pathlib.Path(folder))
+        # MODEL_JOBS: simulations at once (default 2), for runs beside others on a shared machine
+        params = model_blocks.simulate(pathlib.Path(folder), int(os.environ.get("MODEL_JOBS", "2")))
     except (model_blocks.BlockError, OSError, ValueError) as error:
         sys.exit(f"model: {error}")
     dump(params, pathlib.Path(folder) / "params.json")

@@ -680,3 +680,71 @@ short t_int (0.073 ns) is the pessimistic side of this estimate.
   is in the comparator: keep the tail current flowing while tracking, steered to VDD by a second
   switch, so that the mirror's drain and the IBIAS node do not move. Not made in this step (it
   changes the drawn cell); listed in signoff/pending.
+
+## Model (model/adc.py, bench model, conv7's model_err_lsb, make ramp, make spectrum)
+
+Equations. Every quantity is a differential top-plate voltage referred to one top plate's
+capacitance while tracking, C_track (charge / C_track): once the switches open the top plates'
+charge is conserved, so the sampled charge, the steps and the residue add in this unit, and the
+preamp's larger capacitance while converting (C_conv) changes no decision, only the size of the
+comparator's offset and noise in this unit (R17: the gain is C_track / (Cu VREF)).
+- sample: r0 = h(v) - tau(v) dv/dt + n_kTC; h(v) = a0 + a1 v + a2 v^2 + a3 v^3 fitted to seven held
+  DC levels (pedestal, gain, curvature), tau(v) = t0 + t1 v + t2 v^2 fitted to four held ramps
+  (the lag and its input dependence); n_kTC ~ N(0, 2kT/C_track) at the corner's temperature.
+- steps: r <- r - down_s (D = 1) or r + up_s (D = 0), each measured; mismatch: each half (or RS,
+  LSB group) of N units scaled by 1 + N(0, sigma_u/sqrt(N)), sigma_u = 1 %/sqrt(w l) of the
+  netlist's unit capacitor (0.40 %), fixed seeds 1..10.
+- compare j: D_j = [r_j + sum_{i<j} dir_i e_{s_i}(j-i-1) - vos C_conv/C_track + n_j > 0], dir = +1
+  after an up step and -1 after a down step, e_s(n) the residue that step s leaves at the n-th
+  compare after it (n = 0, 1, 2; the compare comes T/2 - 0.526 ns = 3.05 ns after the step), n_j ~
+  N(0, (vn C_conv/C_track)^2) drawn anew at each compare.
+- code: DOUT = {D9..D0} + 32 D_RS - 16, clamped (model/sar.py, as rtl/sar_logic.sv).
+
+Block decks (benches/model_blocks.py, written into the run's folder on signoff's header and
+netlist; the same decks run inside the benches model, conv7 and ramp, never shared between them):
+- model_sample (both switches, CDAC, comparator; CLK low): eleven samples of five clocks each
+  (EQ, TRACK 2 clocks, preamp on 1 clock from TRACK's fall as in the converter, cut off again, read);
+  then, preamp cut off, each step's down and up event one clock apart (the weights), and 10 fC
+  injected into the plates (C_track).
+- model_steps (same cells, preamp converting, CLK at 140 MHz, top plates on 1 Gohm to vcm): 10 fC
+  injected (C_conv); for k0, RS, k1, k2, k3: down, two clocks of overload, up, and the preamp's
+  differential output at the next three compares and three clocks later, over its gain from the
+  LSB's step; the smaller steps take k3's residue in proportion to their size.
+- comp_noise and comp_offset as they are (vn_mv from .noise, an estimate; vos_mv untrimmed, which
+  at a corner without a mismatch sample is the systematic offset).
+
+Parameters at tt, comparator and switches extracted, `signoff sim signoff/opampfreesar.toml model
+--corner tt -j 1` (commit 8f4992c, 3 min 10 s wall, 5 min 19 s CPU), each a printed line of the bench:
+lsb_mv 1.830 (top-plate unit), gain 1.0656 x 512 codes/V, c_track_ff 5341, c_conv_ff 5535,
+held_pedestal_lsb +0.033, held_curvature_lsb -0.060 and held_cubic_lsb -0.067 (terms at 0.95 V),
+lag_ps 745, lag_spread_ps 15.1 (its even part at 0.6 V), settle_k0_lsb -0.036, settle_rs_lsb
++0.004, settle_k1_lsb -0.015, settle_k2_lsb -0.006 (at the first compare after the step),
+vos_mv -0.042, vn_mv 0.238, sigma_unit_pct 0.40, preamp_gain 4.02.
+Figures (worst of the ten seeds): sndr_db 59.99 (seed 6; 60.30 without mismatch), sfdr_db 70.6,
+enob 9.67, inl_max_lsb 0.26, dnl_max_lsb 0.31, corrected_pct 100. The SNDR is set by the comparator
+noise estimate (0.135 LSB rms against the quantiser's 0.289) more than by anything else.
+
+conv7 at tt (comparator and switches extracted, `signoff sim signoff/opampfreesar.toml conv7
+--corner tt -j 1`, commit 9916399, before the sample deck turned the preamp on): codes 48 230 396
+512 655 833 971, model 48 229 396 512 655 833 971, model_err_lsb 1; power_mw 0.3016 = pvdda_mw
+0.2543 + pvref_mw 0.0439 + pbias_mw 0.0034; 14 min 22 s wall (the conv7 deck and the block decks
+as two processes). With the parameters of commit 8f4992c's model run the same levels give the same
+model codes; level 2 (-0.517 V) then lies 0.02 LSB below the model's next transition.
+
+What failed on the way:
+- First deck split: one deck of 630 ns held the weights, both capacitances and the settling, with
+  the comparator clocked throughout, and took 4.5 minutes alone. Cause: about 0.45 s of CPU per
+  simulated ns with the clocked comparator and the CDAC's 1054 unit instances (each cap_cmim has
+  its own series-resistor node). Fix: the weights and C_track moved into the sampling deck (no
+  clock, preamp cut off), settling simulated for the steps of 32 units and more: two decks of
+  about 600 and 320 ns, 3 min 10 s wall for the bench at tt.
+- KLU for the transient (`.option klu`): no faster on the sampling deck (stopped after 1 min 45 s
+  of CPU, the sparse run took about 2 minutes). Not used.
+- Sampling deck with the preamp cut off throughout: gain 1.0661 against conv7's fitted 1.0650, and
+  conv7's level 2 came out 229 in the model against 230 (model_err_lsb 1, met by one code). Cause:
+  the preamp turns on as TRACK falls and draws charge through the switch that is still opening
+  (R17: about 80 ps of overlap at tt). Fix: the preamp turns on with TRACK's fall and is cut off
+  again a clock later, before the read; the gain became 1.0656.
+- Five-clock sample slots instead of the converter's fourteen (a shorter hold for the boot
+  capacitor): checked against a run with six-clock slots (TRACK 2, hold 3, EQ 1; lag 749.2 ps
+  against 749.5 ps, fitted held terms within 0.015 LSB). Not checked against fourteen.
