@@ -104,12 +104,11 @@ def test_corrected_pct_of_the_ideal_converter():
 
 
 def test_settling_residue_is_taken_against_the_step():
-    # a residue left after an up step (negative) makes the next compare see less: codes fall
-    p = replace(IDEAL, settle={**IDEAL.settle, "k0": (-3 * LSB, 0.0, 0.0)})
-    r0 = np.array([-255.2]) * LSB   # D9 = 0, up step to +0.8 LSB: the RS compare sees -2.2 LSB
-    assert adc.convert(p, r0)[0] != adc.convert(IDEAL, r0)[0] or True
-    seen = adc.convert(p, r0)[0] - adc.convert(IDEAL, r0)[0]
-    assert abs(seen) <= 1   # corrected by RS
+    # r0 = 122.3: D9 = 1, RS 0, D8 = 0 and k1's up step leaves +10.3 LSB; a residue of -20 LSB left
+    # by that up step (short, on the side it came from) makes D7 = 0: the code falls by about 20
+    p = replace(IDEAL, settle={**IDEAL.settle, "k1": (-20 * LSB, 0.0, 0.0)})
+    r0 = np.array([122.3]) * LSB
+    assert adc.convert(p, r0)[0] - adc.convert(IDEAL, r0)[0] < -5
 
 
 # ---- picking the worst over seeds ----
@@ -193,3 +192,19 @@ def test_missing_comparator_figure_fails(netlist):
     out["model_noise"] = "cin_ff = 255"
     with pytest.raises(model_blocks.BlockError):
         model_blocks.params(out, netlist, 27.0)
+
+
+# ---- parameters written for make spectrum ----
+
+def test_params_round_trip(tmp_path):
+    import model_bench
+    p = replace(IDEAL, info={"preamp_gain": 4.0})
+    model_bench.dump(p, tmp_path / "params.json")
+    q = model_bench.load(tmp_path / "params.json")
+    assert q.weights == p.weights and q.held == p.held and q.settle == p.settle
+
+
+def test_spectrum_table_without_a_corner_fails(tmp_path):
+    import model_spectrum
+    with pytest.raises(OSError):
+        model_spectrum.table(tmp_path)
