@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the bench conv7: the seven codes, the fitted gain and offset, the worst code error.
+"""Fit of the bench conv7 (benches/conv7_run.py): the seven codes, the fitted gain and offset, the worst error.
 
 Reads conv7_wave.txt (ngspice wrdata: time/value column pairs of v(eoc), v(dout0..9), v(vdda) and
 the differential input at the source) from $SIGNOFF_DIR. A code is read at each rising edge of EOC

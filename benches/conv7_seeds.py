@@ -3,9 +3,9 @@
 
     python3 benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
 
-Each run folder (tt, tt_sample_1 .. tt_sample_5, as signoff names them) holds run.log (the deck's
-power_mw) and post.log (benches/conv7_fit.py: code1..code7, gain, offset_lsb, max_err_lsb, or the
-reason it stopped). A run whose fit stopped is listed with that reason; a folder without post.log
+Each run folder (tt, tt_sample_1 .. tt_sample_5, as signoff names them) holds command.log, the
+output of benches/conv7_run.py (power_mw, code1..code7, gain, offset_lsb, max_err_lsb, or the
+reason it stopped). A run that stopped is listed with that reason; a folder without command.log
 is listed as not run. Exits 1 if no run folder is found.
 """
 import pathlib
@@ -25,7 +25,7 @@ def figures(text):
 def line(name, run_log, post_log):
     """One markdown table line for a run, from the texts of its two logs (None: file missing)."""
     if post_log is None:
-        return f"| {name} | not run (no post.log) | | | | |"
+        return f"| {name} | not run (no command.log) | | | | |"
     got = figures(post_log) | figures(run_log or "")
     codes = [got.get(f"code{n}") for n in range(1, 8)]
     shown = " ".join("?" if code is None else str(int(code)) for code in codes)
@@ -46,9 +46,8 @@ def main(argv):
     print("| run | codes of the seven levels | gain (x 512 codes/V) | offset (LSB) | worst error (LSB) | power (mW) |")
     print("|---|---|---|---|---|---|")
     for folder in folders:
-        read = [(folder / name).read_text(errors="replace") if (folder / name).is_file() else None
-                for name in ("run.log", "post.log")]
-        print(line(folder.name, *read))
+        log = folder / "command.log"
+        print(line(folder.name, None, log.read_text(errors="replace") if log.is_file() else None))
     return 0
 
 
