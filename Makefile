@@ -61,9 +61,10 @@ spectrum: all
 
 # Mismatch, outside CI: conv7 at tt over five fixed seeds of the kit's mismatch libraries. No row of
 # conv7 has samples, so `--samples 5` gives the bench a row of its own with seeds 1..5 (signoff sim);
-# the plain tt run comes with it. At most four simulations at once; each run's log is printed.
+# the plain tt run comes with it. Two runs at once, each the conv7 deck beside the model's block decks
+# (four simulations); each run's log is printed.
 conv7-mismatch: all
-	-signoff sim $(CONFIG) conv7 --corner tt --samples 5 -j 4 --out build/conv7-mismatch
+	-signoff sim $(CONFIG) conv7 --corner tt --samples 5 -j 2 --out build/conv7-mismatch
 	$(PYTHON) benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
 
 # Crossed corners, outside CI: each block's shortest bench at the crossings of process, supply,
