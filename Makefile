@@ -56,7 +56,9 @@ ramp: all
 # whose row fails still gives its table column; a corner whose run failed stops the table.
 spectrum: all
 	-signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/spectrum
-	$(PYTHON) benches/model_spectrum.py build/spectrum doc/sndr_vs_fin.png > build/spectrum/sndr_vs_fin.md
+	$(PYTHON) benches/model_spectrum.py build/spectrum doc/sndr_vs_fin.png \
+	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model signoff || echo '+')" \
+	  > build/spectrum/sndr_vs_fin.md
 	cat build/spectrum/sndr_vs_fin.md
 
 # Mismatch, outside CI: conv7 at tt over five fixed seeds of the kit's mismatch libraries. No row of
