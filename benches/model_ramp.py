@@ -28,7 +28,7 @@ DECKS, JOBS = 4, 3
 def levels():
     out = []
     for code in CARRIES:
-        out += [(code - 511.5 + d) / GAIN for d in (-0.3, 0.3)]
+        out += [(code - 512 + d) / GAIN for d in (-0.3, 0.3)]  # code c spans c - 0.5 .. c + 0.5 about 511.5 + GAIN v
     return out
 
 
