@@ -731,6 +731,45 @@ conv7 at tt (comparator and switches extracted, `signoff sim signoff/opampfreesa
 as two processes). With the parameters of commit 8f4992c's model run the same levels give the same
 model codes; level 2 (-0.517 V) then lies 0.02 LSB below the model's next transition.
 
+Every corner, `make spectrum` (`signoff sim signoff/opampfreesar.toml model --corner
+tt,ss_cold,ss_hot,ff_hot -j 1`, commit 6142457, comparator and switches extracted, 15 min 26 s
+wall for the four): figures are the worst of the ten seeds.
+
+| figure (bench model) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db at 4.90 MHz, -1 dBFS (limit 55) | 59.99 | 59.37 | 59.81 | 59.08 |
+| sndr_nominal_db (no mismatch) | 60.30 | 59.66 | 59.93 | 59.29 |
+| sfdr_db | 70.6 | 64.8 | 69.1 | 75.6 |
+| enob | 9.67 | 9.57 | 9.64 | 9.52 |
+| inl_max_lsb | 0.26 | 0.34 | 0.32 | 0.31 |
+| dnl_max_lsb | 0.31 | 0.31 | 0.31 | 0.31 |
+| corrected_pct (stretch, limit 99) | 100 | 100 | 100 | 100 |
+| gain, x 512 codes/V (conv7's fit, extracted, README) | 1.0656 (1.065) | 1.0635 (1.063) | 1.0635 (1.063) | 1.0683 (1.068) |
+| vn_mv (comp_noise's estimate) | 0.238 | 0.175 | 0.266 | 0.425 |
+| lag_ps, lag_spread_ps | 745, 15.1 | 967, 30.8 | 1087, 19.5 | 686, 5.6 |
+| held_cubic_lsb (at 0.95 V) | -0.067 | -0.307 | -0.053 | +0.058 |
+| settle_k0_lsb, settle_k1_lsb | -0.036, -0.015 | -0.136, -0.091 | -0.040, -0.035 | -0.001, 0.000 |
+
+ff_hot is the worst SNDR (the comparator's noise estimate, 0.425 mV); ss_cold's SFDR is the lowest
+(its held cubic term and the largest lag spread). SNDR against input frequency, worst of the ten
+seeds (build/spectrum/sndr_vs_fin.md of that run; plot doc/sndr_vs_fin.png):
+
+| fin, MHz | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.076 | 60.36 | 60.46 | 60.07 | 58.97 |
+| 0.618 | 60.31 | 60.33 | 60.13 | 59.11 |
+| 1.243 | 60.34 | 60.32 | 59.97 | 58.93 |
+| 2.493 | 60.21 | 60.08 | 60.00 | 59.00 |
+| 3.738 | 60.14 | 59.84 | 59.86 | 58.97 |
+| 4.900 | 59.99 | 59.37 | 59.81 | 59.08 |
+
+make ramp, first run (commit 8f4992c's decks, `signoff sim benches/model_ramp.toml ramp --corner tt
+-j 1`, 29 min 47 s wall, 61 min CPU on three processes): ramp_err_lsb 1, one level of 32 off
+(+0.70569 V: transistors 896, model 897), none off by more than 1. Failed as a test of the carries:
+the levels sat 0.3 LSB either side of each carry code's centre (placed about 511.5 + G v instead of
+512 + G v), so both levels of a pair fell inside the same code and no carry was crossed. Fixed in
+benches/model_ramp.py: the levels now straddle the transition into each carry code.
+
 What failed on the way:
 - First deck split: one deck of 630 ns held the weights, both capacitances and the settling, with
   the comparator clocked throughout, and took 4.5 minutes alone. Cause: about 0.45 s of CPU per
