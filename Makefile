@@ -51,10 +51,24 @@ tables:
 conv7: all
 	signoff sim $(CONFIG) conv7 --corner tt
 
+# ramp, outside CI: 32 levels at the major carries, transistors against the model
+# benches/model_ramp.toml: four conversion decks and the model's block decks, three at once.
+ramp: all
+	signoff sim benches/model_ramp.toml ramp --corner tt -j 1 --out build/ramp
+
+# spectrum, outside CI: the model's SNDR against input frequency at every corner
+# Table in build/spectrum/sndr_vs_fin.md; doc/sndr_vs_fin.png where matplotlib is installed.
+spectrum: all
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/spectrum
+	$(PYTHON) benches/model_spectrum.py build/spectrum doc/sndr_vs_fin.png \
+	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model signoff || echo '+')" \
+	  > build/spectrum/sndr_vs_fin.md
+	cat build/spectrum/sndr_vs_fin.md
+
 # mismatch, outside CI: conv7 at tt, seeds 1..5
 # No row of conv7 has samples: `--samples 5` gives it one; the plain tt run comes with it.
 conv7-mismatch: all
-	-signoff sim $(CONFIG) conv7 --corner tt --samples 5 -j 4 --out build/conv7-mismatch
+	-signoff sim $(CONFIG) conv7 --corner tt --samples 5 -j 2 --out build/conv7-mismatch
 	$(PYTHON) benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
 
 # crossed corners, outside CI
@@ -112,4 +126,4 @@ check: all
 	done; \
 	exit $$status
 
-.PHONY: all tables datasheet conv7 conv7-mismatch crossings check flow flow-loads
+.PHONY: all tables datasheet conv7 ramp spectrum conv7-mismatch crossings check flow flow-loads

@@ -3,9 +3,8 @@
 
     python3 benches/conv7_seeds.py build/conv7-mismatch/spec/conv7
 
-Reads each run folder's run.log (power_mw) and post.log (codes, gain, offset_lsb, max_err_lsb, or
-why the fit stopped); a folder without post.log is listed as not run. Exits 1 if no run folder is
-found.
+Reads each run folder's command.log (the output of benches/conv7_run.py); a folder without it is
+listed as not run. Exits 1 if no run folder is found.
 """
 import pathlib
 import re
@@ -24,7 +23,7 @@ def figures(text):
 def line(name, run_log, post_log):
     """One markdown table line for a run, from the texts of its two logs (None: file missing)."""
     if post_log is None:
-        return f"| {name} | not run (no post.log) | | | | |"
+        return f"| {name} | not run (no command.log) | | | | |"
     got = figures(post_log) | figures(run_log or "")
     codes = [got.get(f"code{n}") for n in range(1, 8)]
     shown = " ".join("?" if code is None else str(int(code)) for code in codes)
@@ -45,9 +44,8 @@ def main(argv):
     print("| run | codes of the seven levels | gain (x 512 codes/V) | offset (LSB) | worst error (LSB) | power (mW) |")
     print("|---|---|---|---|---|---|")
     for folder in folders:
-        read = [(folder / name).read_text(errors="replace") if (folder / name).is_file() else None
-                for name in ("run.log", "post.log")]
-        print(line(folder.name, *read))
+        log = folder / "command.log"
+        print(line(folder.name, None, log.read_text(errors="replace") if log.is_file() else None))
     return 0
 
 
