@@ -770,6 +770,14 @@ the levels sat 0.3 LSB either side of each carry code's centre (placed about 511
 512 + G v), so both levels of a pair fell inside the same code and no carry was crossed. Fixed in
 benches/model_ramp.py: the levels now straddle the transition into each carry code.
 
+Planted fault tests/faults/cdac_rs_half.patch (spice/gen_cdac.py draws the RS capacitor with 8
+units a side, a reading of "16 units" as the pair's): checked by hand on a copy of commit 8f4992c
+with the patch applied and `make -B spice/cdac.spice`, `MODEL_JOBS=1 signoff sim
+signoff/opampfreesar.toml model --corner tt -j 1` (extracted comparator and switches, 6 min 26 s):
+sndr_db 34.72 (row sndr missed, limit 55), sfdr_db 38.2, inl_max_lsb 12.2, dnl_max_lsb 16.4,
+corrected_pct 98.85, gain 1.050 (the array is 16 units smaller). The other corners were not run by
+hand; signoff's [[fault]] reruns the row at all four.
+
 What failed on the way:
 - First deck split: one deck of 630 ns held the weights, both capacitances and the settling, with
   the comparator clocked throughout, and took 4.5 minutes alone. Cause: about 0.45 s of CPU per
