@@ -772,9 +772,9 @@ benches/model_ramp.py: the levels now straddle the transition into each carry co
 
 Planted fault tests/faults/cdac_rs_half.patch (spice/gen_cdac.py draws the RS capacitor with 8
 units a side, a reading of "16 units" as the pair's): checked by hand on a copy of commit 8f4992c
-(with ab5e1f4's benches/model_bench.py, which adds MODEL_JOBS) with the patch applied and `make -B
-spice/cdac.spice`, `MODEL_JOBS=1 signoff sim
-signoff/opampfreesar.toml model --corner tt -j 1` (extracted comparator and switches, 6 min 26 s):
+(with ab5e1f4's benches/model_bench.py, which adds MODEL_JOBS) with the patch applied and
+`make -B spice/cdac.spice`, `MODEL_JOBS=1 signoff sim signoff/opampfreesar.toml model --corner tt
+-j 1` (extracted comparator and switches, 6 min 26 s):
 sndr_db 34.72 (row sndr missed, limit 55), sfdr_db 38.2, inl_max_lsb 12.2, dnl_max_lsb 16.4,
 corrected_pct 98.85, gain 1.050 (the array is 16 units smaller). The other corners were not run by
 hand; signoff's [[fault]] reruns the row at all four.
