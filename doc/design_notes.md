@@ -770,6 +770,12 @@ the levels sat 0.3 LSB either side of each carry code's centre (placed about 511
 512 + G v), so both levels of a pair fell inside the same code and no carry was crossed. Fixed in
 benches/model_ramp.py: the levels now straddle the transition into each carry code.
 
+make ramp, second run (commit 6142457, `make ramp`, 38 min 50 s wall and 67 min CPU on a machine
+loaded by other runs, three processes): all 32 levels straddle their carries (each pair gave codes
+c - 1 and c for c = 128, 192, 240, 256, 272, 384, 448, 480, 496, 512, 528, 544, 640, 704, 768,
+896) and the model gave the same code at every level: ramp_err_lsb 0, ramp_levels_off 0. The
+model's gain in that run's block decks: 1.0656.
+
 Planted fault tests/faults/cdac_rs_half.patch (spice/gen_cdac.py draws the RS capacitor with 8
 units a side, a reading of "16 units" as the pair's): checked by hand on a copy of commit 8f4992c
 (with ab5e1f4's benches/model_bench.py, which adds MODEL_JOBS) with the patch applied and
