@@ -37,7 +37,9 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - Every group is N unit instances of cap_cmim 2.5 × 2.5 µm (``spice/gen_cdac.py``).
      - ``cdac_weights`` prints each step's weight and ``dnl_max_lsb`` from the weights; project row
        ``cdac_dnl`` (≤ 0.25 LSB at every corner). ``tests/test_measurements.py`` holds the
-       square-half case (caught). The model's reading of the same weights: not yet (no model).
+       square-half case (caught). The model (``model/adc.py``) takes its weights from its own
+       sampling deck's step events at the corner (bench ``model``, ``benches/model_blocks.py``), and
+       prints ``inl_max_lsb`` and ``dnl_max_lsb`` over ten mismatch seeds.
    * - R3
      - serious
      - The always-on preamp's gate charge is sampled with the input and returned when the pair
@@ -46,14 +48,17 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        VDD (``spice/preamp.spice``).
      - ``preamp_qin`` prints the nonlinear part of the track-mode input charge
        (``qin_nl_lsb``), project row ``preamp_track_charge`` (≤ 0.25 LSB, every corner); conv7's
-       levels at ±0.85 V and near mid-scale. The fine DC ramp (make
-       target, INL after the fit): not yet.
+       levels at ±0.85 V and near mid-scale. ``make ramp`` (outside CI): 32 DC levels across the
+       major carries on transistors at tt, each code against the model's (all 32 equal; recorded
+       in ``doc/design_notes.md``). No fine DC ramp on transistors: the INL comes from the model
+       (``inl_max_lsb``), whose held-sample curvature is measured at the corner.
    * - R4
      - serious
      - Cp under-budgeted: the code full scale drops to 1.75–1.81 Vpp and a −1 dBFS sine clamps.
      - Cu 2.5 × 2.5 µm (9.8 fF), Ctot ≈ 5.4 pF, Cp ≤ 260 fF.
      - ``conv7``'s ``gain`` at every corner (code full scale = 1024/gain); ``cdac_weights``'s
-       ``lsb_mv``. The model's SNDR with the clamp: not yet (no model).
+       ``lsb_mv``. The model clamps its codes as the logic does (``model/sar.py``) and its
+       −1 dBFS sine uses the measured gain at the corner (``model`` prints ``gain``).
    * - R5
      - serious
      - Preamp overload: after a +128 LSB residue and the 128 step, 0.7–2.2 LSB of the overload is
@@ -61,7 +66,9 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - rppd loads ≈ 7.5 kΩ, tail 80 µA, pole ≥ 450 MHz at ss_hot with the real load; DAC and
        preamp settle together in the 128-step budget.
      - ``comp_delay`` prints ``recovery_ok`` for +128 LSB then −¼ LSB, 3.0 ns after the step, at
-       every corner (project row ``overload_recovery``), and the margin ``recovery_min_lsb`` (R12). The model's per-step settling from a cdac-with-comparator transient: not yet.
+       every corner (project row ``overload_recovery``), and the margin ``recovery_min_lsb`` (R12). The model's per-step settling comes from its own cdac-with-comparator transient
+       (``model_steps`` in ``benches/model_blocks.py``: each step of 32 units and more with two
+       clocks of overload, the preamp's output read at the next three compares), at every corner.
    * - R6
      - serious
      - Bootstrap stress: the discharge cascode sees 1.57 V static and ≈ 2.0 V at turn-off; the
@@ -92,8 +99,9 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - minor
      - CREF = 20 pF with the 50 Ω source leaves 0.12 LSB at D7 after the 128 step.
      - CREF = 10 pF of cap_cmim inside ``cdac``.
-     - ``conv7`` runs with the 50 Ω reference and CREF. The cdac-with-comparator transient
-       behind R5: not yet.
+     - ``conv7`` runs with the 50 Ω reference and CREF; the model's ``model_steps`` transient
+       (R5) carries both, so the reference's part of each step's settling is in the model's
+       ``settle_*_lsb`` figures.
    * - R10
      - minor
      - The plan's "no device sees more than VDD" contradicts the discharge cascode's off-state Vds.
@@ -105,9 +113,10 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        of it leaves about 0.7 LSB after a 128 step, against ¼ LSB.
      - The d_cosim wrapper models a 0.5 ns CLK-fall to output delay, so every transistor run
        settles in what is left (``rtl/sar_cosim.sv``).
-     - ``conv7`` and ``startup`` run with it. The flow's constraint (CLK-fall to ctl, track, eq
-       ≤ 0.5 ns at the slow corner) and the model's settling time: not yet (no flow, no model);
-       listed in ``signoff/pending``.
+     - ``conv7`` and ``startup`` run with it; the model reads each step's residue 3.05 ns after
+       the step (T/2 − 0.526 ns). ``logic_flow`` holds ctl, track and eq to T/2 − 0.5 ns before
+       ``clk_cmp``'s next rising edge at slow (R18): rows ``logic_setup_slack`` and
+       ``logic_hold_slack``.
    * - S2
      - serious
      - The SNDR model sees no CDAC mismatch, so an array with ten times the budgeted mismatch
@@ -115,8 +124,9 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - The unit capacitors are separate instances with their own mismatch draws; a row holds the
        spread of the mid-scale DNL over 30 fixed-seed samples.
      - ``cdac_weights`` at 30 mismatch samples, project row ``cdac_mid_dnl_mismatch`` (σ ≤ 0.25
-       LSB). The model's random capacitor errors and worst SNDR over seeds: not yet (no model);
-       listed in ``signoff/pending``.
+       LSB). The model draws a random error for each group of unit capacitors (1 %/√area of the
+       netlist's unit, σ/√N for N units) over ten fixed seeds, and ``sndr_db`` is the worst seed
+       (locked row ``sndr``).
    * - R11
      - serious
      - ``cdac_settle`` read the top plates when TRACK crossed VDD/2, before the switch opened,
@@ -175,9 +185,9 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - minor
      - ``make conv7``, the main job, exits non-zero while ``model_agreement`` is unmeasured, and the
        README gave no run times.
-     - The README gives both commands' run times. The exit status is not fixed: ``signoff sim``
-       counts every row of the bench, and ``model_agreement`` has no figure until the model exists.
-     - Not yet; listed in ``signoff/pending`` (``main-job-exit``).
+     - The README gives both commands' run times. ``conv7`` prints ``model_err_lsb`` now, so
+       ``make conv7`` exits 0 when its rows are met.
+     - ``make conv7`` at tt (``signoff sim signoff/opampfreesar.toml conv7 --corner tt``).
    * - R17
      - note
      - The preamp's input capacitance differs while tracking (sampled charge) and while converting
@@ -185,7 +195,10 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        codes at ±0.85 V.
      - Both are printed at every corner, on the extracted comparator: ``preamp_qin``'s
        ``qin_lin_ff`` (tracking) and ``comp_noise``'s ``cin_ff`` (converting).
-     - The model's use of them: not yet (no model); listed in ``signoff/pending``.
+     - The model refers every quantity to the top plates' capacitance while tracking and scales
+       the comparator's offset and noise by the ratio to the capacitance while converting, both
+       measured by charge injection in its own decks at the corner; ``conv7`` prints
+       ``model_err_lsb`` (locked row ``model_agreement``, ≤ 1 LSB).
    * - R18
      - serious
      - A routed clock tree takes 0.60–0.77 ns at the slow corner, so outputs change about 1.1 ns
@@ -193,4 +206,8 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        port is left 0.2–0.4 ns early by the stock flow.
      - The comparator's clock becomes a leaf of the logic's tree (``clk_cmp``), balanced by hand
        and judged by timing against the rows ``logic_setup_slack`` and ``logic_hold_slack``.
-     - Not yet (no flow script); listed in ``signoff/pending``.
+     - ``logic_flow`` (``flow/logic_flow.sh``): ``clk_cmp`` a generated clock on its port, balanced
+       after the tree with one buffer (``flow/balance.tcl``); ctl, track and eq constrained to
+       3.071 ns before its next rising edge with the receiving inverters' loads, cmp 1.5 ns after
+       it; rows ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route``; it also prints
+       ``clk_cmp_skew_ns`` and ``clk_to_out_ns``.
