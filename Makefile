@@ -43,6 +43,14 @@ doc/timing.png: doc/plot_timing.py rtl/sar_logic.sv rtl/sar_cosim.sv tests/logic
 datasheet:
 	$(PYTHON) doc/datasheet_table.py build/signoff/opampfreesar --command "signoff run signoff/opampfreesar.toml"
 
+# model plots (committed; needs matplotlib): doc/model_fft.png, doc/model_inl_dnl.png
+# MODEL_RUN: a model run at every corner (make spectrum's, or CI's build/signoff/opampfreesar)
+MODEL_RUN ?= build/spectrum
+MODEL_COMMIT ?= $(shell git rev-parse --short HEAD)
+MODEL_RUN_TEXT ?= make spectrum
+plots:
+	$(PYTHON) doc/plot_model.py $(MODEL_RUN) $(MODEL_COMMIT) --run "$(MODEL_RUN_TEXT)"
+
 # sizing tables (committed)
 tables:
 	$(PYTHON) char/sweep.py
@@ -126,4 +134,4 @@ check: all
 	done; \
 	exit $$status
 
-.PHONY: all tables datasheet conv7 ramp spectrum conv7-mismatch crossings check flow flow-loads
+.PHONY: all tables datasheet plots conv7 ramp spectrum conv7-mismatch crossings check flow flow-loads
