@@ -152,3 +152,92 @@ def test_main_writes_between_markers_and_fails_without_them(project):
     sheet.write_text("# sheet without markers\n")
     assert dt.main(args) == 1
     assert dt.main(["missing_run"] + args[1:]) == 1
+
+
+# ---- sources from signoff's cells.spice and figures that no row judges ----
+
+MODEL_CONFIG = """
+include = "limits.toml"
+[[cell]]
+name = "comparator"
+layout = "build/gds/comparator.gds"
+[[bench]]
+name = "model"
+cell = ["comparator", "cdac"]
+command = "python3 benches/model_bench.py"
+[[bench]]
+name = "conv7"
+cell = ["comparator", "cdac"]
+command = "python3 benches/conv7_run.py"
+[[bench]]
+name = "nb"
+deck = "benches/nb.sp"
+"""
+CELLS = "* The cells of bench B\n* comparator, extracted by Magic\n.subckt comparator a b\n.ends\n* cdac\n"
+
+
+def write_log(project, bench, corner, text, cells=CELLS, log="command.log"):
+    folder = project / "run" / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text(text)
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+
+
+@pytest.fixture
+def model_project(project):
+    (project / "config.toml").write_text(MODEL_CONFIG)
+    return project
+
+
+def test_source_comes_from_the_runs_cells(model_project):
+    _, benches, drawn = dt.read_config("config.toml")
+    write_log(model_project, "conv7", "tt", "gain = 1.065\n")
+    write_log(model_project, "model", "tt", "sfdr_db = 70.6\n")
+    run = model_project / "run"
+    # the netlist column says schematic for a command bench whose cells are extracted: cells.spice rules
+    assert dt.source("conv7", {"schematic"}, benches, drawn, model_project, run) == "extracted comparator"
+    assert dt.source("model", {"schematic"}, benches, drawn, model_project, run) == \
+        "model; blocks extracted comparator"
+    assert dt.source("conv7", set(), benches, drawn, model_project, run, "conv7.model_err_lsb").startswith("model")
+    write_log(model_project, "conv7", "ss_hot", "gain = 1.063\n", cells="* The cells of bench B\n* comparator\n")
+    with pytest.raises(dt.TableError):        # corners that simulated different netlists
+        dt.source("conv7", set(), benches, drawn, model_project, run)
+
+
+def test_command_bench_with_cells_and_no_cells_list_fails(model_project):
+    _, benches, drawn = dt.read_config("config.toml")
+    with pytest.raises(dt.TableError):
+        dt.source("conv7", {"schematic"}, benches, drawn, model_project, model_project / "run")
+
+
+def test_layout_netlist_is_read(project):
+    # the drawn cells' own configurations (kind analog) write "layout"
+    line = table(project, ["noise,tt,0.24,mV rms,layout", "noise,ss_hot,0.27,mV rms,layout"])["noise"]
+    assert (line[3], line[4], line[5], line[7]) == (0.24, 0.24, 0.27, "extracted comparator")
+
+
+@pytest.mark.parametrize("order", [["tt", "ff_hot"], ["ff_hot", "tt"]])
+def test_figures_from_logs_min_typ_max(model_project, order):
+    gains = {"tt": "1.06497", "ff_hot": "1.06830"}
+    for corner in order:
+        write_log(model_project, "conv7", corner, f"power_mw = 0.3\ngain = 9.9\ngain = {gains[corner]}\n"
+                  "pvdda_mw = 0.25\npvref_mw = 0.04\npbias_mw = 0.003\noffset_lsb = -0.1\n")
+    _, benches, drawn = dt.read_config("config.toml")
+    lines = {line[1]: line for line in dt.figure_lines(model_project / "run", benches, drawn, model_project)}
+    assert lines["conv7.gain"][3:6] == (1.06497, 1.06497, 1.0683)   # the last printed value counts
+    assert lines["conv7.gain"][8] == "`conv7` at tt, ff_hot"
+    assert "model.sfdr_db" not in lines                              # the model did not run
+
+
+@pytest.mark.parametrize("text", ["power_mw = 0.3\n", "gain = 1.0x\n", "gain = inf\n"])
+def test_figure_missing_or_garbled_in_a_log_fails(model_project, text):
+    write_log(model_project, "conv7", "tt", text)
+    with pytest.raises(dt.TableError):
+        dt.bench_figures(model_project / "run", "conv7", "gain")
+
+
+def test_corner_folder_without_a_log_fails(model_project):
+    (model_project / "run" / "spec" / "conv7" / "tt").mkdir(parents=True)
+    with pytest.raises(dt.TableError):
+        dt.bench_figures(model_project / "run", "conv7", "gain")
