@@ -42,6 +42,8 @@ FIGURES = [
     ("conv7", "pvdda_mw", "mW", "power from VDDA"),
     ("conv7", "pvref_mw", "mW", "power from VREF"),
     ("conv7", "pbias_mw", "mW", "power from IBIAS"),
+    ("logic_flow", "logic_power_uw", "µW", "logic's power, typical Liberty, the logic bench's activity"),
+    ("logic_flow", "clk_to_out_ns", "ns", "clk_cmp to the slowest step output, slow"),
 ]
 # benches whose figures are the model's
 MODEL_FIGURES = {"model", "conv7.model_err_lsb"}

@@ -5,12 +5,14 @@
 
 Loads params.json of each corner under RUN_FOLDER/spec/model/, finds the worst corner (the lowest
 SNDR over the mismatch seeds at 4.90 MHz, -1 dBFS) and its seed, and writes the FFT of that record
-(DIR/model_fft.png) and every seed's INL and DNL at that corner (DIR/model_inl_dnl.png). Exits
-non-zero when a corner's parameters or its cells' list are missing or garbled.
+(DIR/model_fft.png) and every seed's INL and DNL at that corner (DIR/model_inl_dnl.png). Prints each
+corner's worst SNDR with the comparator's noise estimate and without it. Exits non-zero when a
+corner's parameters or its cells' list are missing or garbled.
 """
 import argparse
 import pathlib
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -125,7 +127,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         params = load_corners(args.run)
-        corner, seed, _ = worst_corner(sndr_table(params))
+        table = sndr_table(params)
+        corner, seed, _ = worst_corner(table)
         label = run_label(corner, args.text, args.commit, extracted_cells(args.run, corner))
     except PlotError as error:
         print(f"ERROR: plot_model: {error}", file=sys.stderr)
@@ -136,6 +139,11 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     sndr, sfdr, enob = plot_fft(params[corner], corner, seed, label, out / "model_fft.png", plt)
     dnl, inl = plot_inl_dnl(params[corner], corner, label, out / "model_inl_dnl.png", plt)
+    print("| corner | vn_mv (comp_noise) | in LSB at the compare | worst SNDR, dB | the same, noise off |")
+    print("|---|---|---|---|---|")
+    for c, p in params.items():
+        quiet = min(adc.spectrum(adc.sine_codes(replace(p, vn=0.0), s), adc.FIN_CYCLES)[1] for s in adc.SEEDS)
+        print(f"| {c} | {p.vn * 1e3:.3f} | {p.vn * p.conv_scale / p.lsb:.3f} | {min(table[c].values()):.2f} | {quiet:.2f} |")
     print(f"worst corner {corner}, seed {seed}: sndr_db {sndr:.2f}, sfdr_db {sfdr:.1f}, enob {enob:.2f}; "
           f"over the seeds there |dnl| <= {dnl:.3f}, |inl| <= {inl:.3f} LSB")
     return 0

@@ -1,9 +1,5 @@
 # opampfreesar datasheet
 
-**Draft.** Sections marked *to be filled* wait for the Python model, the logic's flow or CI's run.
-The table of electrical characteristics is generated (`doc/datasheet_table.py`); the one below comes
-from a short run outside CI and is to be refreshed from CI's run.
-
 ## What it is
 
 opampfreesar is a 10-bit, 10 MS/s differential SAR ADC in IHP SG13G2 (sg13_lv devices, 1.2 V
@@ -114,73 +110,174 @@ From `signoff sim signoff/opampfreesar.toml comp_noise preamp_qin cdac_weights b
 Rows not in this run: bootsw_vds, bootsw_vds_power_up, bootsw_vg, bootsw_vg_power_up, cdac_mid_dnl_mismatch, cdac_settling, comparator_offset, conversion, conversion_typical, early_errors_corrected, eq_residue, hold_droop, logic_bench, logic_hold_slack, logic_reset, logic_route, logic_setup_slack, model_agreement, power, sndr, startup, startup_from_stuck.
 <!-- datasheet_table end -->
 
-## Input range — *to be filled*
+## Input range
 
-The code's input range is 1024 codes divided by the fitted gain. With conv7's fitted gain of
-1.065 × 512 codes/V (tt, comparator and switches extracted, `make check` at commit 98387ef), 1 LSB
-is 1.83 mV at the input and the code full scale 1.88 Vpp, less than the nominal 2.0 Vpp; a −1 dBFS
-sine (1.78 Vpp) is not clamped. The gain is above the CDAC weights' because the preamp loads the top
-plates with less capacitance while tracking than while converting (review R17). To be filled from
-CI's conv7 gain at every corner (least and greatest range).
+The code's input range is 1024 codes divided by the gain: full scale = 2 / gain Vpp differential,
+with the gain in units of 512 codes/V. The gain is above the CDAC weights' because the preamp loads
+the top plates with less capacitance while tracking than while converting (review R17).
 
-## Power — *to be filled*
+| corner | conv7's fitted gain, × 512 codes/V | code full scale, Vpp | 1 LSB at the input, mV | model's gain | model's full scale, Vpp |
+|---|---|---|---|---|---|
+| tt | 1.065 | 1.878 | 1.834 | 1.0656 | 1.877 |
+| ss_cold | 1.063 | 1.881 | 1.837 | 1.0635 | 1.881 |
+| ss_hot | 1.063 | 1.881 | 1.837 | 1.0635 | 1.881 |
+| ff_hot | 1.068 | 1.873 | 1.829 | 1.0683 | 1.872 |
+
+conv7's gains: `make check` (CI's `signoff run signoff/opampfreesar.toml` on a clean clone) at
+commit 98387ef, comparator and switches extracted (README). The model's: the block decks of `make
+spectrum` at commit 6142457, comparator and switches extracted (its `gain` lines). The least range
+is 1.873 Vpp at ff_hot, the greatest 1.881 Vpp at ss_cold and ss_hot, all less than the nominal
+2.0 Vpp; a −1 dBFS sine of the nominal full scale (1.783 Vpp) is not clamped at any corner.
+
+## Power
+
+At 10 MS/s, 140 MHz clock. Analog pins: conv7 (seven conversions, comparator and switches
+extracted, CDAC schematic), `signoff sim signoff/opampfreesar.toml conv7 --corner tt -j 1` at
+commit 9916399 (the same circuits as today's). The logic: the routed block of the logic's flow
+(`signoff sim signoff/opampfreesar.toml logic_flow --corner tt -j 1` at commit 65c4179), typical
+Liberty (1.2 V, 25 °C), with the activity of the logic bench's 1000 random conversions.
 
 | part | pin or source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| analog supply | VDDA (conv7 pvdda_mw) | — | — | — | — |
-| reference | VREF (conv7 pvref_mw) | — | — | — | — |
-| bias | IBIAS (conv7 pbias_mw) | — | — | — | — |
-| logic | from the flow, with the activity of the logic bench | — | — | — | — |
-| total | | — | — | — | — |
+| analog supply | VDDA (conv7 pvdda_mw) | 0.254 mW | — | — | — |
+| reference | VREF (conv7 pvref_mw) | 0.044 mW | — | — | — |
+| bias | IBIAS (conv7 pbias_mw) | 0.003 mW | — | — | — |
+| analog, total | conv7 power_mw (limit 0.8 mW at tt) | 0.302 mW | 0.258 mW | 0.269 mW | 0.370 mW |
+| logic | logic_flow logic_power_uw, typical Liberty | 1.116 mW | — | — | — |
+| total | | 1.42 mW | — | — | — |
 
-To be filled once conv7 prints its power by pin and the logic's flow reports its power.
+The analog totals at the other corners are conv7's power_mw of `make check` at commit 98387ef
+(README); that run did not print the power by pin. The logic's power is only known at typical (one
+Liberty corner); it is more than the analog part's, nearly four times: of its 1.12 mW the clock tree
+takes 0.44 mW and the flip-flops' internal power 0.58 mW ([logic.md](logic.md)). The specification's
+0.8 mW bounds the analog supply only.
 
-## Area — *to be filled*
+## Area
 
 | cell | area, µm² | source |
 |---|---|---|
-| comparator | — | signoff's lvs of `signoff/comparator.toml`, comparator.area_um2 |
-| bootsw (one of two) | — | signoff's lvs of `signoff/bootsw.toml`, bootsw.area_um2 |
-| CDAC | — | not drawn (schematic with estimated wire loads) |
-| SAR logic | — | the flow |
+| comparator (preamp + StrongARM + SR) | 8981 (55.98 × 160.44 µm) | `signoff run signoff/comparator.toml`, comparator.area_um2 (README) |
+| bootsw, one of two | 3229 (38.96 × 82.90 µm) | `signoff run signoff/bootsw.toml`, bootsw.area_um2 (README) |
+| bootsw, both | 6459 | twice the above |
+| SAR logic, routed | 6624 core at 51 % utilisation (152.9 × 152.9 µm with the power ring) | the logic's flow at commit 65c4179 ([logic.md](logic.md)) |
+| CDAC | **not known**: not drawn. Lower bound: its 1054 unit capacitors' own area, 1054 × 2.5 × 2.5 µm = 6588 | schematic with estimated wire loads |
+| total | **at least 28 651** (drawn cells, logic core, CDAC lower bound; no wiring between blocks) | sum of the above |
 
 ## Layouts
 
 The comparator and the bootstrapped switch are drawn, each by one KLayout script on the kit's
 PCells (`layout/comparator.py`, `layout/bootsw.py`); the pictures are made by
 `$PYTHON_EXE layout/comparator.py build/gds/comparator.gds doc/comparator_layout.png` and
-`$PYTHON_EXE doc/plot_bootsw_layout.py`. Sizes and wiring: *to be filled* from CI's run.
+`$PYTHON_EXE doc/plot_bootsw_layout.py`. Signoff's DRC (the kit's decks), LVS (Magic and Netgen)
+and extraction (capacitance only) pass on both (`signoff/comparator.toml`, `signoff/bootsw.toml`).
+
+| cell | size | extracted wiring | matching and placement |
+|---|---|---|---|
+| comparator | 55.98 × 160.44 µm | 536 fF (all nets, supplies included) | preamp pair ABBA common-centroid (20 devices of 5 µm) with dummies at both ends; rppd loads side by side with dummies; StrongARM input and both cross-coupled pairs mirrored about the cell's axis; each differential pair's wires of equal length with the same neighbours |
+| bootsw (one switch) | 38.96 × 82.90 µm | 170 fF | compact rows; the boosted nets g and cbp serve devices at the right end of the rows, under cb; vout's column on the CDAC's side |
 
 ![comparator layout](comparator_layout.png) ![bootsw layout](bootsw_layout.png)
 
-## Plots — *to be filled*
+The routed SAR logic (the stock OpenROAD flow on `rtl/sar_logic.sv`, IHP's standard cells; `make
+doc/sar_logic_layout.png` after `make flow`, the run of commit 65c4179):
 
-- FFT of a 4.9 MHz, −1 dBFS sine at the worst corner (model): *to be filled*.
-- INL and DNL with mismatch (model, or the ramp target): *to be filled*.
-- SNDR against input frequency (model): *to be filled*.
-- The conversion's residue and the seven codes' errors (`conv7` at tt, comparator and switches
-  extracted; `python3 doc/plot_conv7.py RUN_FOLDER`):
+![routed sar_logic](sar_logic_layout.png)
+
+## Plots
+
+The model's plots are made by `make plots` (`python3 doc/plot_model.py RUN_FOLDER COMMIT`) from a
+run of the bench model at every corner; each names its run. Today's: `make spectrum` at commit
+6142457, comparator and switches extracted.
+
+FFT of a 4.90 MHz, −1 dBFS sine at the worst corner and mismatch seed (the lowest SNDR of the four
+corners × ten seeds: ff_hot, seed 10; SNDR 59.08 dB, SFDR 79.5 dB, ENOB 9.52):
+
+![model FFT](model_fft.png)
+
+INL and DNL of every mismatch seed (thin) and without mismatch (black) at that corner, ff_hot, from
+a noiseless ramp of 16 points an LSB (so DNL reads in steps of 1/16 LSB), end-point line: |DNL| ≤
+0.31 LSB, |INL| ≤ 0.31 LSB:
+
+![model INL and DNL](model_inl_dnl.png)
+
+SNDR against input frequency, worst of the ten seeds at each corner (`make spectrum` at commit
+6142457, `benches/model_spectrum.py`):
+
+![SNDR against input frequency](sndr_vs_fin.png)
+
+The conversion's residue and the seven codes' errors (`conv7` at tt, comparator and switches
+extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER`):
 
 ![conv7 at tt](conv7.png)
 
-## Estimates — *to be completed*
+## Estimates
 
 - Comparator noise (`comp_noise.vn_mv`): ngspice has no periodic noise analysis and its devices are
   silent in a transient, so the figure is an estimate from `.noise` at two operating points, the
   preamp converting and the latch frozen in its integration phase (method in
   [benches.md](benches.md)); it is pessimistic in the preamp's bandwidth and the latch's.
-- The model's figures (SNDR, early-decision corrections): *to be filled* with what the model
-  estimates and from which block simulations.
+- The model's SNDR takes that estimate as white noise at each compare. Worst SNDR over the ten
+  seeds at 4.90 MHz, −1 dBFS, with the estimate and with the comparator's noise off (the model's
+  other terms unchanged; `make plots` on `make spectrum`'s run at commit 6142457):
 
-## Not run — *to be filled*
+  | corner | vn_mv (comp_noise) | in LSB at the compare | worst SNDR, dB | the same, noise off |
+  |---|---|---|---|---|
+  | tt | 0.238 | 0.135 | 59.99 | 60.87 |
+  | ss_cold | 0.175 | 0.098 | 59.37 | 59.69 |
+  | ss_hot | 0.266 | 0.150 | 59.81 | 60.57 |
+  | ff_hot | 0.425 | 0.242 | 59.08 | 61.23 |
 
-What was not run, and why: *to be filled* from CI's run and the pending list.
+  The noise estimate costs up to 2.2 dB (ff_hot); ss_cold is set by its held cubic term and lag
+  spread (SFDR 64.8 dB) more than by noise.
+- The model itself is an estimate: the sampled held curve and lag, the step weights and the per-step
+  residues come from block transients at each corner ([design_notes.md](design_notes.md), "Model");
+  its codes agree with conv7's transistor-level codes within 1 code (model_agreement), and `make
+  ramp` found all 32 carry levels equal (commit 6142457).
+- The logic's power: Liberty at one typical corner with the switching activity of the logic bench
+  (a VCD of 1000 random conversions), not a simulation of the converter's own activity.
 
-## Unmet rows — *to be filled*
+## Not run
 
-Every row of `signoff/pending` with its best figure, from CI's run: *to be filled*. At this draft
-the pending list holds the model's rows (sndr, model_agreement: no figure yet), the logic's flow
-(setup and hold slack, routing: no figure yet), the stretch decision time (1.31 ns at ss_cold and
-1.37 ns at ss_hot on the extracted comparator against 1.0 ns; it gates nothing) and the comparator's
-memory of a long cut-off (an open design item: up to 1.08 LSB on the first conversion after a track
-longer than 14.3 ns, `cdac_settle` cmp_memory_lsb at ff_hot, extracted).
+- The CDAC is not drawn: its area is not known, and every bench simulates its schematic with
+  estimated wire loads. The wires between the logic and the CDAC, switches and comparator are not
+  drawn either; the flow's timing assumes only the receiving gates' loads (1.2–18 fF), and about
+  25 fF more on every step output would use up the setup slack (design notes, "Logic flow").
+- `make conv7-mismatch` (conv7 at tt over five mismatch seeds) ran on the schematics of the first
+  build with the new equalizer; it was not rerun on the drawn, extracted blocks.
+- The crossed corners (`make crossings`) were last run at commits e94da18 to 26c277e, the drawn blocks
+  extracted; not rerun on this commit.
+- No fine DC ramp through the converter on transistors: `make ramp` checks 32 levels across the
+  major carries against the model (commit 6142457: all 32 equal); the model's INL and DNL above are
+  the model's, not a transistor-level ramp.
+- The model's sampling deck uses five-clock sample slots; it was checked against six-clock slots only
+  (lag 749.2 against 749.5 ps), not against the converter's fourteen.
+- The planted RS fault (`tests/faults/cdac_rs_half.patch`) was checked by hand at tt only
+  (SNDR 34.7 dB); signoff's fault run covers the four corners.
+- The comparator's memory of a long cut-off is not mended (open item, below).
+- The power by pin and the logic's power at corners other than tt (typical Liberty only).
+- The comparator's decision time at 1.0 ns (stretch) is not met; no stronger StrongARM was kept.
+- Everything in this datasheet is simulation; no silicon.
+
+## Unmet rows
+
+Every row of `signoff/pending` with its best figure (to be updated from CI's final run). Unmet:
+
+| key of signoff/pending | best figure | run |
+|---|---|---|
+| stretch-rows (decision_time_stretch) | 1.31 ns at ss_cold, 1.37 ns at ss_hot against ≤ 1.0 ns; gates nothing | comp_delay, extracted comparator, `make check` at 98387ef |
+| comparator-track-memory (open design item) | up to −1.08 LSB on the first conversion after a track longer than 14.3 ns (cmp_memory_lsb at ff_hot; −0.77 at tt) | cdac_settle, comparator and switch extracted, `signoff sim ... cdac_settle --corner tt,ss_cold,ss_hot,ff_hot` (design notes) |
+| ramp-inl | no fine DC ramp on transistors; `make ramp`'s 32 carry levels: ramp_err_lsb 0 against the model | `make ramp` at 6142457 |
+
+Rows of the list whose part is built since it was written, with their figure:
+
+| key | figure | run |
+|---|---|---|
+| stretch-rows (early_errors_corrected) | 100 % at every corner, limit ≥ 99 % | model, `make spectrum` at 6142457 |
+| model, model-cdac-mismatch | worst SNDR over ten mismatch seeds 59.08 dB (ff_hot) against ≥ 55 dB | model, `make spectrum` at 6142457 |
+| settle-with-comparator | the model's per-step residues from the CDAC-with-comparator deck: settle_k0_lsb −0.001 to −0.136 LSB | model, `make spectrum` at 6142457 |
+| main-job-exit | conv7's model_err_lsb 1 against ≤ 1 at tt | conv7 at 9916399 |
+| logic-flow | setup slack 0.060 ns at slow, hold slack 0.177 ns at fast, 0 routing violations | logic_flow at 65c4179 |
+| logic-flow-output-delay | clk_cmp to the slowest step output 0.440 ns at slow against 0.5 ns | logic_flow at 65c4179 |
+| fault-circuit-model | `tests/faults/cdac_rs_half.patch`: SNDR 34.72 dB at tt, row sndr missed | by hand at tt (design notes, "Model") |
+| fault-logic | `tests/faults/rs_weight_16.patch`, on the logic bench | signoff's fault run |
+| datasheet | this document | — |
