@@ -39,9 +39,12 @@ doc/comparator_layout.png: layout/comparator.py
 doc/timing.png: doc/plot_timing.py rtl/sar_logic.sv rtl/sar_cosim.sv tests/logic/tb_sar_logic.sv
 	$(PYTHON) doc/plot_timing.py $@
 
-# datasheet table from CI's run folder (`make check` leaves it)
+# datasheet table from CI's run folders (`make check` leaves them)
+# The comparator's own configuration repeats comp_delay of the converter's; bootsw's runs cdac_settle
+# with the switch alone extracted.
 datasheet:
-	$(PYTHON) doc/datasheet_table.py build/signoff/opampfreesar --command "signoff run signoff/opampfreesar.toml"
+	$(PYTHON) doc/datasheet_table.py build/signoff/opampfreesar --command "make check" \
+	  --also build/signoff/bootsw signoff/bootsw.toml
 
 # model plots (committed; needs matplotlib): doc/model_fft.png, doc/model_inl_dnl.png
 # MODEL_RUN: a model run at every corner (make spectrum's, or CI's build/signoff/opampfreesar)

@@ -88,9 +88,13 @@ row (`signoff/opampfreesar.toml`). Source: "extracted" names the blocks simulate
 extraction of their layouts (capacitance only); the CDAC is always its schematic with estimated wire
 loads. The comparator's noise is an estimate from `.noise` (see *Estimates*).
 
-Written by `python3 doc/datasheet_table.py RUN_FOLDER --command "..."`. **To be refreshed from CI's
-run** (`signoff run signoff/opampfreesar.toml`, whose folder is build/signoff/opampfreesar), which
-holds every row.
+Written by `make datasheet` (`python3 doc/datasheet_table.py RUN_FOLDER --command "..." [--also RUN
+CONFIG]`), which reads CI's folders build/signoff/opampfreesar and build/signoff/bootsw; the
+model's and conv7's figures that no row judges (SFDR, ENOB, INL, DNL, gains, power by pin) and the
+logic's power follow in a second table. **Still waiting for CI's run**: the table below is a short
+run of five benches outside CI. Until it is refreshed, the other rows' figures stand in the README's
+*Results* (`make check` at commit 98387ef), in [logic.md](logic.md) (the logic's flow), and below
+(*Input range*, *Power*, *Plots*, *Unmet rows*; the model's run `make spectrum` at commit 6142457).
 
 <!-- datasheet_table begin -->
 From `signoff sim signoff/opampfreesar.toml comp_noise preamp_qin cdac_weights bootsw_stuck comp_delay --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/sim-datasheet` at commit 100a4ff; typ is the tt value (a sample row's statistic).
