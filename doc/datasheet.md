@@ -137,7 +137,7 @@ is 1.873 Vpp at ff_hot, the greatest 1.881 Vpp at ss_cold and ss_hot, all less t
 
 At 10 MS/s, 140 MHz clock. Analog pins: conv7 (seven conversions, comparator and switches
 extracted, CDAC schematic), `signoff sim signoff/opampfreesar.toml conv7 --corner tt -j 1` at
-commit 9916399 (the same circuits as today's). The logic: the routed block of the logic's flow
+commit 9916399 (the same netlists as today's, comments aside). The logic: the routed block of the logic's flow
 (`signoff sim signoff/opampfreesar.toml logic_flow --corner tt -j 1` at commit 65c4179), typical
 Liberty (1.2 V, 25 °C), with the activity of the logic bench's 1000 random conversions.
 
@@ -160,12 +160,12 @@ takes 0.44 mW and the flip-flops' internal power 0.58 mW ([logic.md](logic.md)).
 
 | cell | area, µm² | source |
 |---|---|---|
-| comparator (preamp + StrongARM + SR) | 8981 (55.98 × 160.44 µm) | `signoff run signoff/comparator.toml`, comparator.area_um2 (README) |
-| bootsw, one of two | 3229 (38.96 × 82.90 µm) | `signoff run signoff/bootsw.toml`, bootsw.area_um2 (README) |
+| comparator (preamp + StrongARM + SR) | 8981 (55.98 × 160.44 µm) | `signoff run signoff/comparator.toml`: comparator.area_um2 = 8981.4 (CI at 2c376bd) |
+| bootsw, one of two | 3229 (38.96 × 82.90 µm) | `signoff run signoff/bootsw.toml`: bootsw.area_um2 = 3229.4 (CI at 2c376bd) |
 | bootsw, both | 6459 | twice the above |
 | SAR logic, routed | 6624 core at 51 % utilisation (152.9 × 152.9 µm with the power ring) | the logic's flow at commit 65c4179 ([logic.md](logic.md)) |
 | CDAC | **not known**: not drawn. Lower bound: its 1054 unit capacitors' own area, 1054 × 2.5 × 2.5 µm = 6588 | schematic with estimated wire loads |
-| total | **at least 28 651** (drawn cells, logic core, CDAC lower bound; no wiring between blocks) | sum of the above |
+| total | **at least 28 650** (drawn cells, logic core, CDAC lower bound; no wiring between blocks) | sum of the above |
 
 ## Layouts
 
@@ -173,7 +173,9 @@ The comparator and the bootstrapped switch are drawn, each by one KLayout script
 PCells (`layout/comparator.py`, `layout/bootsw.py`); the pictures are made by
 `$PYTHON_EXE layout/comparator.py build/gds/comparator.gds doc/comparator_layout.png` and
 `$PYTHON_EXE doc/plot_bootsw_layout.py`. Signoff's DRC (the kit's decks), LVS (Magic and Netgen)
-and extraction (capacitance only) pass on both (`signoff/comparator.toml`, `signoff/bootsw.toml`).
+and extraction (capacitance only) pass on both (`signoff/comparator.toml`, `signoff/bootsw.toml`;
+CI's `make check` on a clean clone of commit 2c376bd, whose netlists and layout scripts are
+today's).
 
 | cell | size | extracted wiring | matching and placement |
 |---|---|---|---|
