@@ -858,3 +858,19 @@ What failed on the way:
 - Five-clock sample slots instead of the converter's fourteen (a shorter hold for the boot
   capacitor): checked against a run with six-clock slots (TRACK 2, hold 3, EQ 1; lag 749.2 ps
   against 749.5 ps, fitted held terms within 0.015 LSB). Not checked against fourteen.
+
+## Datasheet and the model's plots (doc/datasheet_table.py, doc/plot_model.py)
+
+- doc/datasheet_table.py refused the drawn cells' own run folders: signoff writes the netlist column
+  of values.csv as "layout" in a configuration of kind analog (build/signoff/bootsw), where the
+  script took only "configured" and "schematic". Fix: "layout" is read as extracted.
+- The same column reads "schematic" for every command bench (conv7, model) and for a deck with one
+  schematic block beside extracted ones (cdac_settle), although signoff's cells.spice of those runs
+  lists the comparator and the switch as "extracted by Magic"; the table would have called conv7's
+  and the model's rows schematic. Fix: the source names the cells that the run's cells.spice lists
+  as extracted; a command bench with cells and no cells.spice fails.
+- The model's SFDR, ENOB, INL and DNL and conv7's gain and power by pin have no row, so values.csv
+  does not hold them. Fix: the script reads them from the corner's command.log of the same run
+  (the last `name = value` line; a missing or garbled line fails) into a second table.
+- doc/model_inl_dnl.png: the model's linearity ramp takes 16 points an LSB, so its DNL reads in steps
+  of 1/16 LSB (about ±0.06 LSB of quantisation on every code); said beside the plot.
