@@ -266,24 +266,11 @@ extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER
 
 ## Unmet rows
 
-Every row of `signoff/pending` with its best figure (to be updated from CI's final run). Unmet:
+Every row of `signoff/pending` with its best figure (to be updated from CI's final run):
 
 | key of signoff/pending | best figure | run |
 |---|---|---|
-| stretch-rows (decision_time_stretch) | 1.31 ns at ss_cold, 1.37 ns at ss_hot against ≤ 1.0 ns; gates nothing | comp_delay, extracted comparator, `make check` at 98387ef |
+| stretch-rows (decision_time_stretch; early_errors_corrected is met, 100 % at every corner) | 1.31 ns at ss_cold, 1.37 ns at ss_hot against ≤ 1.0 ns; gates nothing | comp_delay, extracted comparator, `make check` at 98387ef |
 | comparator-track-memory (open design item) | up to −1.08 LSB on the first conversion after a track longer than 14.3 ns (cmp_memory_lsb at ff_hot; −0.77 at tt) | cdac_settle, comparator and switch extracted, `signoff sim ... cdac_settle --corner tt,ss_cold,ss_hot,ff_hot` (design notes) |
-| ramp-inl | no fine DC ramp on transistors; `make ramp`'s 32 carry levels: ramp_err_lsb 0 against the model | `make ramp` at 6142457 |
-
-Rows of the list whose part is built since it was written, with their figure:
-
-| key | figure | run |
-|---|---|---|
-| stretch-rows (early_errors_corrected) | 100 % at every corner, limit ≥ 99 % | model, `make spectrum` at 6142457 |
-| model, model-cdac-mismatch | worst SNDR over ten mismatch seeds 59.08 dB (ff_hot) against ≥ 55 dB | model, `make spectrum` at 6142457 |
-| settle-with-comparator | the model's per-step residues from the CDAC-with-comparator deck: settle_k0_lsb −0.001 to −0.136 LSB | model, `make spectrum` at 6142457 |
-| main-job-exit | conv7's model_err_lsb 1 against ≤ 1 at tt | conv7 at 9916399 |
-| logic-flow | setup slack 0.060 ns at slow, hold slack 0.177 ns at fast, 0 routing violations | logic_flow at 65c4179 |
-| logic-flow-output-delay | clk_cmp to the slowest step output 0.440 ns at slow against 0.5 ns | logic_flow at 65c4179 |
-| fault-circuit-model | `tests/faults/cdac_rs_half.patch`: SNDR 34.72 dB at tt, row sndr missed | by hand at tt (design notes, "Model") |
-| fault-logic | `tests/faults/rs_weight_16.patch`, on the logic bench | signoff's fault run |
-| datasheet | this document | — |
+| ramp-inl (in part) | no fine DC ramp on transistors; `make ramp`'s 32 levels across the major carries: ramp_err_lsb 0 against the model at tt; the INL given is the model's (0.26–0.34 LSB, worst seed) | `make ramp` and `make spectrum` at 6142457 |
+| datasheet | this document; the table of electrical characteristics waits for CI's run | — |
