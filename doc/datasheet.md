@@ -261,7 +261,6 @@ extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER
   (SNDR 34.7 dB); signoff's fault run covers the four corners.
 - The comparator's memory of a long cut-off is not mended (open item, below).
 - The power by pin and the logic's power at corners other than tt (typical Liberty only).
-- The comparator's decision time at 1.0 ns (stretch) is not met; no stronger StrongARM was kept.
 - Everything in this datasheet is simulation; no silicon.
 
 ## Unmet rows
