@@ -1,7 +1,4 @@
-* conv7: the whole converter on transistors converts seven DC levels at 10 MS/s, after one over-range
-* warm-up conversion. Prints power_mw (and by pin) here; benches/conv7_fit.py prints the codes, the
-* fitted gain and offset and the worst code error after the fit (max_err_lsb); benches/conv7_run.py
-* runs it beside the model's block simulations and prints model_err_lsb.
+* conv7: seven DC levels through the whole converter on transistors (doc/benches.md)
 .include ../spice/sar_adc.spice
 
 * Differential input levels (V): lv0 is the over-range warm-up; lv1..lv7 spread over +-0.85 V, one within

@@ -1,21 +1,8 @@
 #!/usr/bin/env python3
-"""Fit of the bench conv7 (benches/conv7_run.py): the seven codes, the fitted gain and offset, the worst error.
+"""Fit of conv7: the seven codes, the fitted gain and offset, the worst error (doc/benches.md).
 
-Reads conv7_wave.txt (ngspice wrdata: time/value column pairs of v(eoc), v(dout0..9), v(vdda) and
-the differential input at the source) from $SIGNOFF_DIR. A code is read at each rising edge of EOC
-(DOUT and EOC are registered together), 2 ns after it; the input level of that conversion is read
-80 ns before that edge (during its hold). Conversion 0 is the over-range warm-up and is not fitted.
-
-The fit is the least-squares line code = a*v + b over the seven levels (the gain and offset of the
-independently based method of IEEE Std 1241, section 7.4.1, as "A Method to Reduce Influence of Gain
-Errors and Offsets of Internal Components on Performance of Adaptive Sub-ranging ADCs", section IV.B
-applies it). Prints
-    code1 .. code7   the codes of the seven levels
-    gain             a / 512, in units of 512 codes/V (review R1: must lie in 1.00 .. 1.15)
-    offset_lsb       b - 511.5: the fitted code at 0 V less the ideal mid-scale
-    max_err_lsb      the largest |code - (a*v + b)|
-A fitted gain outside 1.00 .. 1.15, a clamped code, a missing or extra conversion or a garbled file
-makes the script exit non-zero, so the bench fails.
+Reads conv7_wave.txt from $SIGNOFF_DIR; a fitted gain outside 1.00 .. 1.15, a clamped code, a
+missing or extra conversion or a garbled file exits non-zero.
 """
 import os
 import pathlib

@@ -9,12 +9,43 @@ falling and rising edges, as in the conversion sequence of [datasheet.md](datash
 the top plates is 1.81 mV (`cdac_weights` lsb_mv) unless a section says otherwise. Run one with
 `signoff sim signoff/opampfreesar.toml BENCH --corner tt -j 1 --out build/sim-BENCH`.
 
-## conv7 (`benches/conv7.sp`, post `benches/conv7_fit.py`)
+## conv7 (`benches/conv7.sp`, command `benches/conv7_run.py`, fit `benches/conv7_fit.py`)
 The whole converter (`spice/sar_adc.spice`, logic in d_cosim) converts one over-range warm-up level
-and then seven DC levels spread over ±0.85 V. The post script decodes DOUT at each EOC and prints
-`code1`..`code7`, a least-squares gain and offset fit (`gain` in × 512 codes/V, `offset_lsb`), the
-worst code error after the fit (`max_err_lsb`) and the analog power at 10 MS/s (`power_mw`: VDDA,
-VREF and IBIAS pins). `doc/plot_conv7.py RUN_FOLDER` draws the codes' errors and the residue.
+and then seven DC levels spread over ±0.85 V (one within 2 mV of mid-scale, not symmetric, each at
+least 10 codes inside the range at a gain of 1.15 × 512 codes/V). The command runs the deck on
+signoff's header and netlist and, beside it as a second process, the model's block decks
+(`benches/model_blocks.py`, the same as the bench `model` runs; no result is shared). A code is
+read 2 ns after each rising edge of EOC; its input level 80 ns before that edge, during the hold.
+The fit is the least-squares line code = a·v + b over the seven levels (the independently based
+gain and offset of IEEE Std 1241, section 7.4.1, as "A Method to Reduce Influence of Gain Errors
+and Offsets of Internal Components on Performance of Adaptive Sub-ranging ADCs", section IV.B,
+applies it). Prints `code1`..`code7`, `gain` (a / 512, × 512 codes/V; the bench fails outside
+1.00–1.15, review R1), `offset_lsb` (b − 511.5), `max_err_lsb` (the largest |code − (a·v + b)|),
+`power_mw` and its parts `pvdda_mw`, `pvref_mw`, `pbias_mw` (VDDA, VREF and IBIAS pins over
+conversions 1–7), `model_code1`..`model_code7` and `model_err_lsb` (the largest |model code −
+transistor code|, the model taking its parameters from this run's block decks alone).
+`doc/plot_conv7.py RUN_FOLDER` draws the codes' errors and the residue.
+
+## model (command `benches/model_bench.py`, decks `benches/model_blocks.py`)
+Four block decks on signoff's header and netlist at the corner, two at once: `model_sample` (both
+switches, the CDAC and the comparator with CLK low: eleven held samples, seven DC levels and four
+ramps, in slots of five clocks with the preamp turned on as TRACK falls as in a conversion; then,
+preamp cut off, each step's down and up event a clock apart for the weights; then a 10 fC
+injection for the top plates' capacitance while tracking), `model_steps` (the same cells with the
+preamp converting and CLK at 140 MHz: a 10 fC injection for the capacitance while converting; for
+the steps k0, RS, k1, k2, k3 a down event, two clocks of overload and an up event, the preamp's
+output read at the next three compares, 3.05 ns after each step, over its gain from the LSB's
+step), and the comparator's `comp_noise` (.noise estimate) and `comp_offset` (untrimmed, the
+systematic offset at a corner without a mismatch sample). `model/adc.py` then converts a coherent
+4096-point sine at 2007/4096 × 10 MHz, −1 dBFS of 2.0 Vpp, with kT/C and comparator noise drawn
+from seeded generators, for ten fixed seeds of capacitor mismatch (1 %/√area of the netlist's
+unit, σ/√N for a group of N units). Prints the parameters (`lsb_mv`, `gain`, `c_track_ff`,
+`c_conv_ff`, the held sample's pedestal and curvature, the sampling lag, `settle_*_lsb`, `vos_mv`,
+`vn_mv`) and the figures: `sndr_db` (worst seed; `sndr_worst_seed`), `sfdr_db`, `enob`,
+`inl_max_lsb`, `dnl_max_lsb` (worst over seeds, end-point line, from a noiseless ramp of 16
+points an LSB), `sndr_nominal_db` (no mismatch) and `corrected_pct` (10,000 early-decision errors,
+a residue shortfall of 0–12 LSB at the MSB or RS compare, counted when the code stays within 1 LSB).
+Writes `params.json` in its run folder for `make spectrum` and `make plots`.
 
 ## startup (`benches/startup.sp`, post `benches/startup_check.py`)
 - Drives: VDDA and VREF ramp from 0 in 200 ns, every node starts at 0 V (uic, no operating point),
