@@ -41,11 +41,8 @@ def conv7_deck(folder, header, netlist):
 
 
 def main():
-    folder, header, netlist = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     try:
-        if not (folder and header and netlist and os.environ.get("SIGNOFF_TEMP")):
-            raise model_blocks.BlockError("SIGNOFF_DIR, _HEADER, _NETLIST and _TEMP must be set (run by signoff)")
-        folder = pathlib.Path(folder)
+        folder, header, netlist = model_blocks.signoff_env()
         deck = conv7_deck(folder, header, netlist)
         blocks = model_blocks.write_decks(folder, header, netlist)
         with ThreadPoolExecutor(max_workers=2) as pool:

@@ -313,6 +313,14 @@ def params(outputs, netlist, temp_c):
     return p
 
 
+def signoff_env():
+    """(run folder, header, netlist) of a command bench; BlockError outside signoff."""
+    folder, header, netlist = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not (folder and header and netlist and os.environ.get("SIGNOFF_TEMP")):
+        raise BlockError("SIGNOFF_DIR, _HEADER, _NETLIST and _TEMP must be set (run by signoff)")
+    return pathlib.Path(folder), header, netlist
+
+
 def simulate(folder, jobs=2):
     """Writes and runs the block decks in folder on signoff's header and netlist; returns Params."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")

@@ -66,11 +66,8 @@ def ramp_deck(folder, name, header, netlist, lv):
 
 
 def main():
-    folder, header, netlist = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     try:
-        if not (folder and header and netlist and os.environ.get("SIGNOFF_TEMP")):
-            raise model_blocks.BlockError("SIGNOFF_DIR, _HEADER, _NETLIST and _TEMP must be set (run by signoff)")
-        folder = pathlib.Path(folder)
+        folder, header, netlist = model_blocks.signoff_env()
         lv = levels()
         parts = [lv[i::DECKS] for i in range(DECKS)]
         decks = {f"ramp{i}": ramp_deck(folder, f"ramp{i}", header, netlist, part) for i, part in enumerate(parts)}

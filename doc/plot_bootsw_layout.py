@@ -6,21 +6,11 @@ Run with $PYTHON_EXE after `make build/gds/bootsw.gds`: `$PYTHON_EXE doc/plot_bo
 import os
 import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layout_png import save  # noqa: E402
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bootsw.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/bootsw_layout.png"
-LYP = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-view = pya.LayoutView()
-view.load_layout(GDS, 0)
-view.load_layer_props(LYP)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
-view.zoom_box(box)
-height = 900
-view.save_image(PNG, int(height * box.width() / box.height()), height)
+save(GDS, PNG, 900)
 print(f"wrote {PNG}")
