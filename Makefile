@@ -117,7 +117,7 @@ flow-loads:
 	cd build/flow-loads && PDK=ihp-sg13g2 ngspice -b ../../flow/inv_cin.sp | grep '^cin_'
 
 # README's test command
-# The configurations run at once (the converter's on six cores, the drawn cells' on two each);
+# The configurations run at once (the converter's on eight cores, the drawn cells' on two each);
 # their logs follow in turn.
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 check: all
@@ -125,7 +125,7 @@ check: all
 	rm -rf build/check && mkdir -p build/check
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in opampfreesar) cores=6 ;; *) cores=2 ;; esac; \
+	  case $$name in opampfreesar) cores=8 ;; *) cores=2 ;; esac; \
 	  echo "signoff run -j $$cores $$config: log in build/check/$$name.log"; \
 	  (signoff run -j $$cores $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc) & \
 	done; \

@@ -28,7 +28,9 @@ export SAR_RESULTS="$results"
 
 # Stock flow, two cores
 start=$(date +%s)
-if ! TMPDIR="$work/tmp" make -C "$FLOW_HOME" \
+# yosys's reused ABC process hangs in the abc pass when TERM is unset or dumb (its readline prompt;
+# CI runs with an empty environment); vt100 served
+if ! TERM=vt100 TMPDIR="$work/tmp" make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -40 "$work/flow.log" >&2
   echo "the stock flow failed (log: $work/flow.log)" >&2

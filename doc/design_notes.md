@@ -720,6 +720,12 @@ by 0.06 ns, or an output 0.06 ns slower, turns logic_setup_slack negative. Power
 (1.2 V, 25 °C Liberty) from the logic bench's 1000 random conversions: 1.12 mW, of which the clock
 tree 0.44 mW and the flip-flops' internal power 0.58 mW: more than the analog part (0.30 mW at tt).
 Run time 3.3 min of wall clock (ORFS on two cores, then three OpenROAD sessions).
+- In CI's run the flow stopped for good in synthesis: yosys and its yosys-abc both asleep at 0 % CPU
+  in the abc pass, yosys waiting on the pipe from ABC and ABC on its input. Cause: yosys keeps one
+  ABC process and talks to it through pipes, and ABC's readline prompt does not come through when
+  TERM is unset or `dumb`, as in CI's empty environment (`make ... synth` at the same paths under
+  `env -i`: three hangs of three; with TERM=xterm or vt100 it finished; stdbuf on yosys did not
+  help). Fix: flow/logic_flow.sh runs the flow with TERM=vt100.
 - Sensitivity, not a row: the SDC's loads are the receiving inverters' gates only (1.2-18 fF);
   the wires between the logic and the CDAC, switches and comparator are not drawn yet. Timing the
   same routed block at slow (flow/timing.tcl with each step output's load raised) gave setup slack
