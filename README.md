@@ -24,10 +24,13 @@ is corrected by the later bits, and the logic subtracts the known shift:
                                                           DOUT[9:0], EOC <-+
 ```
 
+The datasheet is [`doc/datasheet.md`](doc/datasheet.md): pins, timing, characteristics over the
+corners, power, area, layouts and the model's plots.
+
 ## Results
 
 Each cell reads **extracted / schematic**. Extracted: one run of `make check` (the README's test
-command) on a clean clone of commit 98387ef, i.e. `signoff run signoff/opampfreesar.toml`, where the
+command, by `.ci/run`) on a clean clone of commit 4588027, i.e. `signoff run signoff/opampfreesar.toml`, where the
 comparator and both switches are simulated as Magic's extraction of their layouts (capacitance only)
 and the CDAC as its schematic with estimated wire loads, at the four locked corners: tt (1.20 V,
 27 °C), ss_cold (1.08 V, 0 °C), ss_hot (1.08 V, 105 °C), ff_hot (1.32 V, 105 °C). Schematic: the same
@@ -35,9 +38,12 @@ benches on the same circuits with `--schematic` (every block its schematic; the 
 schematics carry no wire estimates), `signoff sim signoff/opampfreesar.toml BENCHES --schematic
 --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, run outside CI at commits 5fefcce (conv7, startup,
 startup_stuck, bootsw_stress, bootsw_stuck, cdac_weights, comp_noise), e94da18 (comp_delay,
-preamp_qin) and 26c277e (cdac_settle); those commits hold the same circuits as 98387ef (conv7's only
-change since is an rshunt for its operating point). "limit" is the specification's, or the
-project's own row where marked (p).
+preamp_qin) and 26c277e (cdac_settle); those commits hold the same circuits as 4588027 (since then:
+an rshunt for conv7's operating point, comments, and the logic's clock output clk_cmp, which the
+simulations do not use). The figures of the previous CI run (98387ef) were the same to the digits
+shown. "limit" is the specification's, or the project's own row where marked (p). Rows marked
+(model) come from the converter's model with its parameters from block simulations at the corner
+(comparator and switches extracted, CDAC schematic); they have no schematic column.
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -67,13 +73,32 @@ project's own row where marked (p).
 | switch: on-resistance at vin 1.09 V, Ω (`bootsw_stress`) | — | 127 / 110 | 194 / 158 | 200 / 169 | 110 / 100 |
 | held top-plate droop over 86 ns, LSB (`bootsw_stress`) | ≤ 0.25 (p) | 0.134 / 0.001 | 0.121 / 0.000 | 0.126 / 0.002 | 0.239 / 0.094 |
 | top plates' difference as a track starts, mV (`bootsw_stress`) | ≤ 100 (p) | 0.00941 / 0.0104 | 15.3 / 14.6 | 1.11 / 1.04 | 0.0016 / 0.0011 |
+| model's codes against conv7's, largest difference, LSB (`conv7`) | ≤ 1 | 1 | 0 | 1 | 0 |
+| VDDA / VREF / IBIAS power, mW (`conv7`) | — | 0.254 / 0.044 / 0.0034 | 0.206 / 0.048 / 0.0039 | 0.217 / 0.048 / 0.0035 | 0.327 / 0.040 / 0.0027 |
+| SNDR at 4.90 MHz, −1 dBFS, worst of 10 mismatch seeds, dB (model) (`model`) | ≥ 55 | 59.99 | 59.37 | 59.81 | 59.08 |
+| worst SNDR's mismatch seed (model) (`model`) | — | 6 | 8 | 2 | 10 |
+| SFDR, worst seed, dB (model) (`model`) | — | 70.6 | 64.8 | 69.1 | 75.6 |
+| ENOB, worst seed, bit (model) (`model`) | — | 9.67 | 9.57 | 9.64 | 9.52 |
+| largest INL, worst seed, LSB (model) (`model`) | — | 0.26 | 0.34 | 0.32 | 0.31 |
+| largest DNL, worst seed, LSB (model) (`model`) | — | 0.31 | 0.31 | 0.31 | 0.31 |
+| early-decision errors corrected, % (model) (`model`) | ≥ 99 (stretch) | 100.0 | 100.0 | 100.0 | 100.0 |
+| model's gain, × 512 codes/V (model) (`model`) | — | 1.0656 | 1.0635 | 1.0635 | 1.0683 |
 
 Single-figure rows at tt: comparator offset σ over 30 fixed-seed mismatch samples (`comp_offset`,
 limit 2 mV) 1.89 mV extracted / 1.58 mV schematic; mid-scale DNL σ over 30 fixed-seed capacitor
 samples (`cdac_weights`, limit 0.25 LSB (p)) 0.099 LSB; SAR logic bench failures and unknown
-outputs after reset (`logic_bench`, Icarus) 0 and 0. The SNDR at 4.9 MHz, −1 dBFS (limit ≥ 55 dB)
-and the model's agreement with conv7 wait for the model (not built yet). The stretch decision time
-(≤ 1.0 ns at the slow corners) is missed on the extracted comparator.
+outputs after reset (`logic_bench`, Icarus) 0 and 0. The stretch decision time (≤ 1.0 ns at the
+slow corners) is missed on the extracted comparator.
+
+The logic's flow (`logic_flow`, `flow/logic_flow.sh`: the stock OpenROAD flow on ihp-sg13g2 at
+140 MHz, routed, timed on its SPEF at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
+corners in separate sessions with a 5 % derate; same CI run): setup slack 0.060 ns at slow (limit
+≥ 0), hold slack 0.177 ns at fast (≥ 0), 0 routing violations (≤ 0); clk_cmp, the comparator's
+clock, balanced to −0.007 ns of the registers' clock at both corners; 0.440 ns from clk_cmp's edge to
+the slowest step output at slow, against the 0.5 ns that the transistor runs and the model assume;
+the logic's power 1.12 mW at typical (Liberty, from the activity of the logic bench's 1000 random
+conversions), more than the analog part's 0.30 mW. Setup slack is thin: about 25 fF more wire on
+every step output would use it up (doc/design_notes.md).
 
 The comparator's memory of a long cut-off (`cdac_settle`'s cmp_memory_lsb) is an open design item:
 after a track longer than the converter's 14.3 ns (a paused clock) the first held sample shifts by
