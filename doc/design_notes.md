@@ -880,3 +880,14 @@ What failed on the way:
   (the last `name = value` line; a missing or garbled line fails) into a second table.
 - doc/model_inl_dnl.png: the model's linearity ramp takes 16 points an LSB, so its DNL reads in steps
   of 1/16 LSB (about ±0.06 LSB of quantisation on every code); said beside the plot.
+
+## CI with the model and the flow
+
+- First run of `.ci/run` with the three configurations at once (the converter's on eight cores,
+  each drawn cell's on two): about 20 ngspice processes on the 8 cores, since conv7 and model run
+  two each. comp_delay at both slow corners in `signoff/comparator.toml` and conv7 at every corner
+  ran past signoff's 30 minutes a run and gave no value. Cause: CPU shared four ways; conv7 alone
+  takes 14 minutes and comp_delay 10. Fix: `minutes = 45` on the long benches (conv7, startup,
+  startup_stuck, comp_delay, cdac_settle), and the converter on six, then eight cores.
+- Second run: every bench gave its figures, but logic_flow hung in synthesis (the ABC trap in the
+  "Logic flow" section); stopped by hand after the others had finished.
