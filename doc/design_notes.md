@@ -889,5 +889,6 @@ What failed on the way:
   ran past signoff's 30 minutes a run and gave no value. Cause: CPU shared four ways; conv7 alone
   takes 14 minutes and comp_delay 10. Fix: `minutes = 45` on the long benches (conv7, startup,
   startup_stuck, comp_delay, cdac_settle), and the converter on six, then eight cores.
-- Second run: every bench gave its figures, but logic_flow hung in synthesis (the ABC trap in the
-  "Logic flow" section); stopped by hand after the others had finished.
+- Second run: logic_flow hung in synthesis (the ABC trap in the "Logic flow" section). The run was
+  stopped by hand once that was seen, before comp_delay at ff_hot and the planted faults had run;
+  every other bench had given its figures, the same as the run that followed.
