@@ -91,27 +91,67 @@ loads. The comparator's noise is an estimate from `.noise` (see *Estimates*).
 Written by `make datasheet` (`python3 doc/datasheet_table.py RUN_FOLDER --command "..." [--also RUN
 CONFIG]`), which reads CI's folders build/signoff/opampfreesar and build/signoff/bootsw; the
 model's and conv7's figures that no row judges (SFDR, ENOB, INL, DNL, gains, power by pin) and the
-logic's power follow in a second table. **Still waiting for CI's run**: the table below is a short
-run of five benches outside CI. Until it is refreshed, the other rows' figures stand in the README's
-*Results* (`make check` at commit 98387ef), in [logic.md](logic.md) (the logic's flow), and below
-(*Input range*, *Power*, *Plots*, *Unmet rows*; the model's run `make spectrum` at commit 6142457).
+logic's power follow in a second table. The tables below are from CI's run (`.ci/run` on a clean
+clone of commit 4588027). The logic's rows say "schematic" because no analog block is in their run:
+they are the RTL in Icarus and the routed block of the stock flow. Figures quoted further down from
+earlier runs (commits 98387ef and 6142457) are the same to the digits shown in CI's run of 4588027,
+which simulated the same circuits.
 
 <!-- datasheet_table begin -->
-From `signoff sim signoff/opampfreesar.toml comp_noise preamp_qin cdac_weights bootsw_stuck comp_delay --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/sim-datasheet` at commit 100a4ff; typ is the tt value (a sample row's statistic).
+From `make check (.ci/run on a clean clone)` at commit 4588027; typ is the tt value (a sample row's statistic).
 
 | row, `figure` | unit | min | typ (tt) | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| decision_time, `comp_delay.t_dec_ns` | ns | 0.6267 | 0.8188 | 1.37 | ≤ 1.5 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
-| decision_time_stretch, `comp_delay.t_dec_ns` | ns | 0.6267 | 0.8188 | 1.37 | ≤ 1 (stretch) | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| conversion_typical, `conv7.max_err_lsb` | LSB | 0.4485 | 0.4485 | 0.4485 | ≤ 2 | extracted bootsw, comparator | `conv7` at tt |
+| conversion, `conv7.max_err_lsb` | LSB | 0.3631 | 0.4485 | 0.4599 | ≤ 2 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| startup, `startup.first_good` | conversion | 1 | 1 | 1 | ≤ 2 | extracted bootsw, comparator | `startup` at tt, ss_cold, ss_hot, ff_hot |
+| power, `conv7.power_mw` | mW | 0.3016 | 0.3016 | 0.3016 | ≤ 0.8 | extracted bootsw, comparator | `conv7` at tt |
+| decision_time, `comp_delay.t_dec_ns` | ns | 1.309 | — | 1.37 | ≤ 1.5 | extracted comparator | `comp_delay` at ss_cold, ss_hot |
+| decision_time_stretch, `comp_delay.t_dec_ns` | ns | 1.309 | — | 1.37 | ≤ 1 (stretch) | extracted comparator | `comp_delay` at ss_cold, ss_hot |
 | comparator_noise, `comp_noise.vn_mv` | mV rms | 0.1747 | 0.2384 | 0.4252 | ≤ 0.5 | extracted comparator | `comp_noise` at tt, ss_cold, ss_hot, ff_hot |
+| comparator_offset, `comp_offset.vos_mv` | mV | — | 1.892 | — | ≤ 2 | extracted comparator | `comp_offset` at tt: sigma of 30 samples |
+| cdac_settling, `cdac_settle.err_lsb` | LSB | 0.1256 | 0.1279 | 0.3235 | ≤ 0.5 | extracted bootsw, comparator | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot |
+| sndr, `model.sndr_db` | dB | 59.08 | 59.99 | 59.99 | ≥ 55 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| model_agreement, `conv7.model_err_lsb` | LSB | 0 | 1 | 1 | ≤ 1 | model; blocks extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| early_errors_corrected, `model.corrected_pct` | % | 100 | 100 | 100 | ≥ 99 (stretch) | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| logic_bench, `logic_bench.failures` | failures | 0 | 0 | 0 | ≤ 0 | schematic | `logic_bench` at tt |
+| logic_reset, `logic_bench.unknown_outputs` | outputs | 0 | 0 | 0 | ≤ 0 | schematic | `logic_bench` at tt |
+| logic_setup_slack, `logic_flow.setup_slack_ns` | ns | 0.0599 | 0.0599 | 0.0599 | ≥ 0 | schematic | `logic_flow` at tt |
+| logic_hold_slack, `logic_flow.hold_slack_ns` | ns | 0.1773 | 0.1773 | 0.1773 | ≥ 0 | schematic | `logic_flow` at tt |
+| logic_route, `logic_flow.route_violations` | violations | 0 | 0 | 0 | ≤ 0 | schematic | `logic_flow` at tt |
 | cdac_dnl, `cdac_weights.dnl_max_lsb` | LSB | 0.03084 | 0.03084 | 0.06237 | ≤ 0.25 | schematic | `cdac_weights` at tt, ss_cold, ss_hot, ff_hot |
+| cdac_mid_dnl_mismatch, `cdac_weights.dnl_mid_lsb` | LSB | — | 0.09949 | — | ≤ 0.25 | schematic | `cdac_weights` at tt: sigma of 30 samples |
+| bootsw_vds, `bootsw_stress.vds_max_v` | V | 1.225 | 1.289 | 1.382 | ≤ 1.5 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_vg, `bootsw_stress.vg_max_v` | V | 1.241 | 1.319 | 1.451 | ≤ 1.65 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_vds_power_up, `bootsw_stress.vds_first_v` | V | 1.18 | 1.286 | 1.383 | ≤ 1.5 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_vg_power_up, `bootsw_stress.vg_first_v` | V | 1.181 | 1.288 | 1.406 | ≤ 1.65 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| hold_droop, `bootsw_stress.droop_lsb` | LSB | 0.1213 | 0.1336 | 0.2395 | ≤ 0.25 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
 | bootsw_hold_unique, `bootsw_stuck.stuck_exit_ns` | ns | 1.357 | 1.381 | 2.491 | ≤ 85.7 | extracted bootsw | `bootsw_stuck` at tt, ss_cold, ss_hot, ff_hot |
+| startup_from_stuck, `startup_stuck.first_good` | conversion | 1 | 1 | 1 | ≤ 1 | extracted bootsw, comparator | `startup_stuck` at tt, ss_cold, ss_hot, ff_hot |
 | preamp_track_charge, `preamp_qin.qin_nl_lsb` | LSB | 0.0359 | 0.03628 | 0.04769 | ≤ 0.25 | extracted comparator | `preamp_qin` at tt, ss_cold, ss_hot, ff_hot |
 | overload_recovery, `comp_delay.recovery_ok` | 1 = right | 1 | 1 | 1 | ≥ 1 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
 | recovery_margin, `comp_delay.recovery_min_lsb` | LSB | 0.05664 | 0.05664 | 0.08398 | ≤ 0.25 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
 | unresolved_bit_defined, `comp_delay.zero_defined` | 1 = defined | 1 | 1 | 1 | ≥ 1 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| eq_residue, `bootsw_stress.eq_residue_mv` | mV | 0.001599 | 0.009413 | 15.27 | ≤ 100 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| cdac_settling, `cdac_settle.err_lsb` | LSB | 0.09933 | 0.1039 | 0.3065 | ≤ 0.5 | extracted bootsw | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot (bootsw) |
 
-Rows not in this run: bootsw_vds, bootsw_vds_power_up, bootsw_vg, bootsw_vg_power_up, cdac_mid_dnl_mismatch, cdac_settling, comparator_offset, conversion, conversion_typical, early_errors_corrected, eq_residue, hold_droop, logic_bench, logic_hold_slack, logic_reset, logic_route, logic_setup_slack, model_agreement, power, sndr, startup, startup_from_stuck.
+Figures of the same run that no row judges:
+
+| figure | unit | min | typ (tt) | max | source | run |
+|---|---|---|---|---|---|---|
+| SNDR without mismatch, 4.90 MHz, -1 dBFS, `model.sndr_nominal_db` | dB | 59.29 | 60.3 | 60.3 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| SFDR, worst of the mismatch seeds, `model.sfdr_db` | dB | 64.75 | 70.6 | 75.58 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| ENOB, worst of the mismatch seeds, `model.enob` | bit | 9.521 | 9.673 | 9.673 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| largest INL magnitude, worst of the mismatch seeds, `model.inl_max_lsb` | LSB | 0.2557 | 0.2557 | 0.3369 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| largest DNL magnitude, worst of the mismatch seeds, `model.dnl_max_lsb` | LSB | 0.3124 | 0.3126 | 0.3129 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| model's gain, `model.gain` | x 512 codes/V | 1.063 | 1.066 | 1.068 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| fitted gain, `conv7.gain` | x 512 codes/V | 1.063 | 1.065 | 1.068 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| fitted offset, `conv7.offset_lsb` | LSB | -0.0007 | -0.0007 | 0.1552 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power from VDDA, `conv7.pvdda_mw` | mW | 0.2056 | 0.2543 | 0.3273 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power from VREF, `conv7.pvref_mw` | mW | 0.0397 | 0.04391 | 0.04836 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power from IBIAS, `conv7.pbias_mw` | mW | 0.002667 | 0.003368 | 0.003875 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| logic's power, typical Liberty, the logic bench's activity, `logic_flow.logic_power_uw` | µW | 1116 | 1116 | 1116 | schematic | `logic_flow` at tt |
+| clk_cmp to the slowest step output, slow, `logic_flow.clk_to_out_ns` | ns | 0.4401 | 0.4401 | 0.4401 | schematic | `logic_flow` at tt |
 <!-- datasheet_table end -->
 
 ## Input range
@@ -160,8 +200,8 @@ takes 0.44 mW and the flip-flops' internal power 0.58 mW ([logic.md](logic.md)).
 
 | cell | area, µm² | source |
 |---|---|---|
-| comparator (preamp + StrongARM + SR) | 8981 (55.98 × 160.44 µm) | `signoff run signoff/comparator.toml`: comparator.area_um2 = 8981.4 (CI at 2c376bd) |
-| bootsw, one of two | 3229 (38.96 × 82.90 µm) | `signoff run signoff/bootsw.toml`: bootsw.area_um2 = 3229.4 (CI at 2c376bd) |
+| comparator (preamp + StrongARM + SR) | 8981 (55.98 × 160.44 µm) | `signoff run signoff/comparator.toml`: comparator.area_um2 = 8981.4 (CI at 4588027) |
+| bootsw, one of two | 3229 (38.96 × 82.90 µm) | `signoff run signoff/bootsw.toml`: bootsw.area_um2 = 3229.4 (CI at 4588027) |
 | bootsw, both | 6459 | twice the above |
 | SAR logic, routed | 6624 core at 51 % utilisation (152.9 × 152.9 µm with the power ring) | the logic's flow at commit 65c4179 ([logic.md](logic.md)) |
 | CDAC | **not known**: not drawn. Lower bound: its 1054 unit capacitors' own area, 1054 × 2.5 × 2.5 µm = 6588 | schematic with estimated wire loads |
@@ -174,8 +214,7 @@ PCells (`layout/comparator.py`, `layout/bootsw.py`); the pictures are made by
 `$PYTHON_EXE layout/comparator.py build/gds/comparator.gds doc/comparator_layout.png` and
 `$PYTHON_EXE doc/plot_bootsw_layout.py`. Signoff's DRC (the kit's decks), LVS (Magic and Netgen)
 and extraction (capacitance only) pass on both (`signoff/comparator.toml`, `signoff/bootsw.toml`;
-CI's `make check` on a clean clone of commit 2c376bd, whose netlists and layout scripts are
-today's).
+CI's `make check` on a clean clone of commit 4588027).
 
 | cell | size | extracted wiring | matching and placement |
 |---|---|---|---|
@@ -192,8 +231,8 @@ doc/sar_logic_layout.png` after `make flow`, the run of commit 65c4179):
 ## Plots
 
 The model's plots are made by `make plots` (`python3 doc/plot_model.py RUN_FOLDER COMMIT`) from a
-run of the bench model at every corner; each names its run. Today's: `make spectrum` at commit
-6142457, comparator and switches extracted.
+run of the bench model at every corner; each names its run. Today's: CI's run (`make check`) of
+commit 4588027, comparator and switches extracted.
 
 FFT of a 4.90 MHz, −1 dBFS sine at the worst corner and mismatch seed (the lowest SNDR of the four
 corners × ten seeds: ff_hot, seed 10; SNDR 59.08 dB, SFDR 79.5 dB, ENOB 9.52):
@@ -224,7 +263,7 @@ extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER
   [benches.md](benches.md)); it is pessimistic in the preamp's bandwidth and the latch's.
 - The model's SNDR takes that estimate as white noise at each compare. Worst SNDR over the ten
   seeds at 4.90 MHz, −1 dBFS, with the estimate and with the comparator's noise off (the model's
-  other terms unchanged; `make plots` on `make spectrum`'s run at commit 6142457):
+  other terms unchanged; `make plots` on CI's run of commit 4588027):
 
   | corner | vn_mv (comp_noise) | in LSB at the compare | worst SNDR, dB | the same, noise off |
   |---|---|---|---|---|
