@@ -184,9 +184,14 @@ The tests (the project's own tests, then `signoff run` on each configuration in 
 
     make check
 
-It took 49 minutes on this project's 8-core machine (one run of `.ci/run` on a clean clone, with an
-empty HOME; the two analog configurations about 14 minutes, the converter's about 32, its planted
-fault about 5). Outside CI: `make crossings` (the crossed
+It took 66 minutes on this project's 8-core machine (`.ci/run` on a clean clone of 4588027 with an
+empty HOME: 3955 s; the three configurations at once, the drawn cells' each about 20 minutes, the
+converter's 54 minutes of benches and 11 of planted faults), over the specification's 30-minute
+aim. What the time goes to: the whole converter on transistors (conv7, startup, startup_stuck at
+four corners, 8-14 minutes each on one thread), conv7 and model each running the model's block
+decks at four corners (about 5 minutes of CPU each), comp_delay's two bisections (10 minutes a
+corner), and the planted faults rerunning model and bootsw_stress at every corner. That run ended
+SIGNOFF PASS on all three configurations. Outside CI: `make crossings` (the crossed
 corners, about 10 minutes on 4 cores), `make conv7-mismatch` (five seeds at tt, two runs at once),
 `make ramp` (32 DC levels across the major carries on transistors at tt against the model, about
 40 minutes on 3 cores), `make spectrum` (the model's SNDR against input frequency at every corner,
