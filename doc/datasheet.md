@@ -304,11 +304,11 @@ extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER
 
 ## Unmet rows
 
-Every row of `signoff/pending` with its best figure (to be updated from CI's final run):
+Every row of `signoff/pending` with its best figure (CI's run of 4588027 gave the same figures):
 
 | key of signoff/pending | best figure | run |
 |---|---|---|
-| stretch-rows (decision_time_stretch; early_errors_corrected is met, 100 % at every corner) | 1.31 ns at ss_cold, 1.37 ns at ss_hot against ≤ 1.0 ns; gates nothing | comp_delay, extracted comparator, `make check` at 98387ef |
+| stretch-rows (decision_time_stretch; early_errors_corrected is met, 100 % at every corner) | 1.31 ns at ss_cold, 1.37 ns at ss_hot against ≤ 1.0 ns; gates nothing | comp_delay, extracted comparator, `make check` at 4588027 |
 | comparator-track-memory (open design item) | up to −1.08 LSB on the first conversion after a track longer than 14.3 ns (cmp_memory_lsb at ff_hot; −0.77 at tt) | cdac_settle, comparator and switch extracted, `signoff sim ... cdac_settle --corner tt,ss_cold,ss_hot,ff_hot` (design notes) |
 | ramp-inl (in part) | no fine DC ramp on transistors; `make ramp`'s 32 levels across the major carries: ramp_err_lsb 0 against the model at tt; the INL given is the model's (0.26–0.34 LSB, worst seed) | `make ramp` and `make spectrum` at 6142457 |
-| datasheet | this document; the table of electrical characteristics waits for CI's run | — |
+| ci-time | `.ci/run` took 66 min on 8 cores against the 30-minute aim | `.ci/run` on a clean clone of 4588027 (3955 s) |
