@@ -5,7 +5,11 @@ The plan was reviewed once before any design work, by reading the specification,
 and the plan and working concrete cases through them by hand with the kit's numbers; nothing was
 simulated in that review. A second reading of the plan later added two cases (S1, S2). The first
 build (every block as transistors, on the schematic) was then reviewed by reading its netlists,
-benches and measurement scripts and running short benches at one corner (R11–R18). This table
+benches and measurement scripts and running short benches at one corner (R11–R18). The build with
+the comparator and the switches drawn, the model and the flow was reviewed the same way, with a few
+DC decks and mismatch seeds run for it (R19–R25); the plan for the work after the specification was
+reviewed by hand (R26–R30), and one more finding came from the signed-off build's own figures
+(R31). This table
 keeps each finding: the failing case, its severity, the fix or the reason for none, and the test or
 run of this project that covers it now. "Not yet" says what is missing and why.
 
@@ -211,3 +215,40 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        3.071 ns before its next rising edge with the receiving inverters' loads, cmp 1.5 ns after
        it; rows ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route``; it also prints
        ``clk_cmp_skew_ns`` and ``clk_to_out_ns``.
+   * - R20
+     - serious
+     - ``logic_setup_slack`` (0.060 ns) is timed with gate-only loads on the ctl outputs; 100–250 µm
+       routes to the CDAC's driver groups (17–43 fF) give −0.03 to −0.15 ns at slow.
+     - Each output constrained with its wire from a floorplan beside the drawn CDAC.
+     - Not yet: the CDAC is not drawn, so its driver pins have no place; the logic's wires come
+       after it.
+   * - R21
+     - serious
+     - The logic takes 1.12 mW at typical (clock tree 0.44, flip-flops 0.58), nearly four times the
+       analog part's 0.30 mW: every flip-flop takes every 140 MHz edge.
+     - Clock gating per register group with ``sg13g2_lgcp_1``, rising-edge registers behind one
+       inversion.
+     - Not yet: ``logic_flow`` prints ``logic_power_uw`` (1.12 mW); no row bounds it yet.
+   * - R26
+     - serious
+     - A dither through the RS pair over-ranges the later bits: with D_RS forced, vin = +5 LSB gives
+       code 528 instead of 516, and half the injected MSB errors go uncorrected.
+     - A dither pair of its own with two drivers, switched at F2 and removed in the code, drawn with
+       the CDAC.
+     - Not yet: the dither pair comes with the drawn CDAC, the mode after it.
+   * - R27
+     - serious
+     - The drawn CDAC's top-plate budget was tied to the conv7 gain window: 260 fF of wiring gives
+       a gain of 1.112 × 512 codes/V, and a −1 dBFS sine clips at 1.122; a 16-unit dither pair on
+       top reaches 1.143.
+     - The drawn CDAC budgeted by its gain: fitted gain ≤ 1.087 × 512 codes/V at every corner,
+       with the dither pair inside it.
+     - Not yet: a project row on ``conv7``'s ``gain`` comes with the drawn CDAC. Today's gain is
+       1.063–1.068 (README).
+   * - R29
+     - serious
+     - Sized output buffers cannot recover the setup slack with the wires of R20: at 30–45 fF the
+       slack is −0.02 to −0.17 ns at slow.
+     - ``clk_cmp`` deliberately later than the registers' clock by 0.2–0.3 ns at slow, taken from
+       the ``cmp`` path's spare time.
+     - Not yet: comes with the logic's wires (R20).
