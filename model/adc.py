@@ -147,6 +147,43 @@ def spectrum(codes, fin_cycles=FIN_CYCLES):
     return 10 * np.log10(np.maximum(power, 1e-30) / signal), sndr, sfdr, (sndr - 1.76) / 6.02
 
 
+def held_sine(params, fin_cycles=FIN_CYCLES, dbfs=-1.0, n=N_FFT):
+    """Held samples of a coherent sine (n points, fin_cycles cycles), without mismatch or noise:
+    r0 = h(v) - tau(v) dv/dt, as sample() takes them."""
+    amplitude = FULL_SCALE_VPP / 2 * 10 ** (dbfs / 20)
+    w = 2 * np.pi * fin_cycles / n * FS
+    t = np.arange(n) / FS
+    return sample(params, amplitude * np.sin(w * t), amplitude * w * np.cos(w * t))
+
+
+def harmonic_db(record, fin_cycles, order):
+    """How far harmonic `order` of a coherent record lies below its signal, in dB (positive when
+    below). The harmonic's bin is order * fin_cycles folded into the first Nyquist zone."""
+    record = np.asarray(record, dtype=float)
+    n = record.size
+    if record.ndim != 1 or n < 16 or not np.all(np.isfinite(record)) or not 0 < fin_cycles < n // 2:
+        raise ValueError("need a finite 1-D record and a signal bin inside it")
+    k = (order * fin_cycles) % n
+    k = min(k, n - k)
+    if order < 2 or k in (0, fin_cycles):
+        raise ValueError(f"harmonic {order} of bin {fin_cycles} falls on the signal or on DC")
+    spectrum_ = np.abs(np.fft.rfft(record - record.mean()))
+    if spectrum_[fin_cycles] <= 0:
+        raise ValueError("no signal in the record")
+    return float(20 * np.log10(spectrum_[fin_cycles] / max(spectrum_[k], 1e-300)))
+
+
+def hd3_sample_db(params):
+    """Third harmonic of the held sample below the signal, dB, at 4.90 MHz, -1 dBFS (no mismatch, no
+    noise): the fitted held(v) cubic and lag(v) quadratic of sample(), through a coherent FFT."""
+    held, lag = np.asarray(params.held, dtype=float), np.asarray(params.lag, dtype=float)
+    if held.shape != (4,) or lag.shape != (3,) or not (np.all(np.isfinite(held)) and np.all(np.isfinite(lag))):
+        raise ValueError(f"need the fitted held (4 terms) and lag (3 terms), got {params.held} and {params.lag}")
+    if not held[1] > 0:
+        raise ValueError(f"the held sample's gain is not positive ({held[1]}): inputs swapped?")
+    return harmonic_db(held_sine(params), FIN_CYCLES, 3)
+
+
 def linearity(params, seed=None, points_per_lsb=16):
     """(DNL, INL) of the inner codes 1..1022 from a fine noiseless ramp, end-point line, in LSB."""
     p = with_mismatch(params, seed) if seed is not None else params
@@ -201,9 +238,11 @@ def seed_row(params, seed):
 
 
 def figures(params, seeds=SEEDS):
-    """The model bench's figures: the worst over the mismatch seeds, the nominal SNDR, early errors."""
+    """The model bench's figures: the worst over the mismatch seeds, the nominal SNDR, the held
+    sample's third harmonic (hd3_sample_db), early errors."""
     out = worst([seed_row(params, seed) for seed in seeds])
     out["sndr_nominal_db"] = float(spectrum(sine_codes(params, None))[1])
+    out["hd3_sample_db"] = hd3_sample_db(params)
     out["corrected_pct"] = corrected_pct(params)
     return out
 

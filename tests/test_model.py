@@ -80,6 +80,85 @@ def test_held_sample_lags_a_rising_input():
     assert adc.sample(p, 0.1, 1e7) == pytest.approx(0.1 - 0.01)
 
 
+# ---- the held sample's third harmonic (hd3_sample_db) ----
+
+A_SINE = 1.0 * 10 ** (-1 / 20)                      # -1 dBFS of 2.0 Vpp: 0.891 V peak, differential
+W_SINE = 2 * np.pi * adc.FIN_CYCLES / adc.N_FFT * adc.FS
+
+
+def cubic_hd3_db(a3, a=A_SINE):
+    """a v + a3 v^3 of a sine: a3 a^3 / 4 at 3 f, a + 3 a3 a^3 / 4 at f."""
+    return 20 * np.log10(abs(a + 3 * a3 * a ** 3 / 4) / abs(a3 * a ** 3 / 4))
+
+
+def test_hd3_of_a_known_cubic():
+    a3 = -6.58e-4                                   # ss_cold's fitted cubic before the switch was mended
+    p = replace(IDEAL, held=(0.0, 1.0, 0.0, a3), lag=(0.0, 0.0, 0.0))
+    assert adc.hd3_sample_db(p) == pytest.approx(cubic_hd3_db(a3), abs=0.01)   # 77.67 dB
+    assert adc.hd3_sample_db(p) == pytest.approx(77.67, abs=0.02)
+
+
+def test_hd3_of_a_known_lag_term():
+    # tau(v) = t2 v^2: t2 a^3 w sin^2 cos holds t2 a^3 w / 4 at 3 f (in quadrature with the signal)
+    t2 = 8.54e-11
+    p = replace(IDEAL, held=(0.0, 1.0, 0.0, 0.0), lag=(0.0, 0.0, t2))
+    expected = 20 * np.log10(A_SINE / (t2 * A_SINE ** 3 * W_SINE / 4))
+    assert adc.hd3_sample_db(p) == pytest.approx(expected, abs=0.01)            # 65.6 dB
+
+
+def test_hd3_of_cubic_and_lag_adds_in_quadrature():
+    a3, t2 = -6.58e-4, 8.54e-11
+    p = replace(IDEAL, held=(0.0, 1.0, 0.0, a3), lag=(0.0, 0.0, t2))
+    h3 = np.hypot(a3 * A_SINE ** 3 / 4, t2 * A_SINE ** 3 * W_SINE / 4)
+    expected = 20 * np.log10((A_SINE + 3 * a3 * A_SINE ** 3 / 4) / h3)
+    assert adc.hd3_sample_db(p) == pytest.approx(expected, abs=0.02)
+    assert adc.hd3_sample_db(p) == pytest.approx(65.37, abs=0.05)
+
+
+def test_hd3_factor_2_in_the_cubic_moves_6_db():
+    one = adc.hd3_sample_db(replace(IDEAL, held=(0.0, 1.0, 0.0, -6.58e-4), lag=(0.0, 0.0, 0.0)))
+    two = adc.hd3_sample_db(replace(IDEAL, held=(0.0, 1.0, 0.0, -2 * 6.58e-4), lag=(0.0, 0.0, 0.0)))
+    assert one - two == pytest.approx(20 * np.log10(2), abs=0.02)
+
+
+def test_hd3_is_dB_below_the_signal_and_falls_as_the_harmonic_grows():
+    small = adc.hd3_sample_db(replace(IDEAL, held=(0.0, 1.0, 0.0, -1e-4), lag=(0.0, 0.0, 0.0)))
+    large = adc.hd3_sample_db(replace(IDEAL, held=(0.0, 1.0, 0.0, -1e-2), lag=(0.0, 0.0, 0.0)))
+    assert small > large > 0                         # positive, and smaller for a larger cubic
+
+
+def test_hd3_ignores_the_even_terms_and_the_constant_lag():
+    base = adc.hd3_sample_db(replace(IDEAL, held=(0.0, 1.0, 0.0, -6.58e-4), lag=(0.0, 0.0, 0.0)))
+    even = adc.hd3_sample_db(replace(IDEAL, held=(4e-5, 1.0, -2.7e-5, -6.58e-4), lag=(9.7e-10, -3.6e-12, 0.0)))
+    assert even == pytest.approx(base, abs=0.05)
+
+
+def test_harmonic_db_reads_the_folded_bin():
+    n, c = adc.N_FFT, adc.FIN_CYCLES
+    k = np.arange(n)
+    x = np.sin(2 * np.pi * c * k / n) + 10 ** (-70 / 20) * np.sin(2 * np.pi * 3 * c * k / n + 0.4)
+    assert adc.harmonic_db(x, c, 3) == pytest.approx(70.0, abs=0.01)     # 3 x 2007 folds to bin 1925
+    assert adc.harmonic_db(-x, c, 3) == pytest.approx(70.0, abs=0.01)
+    assert adc.harmonic_db(x, c, 5) > 250                                 # no fifth harmonic
+
+
+@pytest.mark.parametrize("held,lag", [((0.0, 1.0, 0.0), (0.0, 0.0, 0.0)),          # cubic missing
+                                      ((0.0, 1.0, 0.0, -6e-4), (0.0, 0.0)),         # lag's square missing
+                                      ((0.0, 1.0, 0.0, float("nan")), (0.0, 0.0, 0.0)),
+                                      ((0.0, 1.0, 0.0, -6e-4), (0.0, float("inf"), 0.0)),
+                                      ((0.0, -1.0, 0.0, -6e-4), (0.0, 0.0, 0.0))])  # inputs swapped
+def test_hd3_of_missing_or_garbled_parameters_fails(held, lag):
+    with pytest.raises(ValueError):
+        adc.hd3_sample_db(replace(IDEAL, held=held, lag=lag))
+
+
+def test_harmonic_db_of_a_garbled_record_fails():
+    with pytest.raises(ValueError):
+        adc.harmonic_db(np.full(4096, np.nan), adc.FIN_CYCLES, 3)
+    with pytest.raises(ValueError):
+        adc.harmonic_db(np.zeros(4096), adc.FIN_CYCLES, 3)
+
+
 # ---- early-decision errors (RS redundancy) ----
 
 @pytest.mark.parametrize("sign", [1, -1])
