@@ -16,15 +16,19 @@ BUFFER = {128: (0.6, 1.2), 64: (0.4, 0.8), 32: (0.3, 0.6)}
 BUFFER_SMALL = (0.2, 0.4)
 WIRE_TOP_FF = 40     # 23 x 23 unit array, about 75 um across
 WIRE_BOTTOM_FF = 2   # estimated bottom-plate routing, per group, plus 0.15 fF per unit
-# Top-plate equalizer (review R15): sized at ss_cold, mid-rail, where the transmission gate is weakest
-# (see the comment written beside it below). Odd finger counts keep the two top plates' junctions equal.
-EQ_WN, EQ_NGN = 20, 9   # um, fingers of about 2.2 um
-EQ_WP, EQ_NGP = 80, 21  # um, fingers of about 3.8 um
-EQ_INV1 = (2, 4)        # Wn, Wp of the inverter driving the PMOS gates (cgg 0.57 fF/um, gmid_pmos_ss_cold)
-EQ_INV2 = (1, 2)        # Wn, Wp of the inverter driving the NMOS gates
-# What the tables' conductance, integrated from a 1.1 V difference over 6.8 ns into 2.75 pF, leaves
-# between the plates with these sizes (mV); benches/bootsw_stress.sp measures it (eq_residue_mv).
-EQ_ESTIMATE_MV = {"ss_cold": 40, "ss_hot": 0.8, "tt": 0, "ff_hot": 0}
+# Top-plate equalizer (reviews R15, R19, R28): one NMOS, gate at 0 V when off, so that a plate at
+# +FS above VDD (ff, 1.08 V) cannot turn it on as it did a PMOS with its gate at VDD. Sized between
+# two bounds (doc/circuits.md): on, mid-rail at ss_cold, where it is weakest; off, at ff, 105 C, with
+# TOPP 1.10 V and TOPN 0.10 V. L 0.35 um, not the minimum: near mid-rail its lower threshold gives more
+# current per leak than 0.13 um does (vth 0.36 against 0.49 V, gmid_nmos_ss_cold). An odd finger count
+# keeps the two top plates' junctions equal.
+EQ_W, EQ_L, EQ_NG = 26, 0.35, 11   # um, um, fingers of about 2.4 um
+EQ_INV1 = (0.5, 1)      # Wn, Wp of the first inverter: drives the second one only
+EQ_INV2 = (2, 4)        # Wn, Wp of the inverter driving the gate: 2.7 fF a um of EQ_W (gmid_nmos_ss_cold)
+# What a sweep of the device alone gives (doc/design_notes.md): left between the plates after one
+# clock from a 1.1 V difference at ss_cold (mV), and leaked over the 7.64 ns exposure at ff, 1.08 V,
+# 105 C (LSB). Measured by benches/bootsw_stress.sp (eq_residue_mv) and benches/eq_leak.sp.
+EQ_ESTIMATE = {"residue_mv_ss_cold": 57, "leak_lsb_ff_1v08": 0.052}
 CREF_INSTANCES, CREF_SIDE = 4, 40.8  # 4 x cap_cmim 40.8 x 40.8 um = 4 x 2.50 pF = 10 pF (review R9)
 
 
@@ -75,15 +79,13 @@ def main():
         *side("p", "topp", 0),
         *side("n", "topn", 18),
         "* equalizer",
-        "* Sized at mid-rail, ss_cold, where the gate is weakest. Estimated residue after one clock: "
-        + ", ".join(f"{mv:g} mV at {corner}" for corner, mv in EQ_ESTIMATE_MV.items()) + ".",
-        "* Odd finger counts: both plates carry the same junction capacitance.",
-        f"xeqi1 eqb eq vss vss sg13_lv_nmos w={EQ_INV1[0]}u l=0.13u ng=1   $ drives the PMOS gates",
-        f"xeqi2 eqb eq vdd vdd sg13_lv_pmos w={EQ_INV1[1]}u l=0.13u ng=1   $ {0.57 * EQ_WP:.0f} fF of gate: 88 ps at ss_cold",
-        f"xeqi3 eqp eqb vss vss sg13_lv_nmos w={EQ_INV2[0]}u l=0.13u ng=1  $ drives the NMOS gates",
-        f"xeqi4 eqp eqb vdd vdd sg13_lv_pmos w={EQ_INV2[1]}u l=0.13u ng=1  $ {0.57 * EQ_WN:.0f} fF of gate: 53 ps at ss_cold",
-        f"xeqn topp eqp topn vss sg13_lv_nmos w={EQ_WN}u l=0.13u ng={EQ_NGN}   $ low end, and ss_hot",
-        f"xeqp topp eqb topn vdd sg13_lv_pmos w={EQ_WP}u l=0.13u ng={EQ_NGP}   $ mid-rail at ss_cold: {43800/EQ_WP:.0f} ohm",
+        f"* One NMOS, off with its gate at 0 V. Estimated: {EQ_ESTIMATE['residue_mv_ss_cold']:g} mV left after one clock at "
+        f"ss_cold; {EQ_ESTIMATE['leak_lsb_ff_1v08']:g} LSB leaked from sampling to the MSB step at ff, 1.08 V, 105 C.",
+        f"xeqi1 eqb eq vss vss sg13_lv_nmos w={EQ_INV1[0]}u l=0.13u ng=1   $ first inverter, about 8 fF: 60 ps",
+        f"xeqi2 eqb eq vdd vdd sg13_lv_pmos w={EQ_INV1[1]}u l=0.13u ng=1",
+        f"xeqi3 eqp eqb vss vss sg13_lv_nmos w={EQ_INV2[0]}u l=0.13u ng=1   $ drives the gate, {2.7 * EQ_W:.0f} fF: about 0.12 ns at ss_cold",
+        f"xeqi4 eqp eqb vdd vdd sg13_lv_pmos w={EQ_INV2[1]}u l=0.13u ng=1",
+        f"xeqn topp eqp topn vss sg13_lv_nmos w={EQ_W}u l={EQ_L}u ng={EQ_NG}   $ mid-rail at ss_cold; leak at ff, 1.08 V",
         f"* CREF, 10 pF on VREF",
         *(f"xcref{n} vref vss cap_cmim w={CREF_SIDE}u l={CREF_SIDE}u" for n in range(CREF_INSTANCES)),
         ".ends cdac",
