@@ -38,10 +38,10 @@ NROW = [
     ("mc3", "nmos", 0.5, 0.13, 1, ["vss", "n2"], "k"),
     ("mc2", "nmos", 0.5, 0.13, 1, ["n2", "n1"], "hl"),
     ("mn", "nmos", 2.0, 0.13, 1, ["vss", "cbn"], "hl"),
-    ("mbn", "nmos", 2.0, 0.13, 1, ["vin", "cbn"], "td"),
+    ("mbn", "nmos", 1.0, 0.13, 1, ["vin", "cbn"], "td"),
     ("md", "nmos", 0.3, 1.0, 1, ["n1", "g"], "vdd"),
     ("mpn", "nmos", 1.0, 0.13, 1, ["cbn", "p"], "g"),
-    ("mx", "nmos", 2.0, 0.13, 1, ["cbn", "g"], "p"),
+    ("mx", "nmos", 6.0, 0.13, 2, ["cbn", "g", "cbn"], "p"),
     ("mb", "nmos", 2.0, 0.13, 1, ["cbn", "vin"], "g"),
     ("ms", "nmos", 9.0, 0.13, 4, ["vin", "vout", "vin", "vout", "vin"], "g"),
     ("tap2", "ptap1", 0, 0, 0, ["vss"], None),
@@ -58,7 +58,7 @@ PROW = [
     ("mqp", "pmos", 0.3, 0.13, 1, ["vdd", "q"], "hl", "vdd"),
     ("mk", "pmos", 0.5, 0.13, 1, ["vdd", "n1"], "k", "vdd"),
     ("mk2", "pmos", 0.5, 0.13, 1, ["vdd", "n1"], "hl", "vdd"),
-    ("mbp", "pmos", 2.0, 0.13, 1, ["vin", "cbn"], "hl", "vdd"),
+    ("mbp", "pmos", 1.0, 0.13, 1, ["vin", "cbn"], "hl", "vdd"),
     ("ntc", "ntap1", 0, 0, 0, ["cbp"], None, "cbp"),
     ("mc", "pmos", 1.0, 0.13, 1, ["vdd", "cbp"], "g", "cbp"),
     ("mr", "pmos", 2.0, 0.13, 1, ["cbp", "p"], "g", "cbp"),
@@ -66,9 +66,9 @@ PROW = [
 ]
 # Capacitors: (name, side um, top-plate net (TopMetal1), bottom-plate net (Metal5)), two rows.
 CAPS = [
-    [("ck", 13.0, "p", "k"), ("cb", 20.0, "cbp", "cbn")],
+    [("ck", 13.0, "p", "k"), ("cb", 26.0, "cbp", "cbn")],
     [("cd1", 3.6, "d1", "vss"), ("cd2", 3.6, "td", "vss"), ("ch", 3.2, "hl", "vss"),
-     ("ca", 11.5, "cbn", "vss")],
+     ("ca", 14.0, "cbn", "vss")],
 ]
 
 DEV_GAP = 0.9      # active to active between neighbours in a row

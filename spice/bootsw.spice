@@ -9,18 +9,18 @@
 xms vin g vout vss sg13_lv_nmos w=9u l=0.13u ng=4       $ droop 0.24 LSB at ff_hot; 201 ohm, 10.4 tau at ss_hot
 xmb vin g cbn vss sg13_lv_nmos w=2u l=0.13u ng=1        $ 0.9 kohm: gate side in 50 ps, no faster than vout
 * Holds cbn at vin while g's last charge is dumped into it at turn-off.
-xmbn vin td cbn vss sg13_lv_nmos w=2u l=0.13u ng=1      $ about 1 kohm at the range's ends
-xmbp vin hl cbn vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmbn vin td cbn vss sg13_lv_nmos w=1u l=0.13u ng=1      $ weak: wider, it holds cbn at the ends better than mid-rail
+xmbp vin hl cbn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmn cbn hl vss vss sg13_lv_nmos w=2u l=0.13u ng=1       $ late on both edges
-xca cbn vss cap_cmim w=11.5u l=11.5u                    $ 200 fF anchor: HD3 -75 dBc at ss_hot (was -66.5)
+xca cbn vss cap_cmim w=14u l=14u                        $ 296 fF anchor of cbn while g dumps into it (ss_cold)
 
 * boot capacitor
-xcb cbp cbn cap_cmim w=20u l=20u                        $ 603 fF, 20x the gate side; top plate on cbp
+xcb cbp cbn cap_cmim w=26u l=26u                        $ 1.02 pF: boost 0.91-0.93 VDD at ss_cold; top plate on cbp
 xmc cbp g vdd cbp sg13_lv_pmos w=1u l=0.13u ng=1        $ recharge; on at power-up (g = 0): cb in 10 ns
 
 * gate latch floating on cb
 xmp g p cbp cbp sg13_lv_pmos w=4u l=0.13u ng=1          $ lifts g (45 fF) 1 V in 100 ps
-xmx g p cbn vss sg13_lv_nmos w=2u l=0.13u ng=1          $ vin-referred turn-off: g falls in 0.3 ns
+xmx g p cbn vss sg13_lv_nmos w=6u l=0.13u ng=2          $ vin-referred turn-off, g in 0.1 ns: lag spread 31 -> 10 ps
 xmpn p g cbn vss sg13_lv_nmos w=1u l=0.13u ng=1         $ p follows cbn at turn-on
 xmr p g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1          $ takes p down with cbp when hl grounds cbn
 * 10 x 10 um (152 fF) left the first track unboosted at ff_hot, extracted.
