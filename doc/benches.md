@@ -44,7 +44,14 @@ unit, σ/√N for a group of N units). Prints the parameters (`lsb_mv`, `gain`, 
 `vn_mv`) and the figures: `sndr_db` (worst seed; `sndr_worst_seed`), `sfdr_db`, `enob`,
 `inl_max_lsb`, `dnl_max_lsb` (worst over seeds, end-point line, from a noiseless ramp of 16
 points an LSB), `sndr_nominal_db` (no mismatch) and `corrected_pct` (10,000 early-decision errors,
-a residue shortfall of 0–12 LSB at the MSB or RS compare, counted when the code stays within 1 LSB).
+a residue shortfall of 0–12 LSB at the MSB or RS compare, counted when the code stays within 1 LSB)
+and `hd3_sample_db` (review R31; row hd3_sample_db ≥ 66 dB): how far the held sample's third
+harmonic lies below the signal, without mismatch or noise. The same −1 dBFS coherent sine at
+2007/4096 × 10 MHz goes through the sampling equation alone, r0 = h(v) − τ(v)·dv/dt with the fitted
+cubic h and quadratic τ, and the 4096-point FFT's bin 3 × 2007 folded to 1925 is read against bin
+2007. Only h's cubic (in phase) and τ's square (in quadrature, through dv/dt) put power there:
+a3·A³/4 and t2·A³·ω/4 for A = 0.891 V. `model.adc.hd3_sample_db` refuses a held fit without its
+four terms, a lag fit without its three, a non-finite term or a gain that is not positive.
 Writes `params.json` in its run folder for `make spectrum` and `make plots`.
 
 ## startup (`benches/startup.sp`, post `benches/startup_check.py`)
@@ -262,6 +269,41 @@ Prints (LSB = the measured ctl16 step, differential):
   `stuck_margin_ns`, the hold minus it; `boost_v`, cbp − cbn 0.1 ns before the end of the following
   track (1.06 V at tt from a normal start); `stuck_ivdd_ua`, VDD current over the last 10 ns of the
   hold (28 µA at tt while stuck); `g_start_v`.
+
+## eq_leak (`benches/eq_leak.sp`)
+Charge that the CDAC's top-plate equalizer, off, moves between the held plates over the exposure
+that the converter gives them at full scale (reviews R19, R28; rows eq_leak at every corner and
+eq_leak_ff_lowv at ff_hot with VDD 1.08 V, both ≤ 0.1 LSB).
+- Drives: the converter's sampling path as it holds: both bootsw cells sample a DC +FS (vinp
+  1.10 V, vinn 0.10 V through 50 Ω) onto the `cdac` cell, bottoms in the start state, with the
+  comparator on the plates (its TRACK with the switches', CLK through 50 Ω, IBIAS as everywhere,
+  the logic's input inverters on q and qb). EQ is on F0–F1 (the DONE clock), TRACK F1–F3, each
+  0.526 ns after its CLK edge; no step follows, so the plates stay where +FS leaves them. Every node
+  starts at 0 V (uic), supplies ramped over 10 ns.
+- Reads: from TRACK's fall at the cell pins (the sampling edge) over one clock and the logic's
+  0.5 ns (7.64 ns, to the MSB step; the switches open some 0.4 ns after TRACK's fall, so the window
+  is longer than the plates' true exposure) the time integral q of the equalizer's own channel
+  current, `@n.xdac.xeqn.nsg13_lv_nmos[ids]` (TOPP to TOPN). The code's unit of charge, VREF·Cu, is
+  read in the same run as the charge that a lone kit unit capacitor (cap_cmim 2.5 × 2.5 µm) takes
+  from a step of {vref} through 50 Ω, so the unit follows the corner's capacitor model.
+- Prints: `eq_leak_lsb` = 2|q| / (VREF·Cu), the change of the held charge difference in codes (the
+  plates' capacitance drops out: a charge q from TOPP to TOPN moves the difference by 2q/C, one
+  code by VREF·Cu/C); `eq_leak_na`, the mean current over the window; `lsb_charge_fc`;
+  `held_diff_v`, TOPP − TOPN at the window's end. It prints ERROR and no figure if TRACK never
+  fell, the plates are less than 0.9 V apart, or the unit charge is outside 5–15 fC.
+- Why the device's current and not the plates' drift: the held difference also moves by the
+  switches' own leak (judged by hold_droop over the whole hold), and by about 1 mV as the preamp
+  turns on at the sampling edge and its latch kicks back each clock, ten times the row's limit.
+  Two real configurations with and without the leak do not exist (the equalizer is part of the
+  cell, and a plate pair at equal voltages changes the comparator's and the switches' share too);
+  the channel current is the equalizer's alone. Its gate and junction currents go to the gate
+  driver and the substrate, not to the other plate, and are left out: a DC run of the device at ff,
+  105 °C, 1.10 V to 0.10 V, gate at 0 V gave 33.0 nA of channel current, 0.15 nA from drain to gate
+  and 5 pA of drain junction.
+- Every device between TOPP and TOPN in `spice/cdac.spice` must be read here:
+  `tests/test_eq_leak.py` fails otherwise. A copy of the bench on the previous CDAC (20 µm NMOS and
+  80 µm PMOS, gate at VDD), reading both devices, gave 0.79 LSB at ff, 1.08 V, 105 °C: the row fails
+  for the reason it exists.
 
 ## logic_bench (`tests/logic/tb_sar_logic.sv`)
 The SAR logic's self-checking bench in Icarus; see [logic.md](logic.md).

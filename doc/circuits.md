@@ -45,27 +45,43 @@ met on the way are in [design_notes.md](design_notes.md).
 - mb (bottom plate to vin while tracking, gate on g): 2 µm (R·W 1810 → 0.9 kΩ) drives the gate-side
   parasitic through cb in about 50 ps; kept small, so g rises no faster than vout follows.
 - mbn/mbp, transmission gate vin–cbn, on while tracking and for the turn-off window (td high, hl
-  low): holds cbn at vin while g's charge (about 45 fC) is dumped into cbn at turn-off, after mb has
-  turned off. 2 µm each: R about 1 kΩ at the ends of the range, where mb is weakest (mbp at high vin).
+  low): brings cbn back to vin after g's charge (about 45 fC) is dumped into it at turn-off, after mb
+  has turned off. 1 µm each, weak on purpose: at 1.08 V, 0 °C the gate conducts at the ends of the
+  range (mbn low, mbp high) and hardly at mid-rail, so a strong gate held cbn down at the ends during
+  the turn-off and not at mid-rail, and the turn-off instant's even part grew with it (model sample
+  deck at ss_cold: lag spread 24 ps at 5 µm, 14.8 at 2 µm, 11.3 at 1 µm; section "Sampling
+  distortion" of design_notes.md). The anchor ca, not the gate, holds cbn during the turn-off.
 - mn, bottom plate to ground while holding, on hl: late at turn-off (after g has reached cbn), and
   late at turn-on, so cbn stays grounded while the latch flips. 2 µm.
-- ca, anchor of cbn, 11.5 × 11.5 µm cap_cmim (200 fF): the kick of p (through mx) and g's charge
-  move cbn by less. Without it cbn rose 0.1 V at turn-off at high vin, which slowed mx (body effect)
-  and made the turn-off instant depend on vin: HD3 −66.5 dBc at ss_hot; with it −75 dBc, and
-  −79.5 dBc with ms at 9 µm (`char/bootsw_sampling.py`). Charged from vin at each track start,
-  emptied by mn.
-- cb, 20 × 20 µm cap_cmim: 600 fF area + 3.2 fF perimeter. The boost it gives in `bootsw_stress`
-  (1.05 V of 1.2 V at vin 1.1 V, tt, with ms at 16 µm) implied 42 fF of gate-side capacitance
-  charged to vin + Vb; ms at 9 µm takes about 12 fF of it away (boot_start_v, tt, schematic:
-  1.093 V, was 1.074 V), so cb is about 20× the rest. Top plate (PLUS, less substrate capacitance)
-  on the boosted node.
+- ca, anchor of cbn, 14 × 14 µm cap_cmim (296 fF): the kick of p (through mx) and g's charge
+  move cbn by less (0.10–0.13 V at ss_cold). Without an anchor cbn rose 0.1 V more at turn-off at
+  high vin, which slowed mx (body effect) and made the turn-off instant depend on vin: HD3 −66.5 dBc
+  at ss_hot (`char/bootsw_sampling.py`, first build); 200 fF gave −75 dBc there. 296 fF with the
+  6 µm mx (below): lag spread 11.3 ps at ss_cold against 14.8 ps with 200 fF; 400 fF delayed the
+  high side's track start (cbn charged later through mb) and its held cubic grew to −0.39 LSB.
+  Charged from vin at each track start, emptied by mn.
+- cb, 26 × 26 µm cap_cmim: 1014 fF area + 4.2 fF perimeter. The gate side (ms's gate, the latch's
+  devices, the wells on cbp and wiring) takes a share of its charge that grows with vin, so the boost
+  falls at the top of the range where the switch is weakest (boot_ron_nmos_ss_cold: R·W 1859 Ω·µm
+  at vin 1.05 V with a 0.9 V boost, 1280 with 1.0 V). With 603 fF (20 × 20 µm) the boost at ss_cold
+  was 0.94 V at vin 1.075 V and 0.97 V at 0.125 V, the high side's track fell 0.38 mV short of its
+  level after 14.3 ns, and the held sample's cubic was −0.31 LSB at 0.95 V; with 1.02 pF the boost
+  is 0.98–1.01 V (model sample deck, extracted) and ron_ohm at vin 1.09 V 164 Ω instead of 194 Ω
+  (`bootsw_stress`, ss_cold). Top plate (PLUS, less substrate capacitance) on the boosted node.
 - mc recharges cbp to VDD while holding (g = 0); off while tracking (g = cbp). Well on cbp, the
   highest node of the boosted side. Its gate at g needs no boosted node: at power-up g = 0 and it
-  conducts. 1 µm: cb charged within 10 ns of the supply ramp (boot_start_v).
+  conducts. 1 µm: cb charges in a few ns, so after a 10 ns supply ramp the first track (10 ns
+  later) boosts by 0.80 V at ss_hot (`bootsw_stress` boot_start_v; 0.88 V with
+  the 603 fF cb); the converter's own power-up (`startup`, 200 ns ramp) leaves cb full.
 - mp, gate pull-up to cbp, 4 µm: with p kicked down it lifts g (about 45 fF) by 1 V in about 100 ps,
   before mr restores p.
 - mx, vin-referred gate discharge into cbn; sets the sampling instant (g − vin falls from Vb through
-  Vth, for any vin): 2 µm, g falls in about 0.3 ns.
+  Vth, for any vin): 6 µm in two fingers (g in the middle strip), g − vout falls from 0.8 to 0.3 V
+  in 70–105 ps at ss_cold. At 2 µm it took 125 ps at vin 0.125 V and 230 ps at 0.6 V (cbn, which g
+  falls toward, rises most at mid-rail, where mbn/mbp hold it least): the turn-off instant moved
+  with vin, and its even part, the lag spread of the model (30.8 ps at ss_cold), set HD3 at −65.4 dBc,
+  against the −66 dBc budget. 4 µm: 19.4 ps; 6 µm: 18.1 ps alone, 9.7 ps with cb, ca and mbn/mbp as
+  they are. Its gate adds about 4 fF to p, against ck's 256 fF.
 - Keepers of p: p = cbn while g is high (mpn), p = cbp while g is low (mr). mr, 2 µm, also takes p
   (and ck's charge) down with cbp when hl grounds cbn, so p − cbn stays near Vb; mpn, 1 µm, lets p
   follow cbn as it rises with vin at turn-on.
@@ -196,20 +212,35 @@ step the logic takes on which ctl is in [logic.md](logic.md).
   (inv_delay_tt).
 - Estimated wiring: 40 fF on each top plate (a 23 × 23 unit array, about 75 µm across); 2 fF per
   bottom-plate group plus 0.15 fF per unit.
-- Equalizer (review R15): a transmission gate that shorts TOPP to TOPN during DONE (switches off), so
-  every track starts from vcm. When DONE starts the top plates are back at the last sample
-  (0.05..1.15 V) and converge on vcm (0.6 V), so the tail of the settling is at mid-rail, where at
-  ss_cold (1.08 V) R·W is 43.8 kΩ·µm (PMOS) and 1.1 MΩ·µm (NMOS, Vgs 0.48 V) at 0.6 V, 184 and
-  138 kΩ·µm at 0.54 V (ron_pmos_ss_cold, ron_nmos_ss_cold). The difference of the plates decays
-  through R into the two arrays in series (about 2.75 pF with the preamp); EQ is on for one clock
-  (7.1 ns). Integrating the tables' conductance from a 1.1 V difference over 6.8 ns leaves 0.42 V at
-  ss_cold with a 2/4 µm gate; with Wn 20 / Wp 80 µm it leaves 40 mV at ss_cold, 0.8 mV at ss_hot,
-  0 at tt and ff_hot. `bootsw_stress` prints what is left (eq_residue_mv) against the row
-  eq_residue. Its inverters: PMOS gates about 46 fF (cgg 0.57 fF/µm, gmid_pmos_ss_cold), Wn 2 µm,
-  88 ps into 50 fF; NMOS gates about 11 fF, Wn 1 µm, 53 ps into 10 fF (inv_delay_ss_cold). The NMOS
-  conducts near the low end and at ss_hot (35 kΩ·µm at 0.54 V). Odd finger counts: the outer strips
-  are one drain and one source, so both top plates carry the same junction capacitance and its
-  nonlinear charge cancels between the sides.
+- Equalizer (reviews R15, R19, R28): one NMOS, 26/0.35 µm in 11 fingers, that shorts TOPP to TOPN
+  during DONE (switches off), so every track starts from vcm; off, its gate is at 0 V. Two bounds
+  size it:
+  - On: when DONE starts the top plates are back at the last sample (0.05..1.15 V) and converge on
+    vcm (0.6 V), so the tail of the settling is at mid-rail, where at ss_cold (1.08 V) an NMOS has
+    Vgs ≈ 0.5 V and its source 0.55 V above its body. Near its threshold a longer channel does better:
+    vth 0.49 V at L 0.13 µm, 0.40 V at 0.25 µm, 0.36 V at 0.35 µm, and 4.1, 13.3 and 15.1 µA/µm at
+    Vgs 0.53 V (gmid_nmos_ss_cold, body at the source). EQ is on for one clock (7.1 ns).
+  - Off: at +FS the plates hold 1.10 and 0.10 V, and the channel leaks from TOPP to TOPN from the
+    sampling edge to the MSB step (7.64 ns). The held difference moves by twice the charge moved, so
+    0.1 LSB is 0.05 × 1.0 V × 9.78 fF = 0.49 fC, 64 nA over the window. The leak is worst at ff, 105 °C; the NMOS's gate is at 0 V whatever VDD
+    is, so 1.08 V is no worse than 1.32 V. vgs = 0 rows of gmid_nmos_ff_hot: 3.3 nA/µm at L 0.13 µm,
+    14.5 at 0.25 µm, 20.3 at 0.35 µm (vds 0.6 V); with TOPN at 0.10 V the gate is 0.1 V below the
+    source, about ten times less.
+  The tables leave the trade to a sweep of the device alone (doc/design_notes.md, section "Sampling
+  distortion"): the residue after one clock from a 1.1 V difference into 5.9 pF a side at ss_cold,
+  and the channel current at ff, 1.08 V, 105 °C with 1.10/0.10 V: at L 0.13 µm 100 µm leave 86 mV
+  for 0.056 LSB; at L 0.35 µm 26 µm leave 57 mV for 0.052 LSB, and at L 0.35 µm the gate's area is
+  smaller. The benches on the CDAC itself give 54.5 mV (`bootsw_stress` eq_residue_mv, ss_cold, row
+  eq_residue ≤ 100 mV) and 0.062 LSB (`eq_leak`, ff_hot at 1.08 V, rows eq_leak and eq_leak_ff_lowv
+  ≤ 0.1 LSB); the kit's Cu at bcs is 9 % under nominal, which is most of the difference. The
+  transmission gate it replaces (NMOS 20 µm, PMOS 80 µm with its gate at VDD) leaked 0.79 LSB there
+  (a copy of `eq_leak` reading both devices): with TOPP at or above VDD the PMOS was on.
+  Gate drive: eq → a 0.5/1 µm inverter → a 2/4 µm inverter → the gate, about 70 fF (cgg/W 2.7 fF/µm
+  at L 0.35 µm, gmid_nmos_ss_cold): 0.12 ns at ss_cold (inv_delay_ss_cold, Wn 2 µm, 50–200 fF).
+  Odd finger count: the outer strips are one drain and one source, so both top plates carry the same
+  junction capacitance and its nonlinear charge cancels between the sides. With 26 µm of width on
+  the plates instead of 100 µm, each plate carries less: the model's c_track_ff at ss_cold fell from
+  5839 to 5802 fF and its gain from 1.0635 to 1.0569 × 512 codes/V.
 - CREF: 4 × cap_cmim 40.8 × 40.8 µm = 4 × 2.50 pF = 10 pF on VREF (review R9).
 
 ## comparator (`spice/comparator.spice`)
