@@ -3,8 +3,8 @@
 
 Runs the block decks of benches/model_blocks.py in $SIGNOFF_DIR (two at once), builds the model's
 parameters from them, and prints the model's figures as `name = number`: the worst over the
-mismatch seeds of SNDR, SFDR, ENOB, INL and DNL, and the share of injected early-decision errors
-corrected. Writes params.json beside the runs (for make spectrum). Exits non-zero when a
+mismatch seeds of SNDR, SFDR, ENOB, INL and DNL, the held sample's third harmonic below the signal
+(hd3_sample_db, no mismatch or noise), and the share of injected early-decision errors corrected. Writes params.json beside the runs (for make spectrum). Exits non-zero when a
 simulation or a parse fails.
 """
 import json
