@@ -254,7 +254,8 @@ Prints (LSB = the measured ctl16 step, differential):
   - `droop_lsb`: change of xhold's output from 8 ns after sampling (the gate has reached 0 V at every
     corner; what moves vout before that is the pedestal) to 0.1 ns before the next TRACK (77.6 ns,
     input step included), scaled to the 86 ns hold; worse of the 1.15 V and the 0.05 V sample; in LSB
-    of 1.80 mV (`cdac_weights` lsb_mv 1.793–1.796 over the corners).
+    of 1.80 mV (`cdac_weights` lsb_mv 1.793–1.796 over the corners with the first equalizer, 1.808
+    with the NMOS one).
   - `power_mw`: VDD power of the two switches, conversions 1–4.
   - `eq_residue_mv`: |v(topp) − v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
     conversions 1–4, each after an opposite full-scale or over-range sample.

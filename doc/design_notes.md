@@ -892,3 +892,125 @@ What failed on the way:
 - Second run: logic_flow hung in synthesis (the ABC trap in the "Logic flow" section). The run was
   stopped by hand once that was seen, before comp_delay at ff_hot and the planted faults had run;
   every other bench had given its figures, the same as the run that followed.
+
+## Sampling distortion at ss_cold (review R31) and the equalizer's leak (reviews R19, R28)
+
+Runs named here: `signoff sim signoff/opampfreesar.toml BENCH --corner C -j 1` (switch and
+comparator extracted, CDAC schematic), at the commit that carries this section unless said
+otherwise. "Scratch" runs are the model's sampling deck (`benches/model_blocks.py` sample_deck)
+cut to its eleven held samples, on the cells file of a model run with the switch's devices edited
+in the extracted netlist (new wiring not extracted), and single-device decks; they were not kept.
+
+What the model said before (CI's run of 4588027; hd3 computed here from the printed held_cubic_lsb
+and lag_spread_ps with `model.adc.hd3_sample_db`): hd3_sample_db 71.8 / 65.4 / 69.6 / 80.2 dB at
+tt / ss_cold / ss_hot / ff_hot. At ss_cold the lag term alone gives 65.6 dB and the cubic alone
+77.7 dB: the input-dependent lag, not the charge injection, broke the −66 dBc budget.
+
+- Cause of the lag spread (scratch, ss_cold, the drawn switch as it was): 31 ps between the lag at
+  v = 0 and at ±0.6 V. 9 ps of it is tracking (vin − vout just before TRACK falls: 903 ps at 0 V,
+  906 and 918 ps at ∓0.6 V), the rest is the turn-off instant. g − vout took 125 ps to fall from
+  0.8 to 0.3 V at vin 0.125 V, 207 ps at 1.075 V and 231 ps at 0.6 V: g falls toward cbn, which g's
+  charge lifts by 0.06–0.12 V, most at mid-rail, where the transmission gate mbn/mbp holds cbn
+  least at 1.08 V, 0 °C. A turn-off slowest in the middle of the range is an even error in the
+  instant, which a differential pair of switches turns into a third harmonic through dv/dt.
+- The held cubic at ss_cold (−0.31 LSB at 0.95 V) is partly a settling shortfall: the high side's
+  switch conducts about 1.3 ns later than the low side's at the start of track (g sits at VDD and
+  cbn is grounded by mn until hl falls), and its R_on at vin 1.075 V was about 250 Ω (boost 0.94 V):
+  it ended 0.38 mV short. With the preamp held cut off the cubic was −0.38 LSB: the preamp's
+  turn-on is not its cause.
+- Attempts, scratch at ss_cold (lag spread ps, held cubic LSB at 0.95 V, hd3_sample_db dB):
+
+  | change from the drawn switch | lag spread | cubic | hd3 |
+  |---|---|---|---|
+  | none | 30.8 | −0.31 | 65.4 |
+  | mx 4 µm | 19.4 | −0.36 | 68.8 |
+  | mx 6 µm | 18.1 | −0.38 | 69.2 |
+  | mx 6 µm, k's inverter 8/16 µm | 17.6 | −0.35 | 69.5 |
+  | mx 6 µm, mbn/mbp 5 µm | 24.1 | −0.40 | 67.1 |
+  | mx 6 µm, ca 400 fF | 13.8 | −0.39 | 70.8 |
+  | mx 6 µm, cb 1.02 pF | 14.8 | −0.29 | 71.1 |
+  | mx 8 µm, cb 1.02 pF | 13.9 | −0.30 | 71.4 |
+  | mx 6 µm, cb 1.35 pF | 14.0 | −0.27 | 71.6 |
+  | mx 6 µm, cb 1.02 pF, ca 296 fF | 11.3 | −0.29 | 72.9 |
+  | mx 6 µm, cb 1.02 pF, mbn/mbp 1 µm | 11.3 | −0.25 | 73.2 |
+  | mx 6 µm, cb 1.02 pF, ca 296 fF, mbn/mbp 1 µm | 9.7 | −0.25 | 74.2 |
+
+  Failed on the way: a faster gate alone (mx 6 µm) took the spread to 18 ps but raised the cubic;
+  a stronger transmission gate (5 µm) made the spread worse (it holds cbn at the ends of the range,
+  not at mid-rail); a 400 fF anchor delayed the high side's track start (cbn charged later through
+  mb) and raised the cubic to −0.39 LSB. Kept, the last row: mx 6 µm in two fingers, cb 26 × 26 µm
+  (1.02 pF), ca 14 × 14 µm (296 fF), mbn and mbp 1 µm. With the same sizes the scratch gave 78.7,
+  79.7 and 85.8 dB at ss_hot, tt and ff_hot. layout/bootsw.py redrawn with these sizes (cell
+  44.96 × 91.40 µm = 4109 µm², was 38.96 × 82.90 µm; `signoff run signoff/bootsw.toml --only
+  drc,lvs,pex`: DRC clean, LVS match, wiring 181.1 fF, was 170.1 fF; vin–vout 1.058 fF and g–vout
+  0.075 fF as before); on its extraction the scratch gave 74.1 dB at ss_cold, 79.3 at ss_hot.
+- The equalizer, off, leaked through its PMOS (review R19): at ff, 1.08 V, 105 °C the plates at +FS
+  put TOPP at VDD or above it, and the 80 µm PMOS with its gate at VDD conducted. A copy of the new
+  bench eq_leak on that CDAC, reading both devices' channel current, gave 0.79 LSB (445 nA of PMOS,
+  6 nA of NMOS over the 7.64 ns window). No node above VDD exists for a PMOS's gate, so the
+  equalizer became one NMOS with its gate at 0 V when off.
+- The review's hand estimate (an NMOS of at least 37 µm reaches 100 mV in 6.8 ns at ss_cold) did not
+  hold at the minimum length. Single-device decks: the residue after 6.6 ns of EQ from 1.15/0.05 V
+  into 5.9 pF a side at ss_cold (gate from an inverter pair), and the channel current at ff, 1.08 V,
+  105 °C with 1.10/0.10 V and the gate at 0 V, in LSB over 7.64 ns of 9.78 fF · 1.0 V:
+
+  | L µm | W µm | residue mV | leak LSB |
+  |---|---|---|---|
+  | 0.13 | 37 | 175 | 0.017 (10.8 nA) |
+  | 0.13 | 100 | 86 | 0.056 |
+  | 0.13 | 200 | 34 | 0.145 |
+  | 0.18 | 50 | 59 | 0.056 |
+  | 0.25 | 30 | 65 | 0.047 |
+  | 0.25 | 40 | 34 | 0.069 |
+  | 0.35 | 22 | 80 | 0.042 |
+  | 0.35 | 26 | 57 | 0.052 |
+  | 0.35 | 28 | 47 | 0.057 |
+  | 0.35 | 30 | 39 | 0.062 |
+  | 0.5 | 30 | 35 | 0.067 |
+
+  (The 37 µm row at L 0.13 µm: 17 fingers; the others 11 or 21.) Near mid-rail the longer channel's
+  lower threshold gives more current for the same leak. First choice 28/0.35 µm: on the CDAC,
+  eq_residue_mv 46.0 at ss_cold and eq_leak_lsb 0.068 at ff, 1.08 V (0.032 LSB of margin); 26/0.35 µm
+  shares the margins more evenly: 54.5 mV and 0.062 LSB.
+- The planted fault tests/faults/eq_undersized.patch now writes the new equalizer 2.4 µm wide (the
+  width of one of its eleven fingers as the total): the single-device deck leaves 622 / 647 / 387 /
+  239 mV at ss_cold / ss_hot / tt / ff_hot, every corner over eq_residue's 100 mV.
+- Figures after the change, tt / ss_cold / ss_hot / ff_hot (runs in build/t/, one corner each, -j 1):
+
+  | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|---|
+  | hd3_sample_db (model) | ≥ 66 | 79.60 | 74.09 | 76.97 | 83.36 |
+  | sfdr_db, worst seed (model) | — | 72.95 | 71.25 | 72.03 | 73.02 |
+  | sndr_db, worst seed (model) | ≥ 55 | 60.16 | 60.45 | 59.98 | 58.89 |
+  | held_cubic_lsb / lag_spread_ps (model) | — | −0.114 / 5.46 | −0.254 / 9.70 | −0.167 / 7.20 | −0.119 / 2.67 |
+  | gain, × 512 codes/V (model) | — | 1.0587 | 1.0569 | 1.0568 | 1.0612 |
+  | eq_leak_lsb (eq_leak) | ≤ 0.1 | 0.00029 | 0.0000044 | 0.0030 | 0.0637 |
+  | eq_leak_na (eq_leak) | — | 0.19 | 0.003 | 2.08 | 36.7 |
+  | eq_residue_mv (bootsw_stress) | ≤ 100 | 0.064 | 54.5 | 30.4 | 0.0025 |
+  | vds_max_v / vg_max_v (bootsw_stress) | ≤ 1.5 / 1.65 | 1.287 / 1.319 | 1.246 / 1.249 | 1.250 / 1.249 | 1.381 / 1.451 |
+  | vds_first_v / vg_first_v (bootsw_stress) | ≤ 1.5 / 1.65 | 1.286 / 1.277 | 1.190 / 1.195 | 1.179 / 1.173 | 1.382 / 1.404 |
+  | droop_lsb (bootsw_stress) | ≤ 0.25 | 0.134 | 0.124 | 0.131 | 0.240 |
+  | ron_ohm at vin 1.09 V (bootsw_stress) | — | 112.3 | 163.6 | 174.2 | 103.4 |
+  | boot_start_v (bootsw_stress) | — | 1.052 | 0.820 | 0.802 | 1.158 |
+  | err_lsb (cdac_settle) | ≤ 0.5 | 0.113 | 0.190 | 0.206 | 0.116 |
+  | tau_ns (cdac_settle) | — | 1.04 | 1.44 | 1.54 | 0.89 |
+  | stuck_exit_ns / boost_v (bootsw_stuck) | ≤ 85.7 / — | 1.51 / 1.098 | 1.65 / 0.994 | 2.77 / 0.995 | 1.20 / 1.172 |
+
+  eq_leak at ff_hot with VDD 1.08 V (row eq_leak_ff_lowv): 0.0620 LSB, 35.9 nA. Before the change
+  (README, CI's run of 4588027): sfdr_db 70.6 / 64.8 / 69.1 / 75.6, err_lsb 0.128 / 0.309 / 0.324 /
+  0.126, droop_lsb 0.134 / 0.121 / 0.126 / 0.239, ron_ohm 127 / 194 / 200 / 110. hold_droop keeps
+  0.010 LSB of margin at ff_hot, as before: the switch's leak did not change (ms as it was). The
+  model's worst-seed DNL reads 0.375 LSB at tt, ss_hot and ff_hot (0.31 before), one step of its
+  1/16 LSB ramp.
+- Whole converter and the CDAC with the new switch and equalizer (same runs' folders): conv7 at
+  ss_cold codes 52 232 397 512 654 830 968, the model's the same (model_err_lsb 0), max_err_lsb
+  0.42, gain 1.0566, 0.258 mW; at ff_hot codes 50 231 397 512 654 832 970, the model's 969 for the
+  last level (model_err_lsb 1, its limit; 0 before), max_err_lsb 0.57, gain 1.0612, 0.369 mW.
+  conv7 at tt and ss_hot, and startup, were not run. startup_stuck: first_good 1 at ss_hot and
+  ss_cold (row startup_from_stuck). cdac_weights (`--samples 0`): dnl_max_lsb 0.0160 / 0.0158 /
+  0.0154 / 0.0158 at tt / ss_cold / ss_hot / ff_hot (0.031–0.062 with the transmission gate),
+  lsb_mv 1.808 (1.793–1.796 before); the 30-sample mismatch row was not run.
+- The planted fault, by hand on a copy of this commit with tests/faults/eq_undersized.patch applied
+  and `make -B spice/cdac.spice` (`signoff sim ... bootsw_stress --corner C -j 1`): eq_residue_mv
+  318.4 at tt and 590.3 at ss_cold, row eq_residue missed; the stress rows stay met (1.289 / 1.319 V
+  at tt). ss_hot and ff_hot were not run by hand; signoff's [[fault]] reruns the row at all four.
