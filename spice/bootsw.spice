@@ -6,7 +6,7 @@
 .subckt bootsw vin vout track vdd vss
 
 * sampling switch
-xms vin g vout vss sg13_lv_nmos w=9u l=0.13u ng=4       $ droop 0.24 LSB at ff_hot; 201 ohm, 10.4 tau at ss_hot
+xms vin g vout vss sg13_lv_nmos w=9u l=0.13u ng=4       $ droop 0.24 LSB at ff_hot; 174 ohm at ss_hot (vin 1.09 V)
 xmb vin g cbn vss sg13_lv_nmos w=2u l=0.13u ng=1        $ 0.9 kohm: gate side in 50 ps, no faster than vout
 * Holds cbn at vin while g's last charge is dumped into it at turn-off.
 xmbn vin td cbn vss sg13_lv_nmos w=1u l=0.13u ng=1      $ weak: wider, it holds cbn at the ends better than mid-rail
@@ -16,7 +16,7 @@ xca cbn vss cap_cmim w=14u l=14u                        $ 296 fF anchor of cbn w
 
 * boot capacitor
 xcb cbp cbn cap_cmim w=26u l=26u                        $ 1.02 pF: boost 0.91-0.93 VDD at ss_cold; top plate on cbp
-xmc cbp g vdd cbp sg13_lv_pmos w=1u l=0.13u ng=1        $ recharge; on at power-up (g = 0): cb in 10 ns
+xmc cbp g vdd cbp sg13_lv_pmos w=1u l=0.13u ng=1        $ recharge; on at power-up (g = 0): cb in a few ns
 
 * gate latch floating on cb
 xmp g p cbp cbp sg13_lv_pmos w=4u l=0.13u ng=1          $ lifts g (45 fF) 1 V in 100 ps
