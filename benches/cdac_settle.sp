@@ -127,7 +127,7 @@ if ok
     let lsb_mv = lsb*1e3
     let err_lsb = abs(hb - hc)/lsb
     let pedestal_lsb = (hc - kc)/lsb
-    let cmp_memory_lsb = (hd - hc)/lsb
+    let cmp_memory_lsb = abs(hd - hc)/lsb
     let err_half_lsb = abs(vm - kc)/lsb
     let held_b_v = hb
     let held_c_v = hc
