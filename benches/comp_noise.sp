@@ -75,8 +75,10 @@ rtc tc 0 1meg noisy=0
 * Results are kept with set: they outlive each analysis's plot.
 * i_meta: worst load-inverter current over all analyses, under 0.5 uA with latches at the rails
 set i_meta = -1
-* op, preamp cut off (TRACK 1.5 V)
+* op, preamp cut off (TRACK 1.5 V) and without IBIAS: the tail, steered to VDD while tracking,
+* carries nothing, so the supply current converting minus this one is the tail current
 alter vtrk dc = 1.5
+alter ib dc = 0
 op
 let x = i(vsd)
 set i_off = "$&x"
@@ -95,6 +97,7 @@ let x = onoise_spectrum[1]
 set e_off = "$&x"
 * op converting, latch in reset
 alter vtrk dc = 0
+alter ib dc = 10u
 op
 let x = i(vsd)
 set i_on = "$&x"
