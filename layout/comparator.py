@@ -3,6 +3,12 @@
 `$PYTHON_EXE layout/comparator.py OUT.gds [OUT.png]` writes one top cell, `comparator`, and prints its
 area. Rows of devices, each a mirror image about the cell's axis, are placed bottom to top and wired
 through Metal3 tracks in the channels between them; the floor plan is in doc/circuits.md.
+
+An NMOS row has its gates below it and its source and drain strips wired upward; a PMOS row above
+it is drawn upside down (strips downward, gates above), so that the drains of both rows meet in the
+one channel between them. The two nets of a differential pair that are drawn as mirror images share
+one track, each on its own half of the cell, so they have the same neighbours by construction and
+no track beside each other.
 """
 import os
 import sys
@@ -76,7 +82,7 @@ def pm(w, l, d, g, s, ng=1):
 
 
 def res(top_net, bottom_net):
-    return ("rppd", {"w": "1u", "l": "14u"}, {"top": top_net, "bot": bottom_net})
+    return ("rppd", {"w": RES_W, "l": RES_L}, {"top": top_net, "bot": bottom_net})
 
 
 PTAP = ("ptap1", {"w": "1u", "l": "1u"}, {"t": "vss"})
@@ -85,10 +91,10 @@ NTAP = ("ntap1", {"w": "1u", "l": "1u"}, {"t": "vdd"})
 
 class Row:
     """Devices placed in a row, mirror-symmetric: `pairs` from the axis outward (left, right)
-    and `center` on the axis, left to right."""
+    and `center` on the axis, left to right. `flip`: drawn upside down (PMOS rows)."""
 
-    def __init__(self, pairs, center=(), nwell=False, gap=GAP):
-        self.pairs, self.center, self.nwell, self.gap = pairs, list(center), nwell, gap
+    def __init__(self, pairs, center=(), nwell=False, gap=GAP, flip=False):
+        self.pairs, self.center, self.nwell, self.gap, self.flip = pairs, list(center), nwell, gap, flip
 
 
 def width(dev):
@@ -98,128 +104,140 @@ def width(dev):
     return max(b[2] for b in a) - min(b[0] for b in a)
 
 
-def place(dev, x0, y0, mirror):
+def height(dev):
+    kind, p, _ = dev
+    if kind in ("nmos", "pmos"):
+        return float(p["w"][:-1]) / int(p["ng"])
+    if kind == "rppd":
+        return float(p["l"][:-1])
+    return 1.0
+
+
+def place(dev, x0, y0, mirror, flip):
     """Insert a device whose active (rppd: body) starts at x0 (its left edge after mirroring)
-    and y0; return its terminals as (net, x, y, side) with side 'up' or 'down'."""
+    and y0; return its terminals as (net, x, y, side) with side 'up' or 'down'. Upside down
+    (flip), strips are wired downward and gates upward."""
     kind, p, nets = dev
     c = pcell(kind, **p)
-    wd = width(dev)
-    if mirror:
-        t = pya.Trans(pya.Trans.M90, um(x0 + wd), um(y0))
-        fx = lambda x: x0 + wd - x                     # noqa: E731
-    else:
-        t = pya.Trans(um(x0), um(y0))
-        fx = lambda x: x0 + x                          # noqa: E731
-    top.insert(pya.CellInstArray(c.cell_index(), t))
+    wd, hd = width(dev), height(dev)
+    fx = (lambda x: x0 + wd - x) if mirror else (lambda x: x0 + x)           # noqa: E731
+    fy = (lambda y: y0 + hd - y) if flip else (lambda y: y0 + y)             # noqa: E731
+    rot = {(False, False): pya.Trans.R0, (True, False): pya.Trans.M90,
+           (False, True): pya.Trans.M0, (True, True): pya.Trans.R180}[(mirror, flip)]
+    top.insert(pya.CellInstArray(c.cell_index(), pya.Trans(rot, um(x0 + wd if mirror else x0),
+                                                           um(y0 + hd if flip else y0))))
+    up, down = ("down", "up") if flip else ("up", "down")
     terms = []
     if kind in ("nmos", "pmos"):
-        wmos = float(p["w"][:-1]) / int(p["ng"])
-        strips = sorted({(b[0], b[2]) for b in boxes(c, M1) if abs(b[1]) < 1e-6 and abs(b[3] - wmos) < 1e-6})
+        strips = sorted({(b[0], b[2]) for b in boxes(c, M1) if abs(b[1]) < 1e-6 and abs(b[3] - hd) < 1e-6})
         for i, (a, b) in enumerate(strips):
-            x = fx((a + b) / 2)
-            terms.append((nets["s"] if i % 2 == 0 else nets["d"], x, y0 + wmos - 0.15, "up"))
-            via("Metal1", "Metal2", x, y0 + wmos - 0.15)
+            x, y = fx((a + b) / 2), fy(hd - 0.15)
+            terms.append((nets["s"] if i % 2 == 0 else nets["d"], x, y, up))
+            via("Metal1", "Metal2", x, y)
         gates = sorted({(b[0], b[2]) for b in boxes(c, POLY)})
         for a, b in gates:
-            x = fx((a + b) / 2)
-            box(POLY, fx(a), y0 - 0.18, fx(b), y0 + GATE_Y)
-            via("GatPoly", "Metal1", x, y0 + GATE_Y)
-            box(M1, x - 0.15, y0 + GATE_Y - 0.16, x + 0.15, y0 + GATE_Y + 0.16)   # M1.d: 0.096 um2
-            via("Metal1", "Metal2", x, y0 + GATE_Y)
-            terms.append((nets["g"], x, y0 + GATE_Y, "down"))
+            x, y = fx((a + b) / 2), fy(GATE_Y)
+            box(POLY, fx(a), fy(-0.18), fx(b), y)
+            via("GatPoly", "Metal1", x, y)
+            box(M1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)   # M1.d: 0.096 um2
+            via("Metal1", "Metal2", x, y)
+            terms.append((nets["g"], x, y, down))
     elif kind == "rppd":
-        lr = float(p["l"][:-1])
         x = fx(0.5)
         via("Metal1", "Metal2", x, y0 - 0.28)
-        via("Metal1", "Metal2", x, y0 + lr + 0.28)
-        terms += [(nets["bot"], x, y0 - 0.28, "down"), (nets["top"], x, y0 + lr + 0.28, "up")]
+        via("Metal1", "Metal2", x, y0 + hd + 0.28)
+        terms += [(nets["bot"], x, y0 - 0.28, "down"), (nets["top"], x, y0 + hd + 0.28, "up")]
     else:   # ptap1, ntap1
         x = fx(0.5)
         via("Metal1", "Metal2", x, y0 + 0.5)
-        terms.append((nets["t"], x, y0 + 0.5, "up"))
+        terms.append((nets["t"], x, y0 + 0.5, up))
     return terms
 
 
 def layout_row(row, y0):
-    """Place a row at y0; return its terminals and its x extent. An ntap1 sits 1 um up, inside
-    the buried layer that the DRC deck derives from a PMOS row's NWell (NBL.a), which reaches
-    1 um past the row's ends for the same reason."""
+    """Place a row at y0; return its terminals and its x extent. In an upright PMOS row an ntap1
+    sits 1 um up, inside the buried layer that the DRC deck derives from the row's NWell (NBL.a),
+    which reaches 1 um past the row's ends for the same reason."""
     g = row.gap
-    dy = lambda d: 1.0 if d[0] == "ntap1" else 0.0      # noqa: E731
+    h = row_height(row)
+    dy = lambda d: (1.0 if not row.flip else h - 2.0) if d[0] == "ntap1" else 0.0      # noqa: E731
     terms = []
     wc = sum(width(d) for d in row.center) + g * max(0, len(row.center) - 1)
     x = -wc / 2
     for d in row.center:
-        terms += place(d, x, y0 + dy(d), False)
+        terms += place(d, x, y0 + dy(d), False, row.flip)
         x += width(d) + g
     edge = wc / 2
     for left, right in row.pairs:
         w = width(left)
+        g = 1.0 if left[0] == "rppd" else row.gap       # Sal.b: SalBlock 0.42 apart
         xl = -(edge + g) - w if (row.center or edge > 0) else -g / 2 - w
-        terms += place(left, xl, y0 + dy(left), False)
-        terms += place(right, -xl - w, y0 + dy(right), True)
+        terms += place(left, xl, y0 + dy(left), False, row.flip)
+        terms += place(right, -xl - w, y0 + dy(right), True, row.flip)
         edge = -xl
     if row.nwell:
-        box(NWELL, -edge - 1.1, y0 - 0.31, edge + 1.1, y0 + row_height(row) + 0.31)
+        box(NWELL, -edge - 1.1, y0 - 0.31, edge + 1.1, y0 + h + 0.31)
     return terms, edge
 
 
 def row_height(row):
-    h = 0
-    for d in row.center + [x for p in row.pairs for x in p]:
-        kind, p, _ = d
-        if kind in ("nmos", "pmos"):
-            h = max(h, float(p["w"][:-1]) / int(p["ng"]))
-        elif kind == "rppd":
-            h = max(h, float(p["l"][:-1]))
-        else:
-            h = max(h, 1.0)
-    return h
+    return max(height(d) for d in row.center + [x for p in row.pairs for x in p])
 
 
-# the rows
-unit_a = nm("5u", "0.5u", "outn", "inp", "cs")          # m1: gate inp, drain outn
-unit_b = nm("5u", "0.5u", "outp", "inn", "cs")          # m2: gate inn, drain outp
-dummy5 = nm("5u", "0.5u", "vss", "vss", "vss")
-abba = [unit_a if c == "A" else unit_b for c in "ABBA" * 5]
-pair_pairs = [(abba[9 - i], abba[10 + i]) for i in range(10)] + [(dummy5, dummy5), (PTAP, PTAP)]
+# --- sizes (spice/preamp.spice, spice/latch.spice) ---
+RES_W, RES_L = "2u", "14u"   # each load two segments in series (2 x 28 um)
+PAIR_UNIT = "25u"        # the preamp pair: two units a side of two fingers each (drain shared)
+SA_IN = ("20u", "0.4u", 4)
+SA_X = ("8u", "0.35u", 2)
+SA_P = ("4u", "0.2u", 2)
+SA_TAIL = ("1.5u", "0.13u", 2)
+
+# the preamp pair, ABBA: m1 (A: drain outn, gate inp) and m2 (B: drain outp, gate inn)
+unit_a = nm(PAIR_UNIT, "0.5u", "outn", "inp", "cs", ng=2)
+unit_b = nm(PAIR_UNIT, "0.5u", "outp", "inn", "cs", ng=2)
+dummy_pair = nm(PAIR_UNIT, "0.5u", "vss", "vss", "vss", ng=2)
 
 ROWS = [
-    # preamp loads: the two rppd between their shorted dummies; outputs at the top, next to the pair
-    Row([(res("outn", "vdd"), res("outp", "vdd")), (res("vdd", "vdd"), res("vdd", "vdd"))], gap=1.0),
-    Row(pair_pairs, center=[PTAP]),
-    # StrongARM input pair and tail
-    Row([(nm("12u", "0.3u", "dp", "outp", "tl", ng=2), nm("12u", "0.3u", "dn", "outn", "tl", ng=2)),
-         (PTAP, PTAP)], center=[nm("2u", "0.13u", "tl", "cki", "vss", ng=2)]),
-    # StrongARM cross-coupled NMOS
-    Row([(nm("4u", "0.3u", "op", "on", "dp"), nm("4u", "0.3u", "on", "op", "dn")), (PTAP, PTAP)]),
-    # StrongARM PMOS: cross-coupled, output and pair-drain precharge
-    Row([(pm("3u", "0.2u", "op", "on", "vdd"), pm("3u", "0.2u", "on", "op", "vdd")),
+    # preamp's PMOS: TRACK inverter and cs hold, both halves mirrored
+    Row([(pm("1u", "0.13u", "trackb", "track", "vdd"), pm("1u", "0.13u", "trackb", "track", "vdd")),
+         (pm("0.5u", "0.13u", "cs", "trackb", "vdd"), pm("0.5u", "0.13u", "cs", "trackb", "vdd")),
+         (NTAP, NTAP)], nwell=True),
+    # preamp bias: diode on the axis, tail mirror, tail switch, steering switch, TRACK inverter
+    Row([(nm("32u", "1u", "tail", "ibias", "vss", ng=4), nm("32u", "1u", "tail", "ibias", "vss", ng=4)),
+         (nm("10u", "0.13u", "cs", "trackb", "tail", ng=2), nm("10u", "0.13u", "cs", "trackb", "tail", ng=2)),
+         (nm("2u", "0.13u", "vdd", "track", "tail"), nm("2u", "0.13u", "vdd", "track", "tail")),
+         (nm("0.5u", "0.13u", "trackb", "track", "vss"), nm("0.5u", "0.13u", "trackb", "track", "vss")),
+         (PTAP, PTAP)], center=[nm("4u", "1u", "ibias", "ibias", "vss")]),
+    # preamp pair ABBA with dummies, its rppd loads (outputs up, each two segments joined below)
+    # with dummies
+    Row([(unit_b, unit_b), (unit_a, unit_a), (dummy_pair, dummy_pair),
+         (res("outn", "mln"), res("outp", "mlp")), (res("vdd", "mln"), res("vdd", "mlp")),
+         (res("vdd", "vdd"), res("vdd", "vdd")), (PTAP, PTAP)], center=[PTAP]),
+    # StrongARM tail on the axis, input pair, cross-coupled NMOS (op over the inp side)
+    Row([(nm(SA_IN[0], SA_IN[1], "dp", "outp", "tl", ng=SA_IN[2]), nm(SA_IN[0], SA_IN[1], "dn", "outn", "tl", ng=SA_IN[2])),
+         (nm(SA_X[0], SA_X[1], "op", "on", "dp", ng=SA_X[2]), nm(SA_X[0], SA_X[1], "on", "op", "dn", ng=SA_X[2])),
+         (PTAP, PTAP)], center=[nm(SA_TAIL[0], SA_TAIL[1], "tl", "cki", "vss", ng=SA_TAIL[2])]),
+    # StrongARM PMOS, upside down: cross-coupled, output and pair-drain precharge
+    Row([(pm(SA_P[0], SA_P[1], "op", "on", "vdd", ng=SA_P[2]), pm(SA_P[0], SA_P[1], "on", "op", "vdd", ng=SA_P[2])),
          (pm("1u", "0.13u", "op", "cki", "vdd"), pm("1u", "0.13u", "on", "cki", "vdd")),
          (pm("1u", "0.13u", "dp", "cki", "vdd"), pm("1u", "0.13u", "dn", "cki", "vdd")),
-         (NTAP, NTAP)], nwell=True),
-    # buffers and SR latch, NMOS; clock buffer on the axis (first inverter as two fingers, the
-    # second as two devices either side), so that the clock's wires are their own mirror image
+         (NTAP, NTAP)], nwell=True, flip=True),
+    # buffers, SR latch and clock buffer, NMOS; clock buffer on the axis (first inverter as two
+    # fingers, the second as two devices either side), so that the clock's wires are their own
+    # mirror image
     Row([(nm("2u", "0.13u", "cki", "ck1", "vss"), nm("2u", "0.13u", "cki", "ck1", "vss")),
          (nm("2u", "0.13u", "opb", "op", "vss"), nm("2u", "0.13u", "onb", "on", "vss")),
          (nm("2u", "0.13u", "sn", "opb", "vss"), nm("2u", "0.13u", "rn", "onb", "vss")),
-         (nm("4u", "0.13u", "q", "sn", "sq"), nm("4u", "0.13u", "qb", "rn", "sb")),
-         (nm("4u", "0.13u", "sq", "qb", "vss"), nm("4u", "0.13u", "sb", "q", "vss")),
+         (nm("4u", "0.13u", "q", "sn", "sq", ng=2), nm("4u", "0.13u", "qb", "rn", "sb", ng=2)),
+         (nm("4u", "0.13u", "sq", "qb", "vss", ng=2), nm("4u", "0.13u", "sb", "q", "vss", ng=2)),
          (PTAP, PTAP)], center=[nm("4u", "0.13u", "ck1", "clk", "vss", ng=2)]),
-    # buffers and SR latch, PMOS; clock buffer as in the NMOS row; the preamp's TRACK inverter
-    # and cs hold (static while comparing) at the ends
-    Row([(pm("4u", "0.13u", "cki", "ck1", "vdd"), pm("4u", "0.13u", "cki", "ck1", "vdd")),
-         (pm("4u", "0.13u", "opb", "op", "vdd"), pm("4u", "0.13u", "onb", "on", "vdd")),
+    # buffers, SR latch and clock buffer, PMOS, upside down
+    Row([(pm("4u", "0.13u", "cki", "ck1", "vdd", ng=2), pm("4u", "0.13u", "cki", "ck1", "vdd", ng=2)),
+         (pm("4u", "0.13u", "opb", "op", "vdd", ng=2), pm("4u", "0.13u", "onb", "on", "vdd", ng=2)),
          (pm("2u", "0.13u", "sn", "opb", "vdd"), pm("2u", "0.13u", "rn", "onb", "vdd")),
          (pm("2u", "0.13u", "q", "sn", "vdd"), pm("2u", "0.13u", "qb", "rn", "vdd")),
          (pm("2u", "0.13u", "q", "qb", "vdd"), pm("2u", "0.13u", "qb", "q", "vdd")),
-         (pm("2u", "0.13u", "trackb", "track", "vdd"), pm("1u", "0.13u", "cs", "trackb", "vdd")),
-         (NTAP, NTAP)],
-        center=[pm("8u", "0.13u", "ck1", "clk", "vdd", ng=2)], nwell=True),
-    # preamp bias: diode, tail (16 units), tail switch, TRACK inverter's NMOS; ptap on the axis (top row)
-    Row([(nm("4u", "1u", "ibias", "ibias", "vss"), nm("1u", "0.13u", "trackb", "track", "vss")),
-         (nm("64u", "1u", "tail", "ibias", "vss", ng=16), nm("20u", "0.13u", "cs", "trackb", "tail", ng=4)),
-         (PTAP, PTAP)], center=[PTAP]),
+         (NTAP, NTAP)], center=[pm("8u", "0.13u", "ck1", "clk", "vdd", ng=4)], nwell=True, flip=True),
 ]
 
 # first pass: terminals of each row at y = 0, to size the channels
@@ -229,51 +247,83 @@ for row in ROWS:
     probe.append((terms, edge))
 top.clear()
 
-PAIRS = [("inp", "inn"), ("outp", "outn"), ("dp", "dn"), ("op", "on"), ("opb", "onb"),
+PAIRS = [("inp", "inn"), ("outp", "outn"), ("mln", "mlp"), ("dp", "dn"), ("op", "on"), ("opb", "onb"),
          ("sn", "rn"), ("sq", "sb"), ("q", "qb")]
+SUPPLIES = ("vss", "vdd")
 
 
-def zone_order(nets):
-    """Tracks of a zone, bottom to top. Every net of a pair lies between two tracks of a supply,
-    so that both nets have the same neighbours and no coupling to each other (which switching
-    in opposite directions would double); the lone nets lie apart, between supply tracks too."""
-    pairs = [(a, b) for a, b in PAIRS if a in nets or b in nets]
+def mirrored(a, b, terms):
+    """True when net a's terminals lie left of the axis and b's are their mirror image."""
+    xa = sorted(round(-x, 3) for n, x, _, _ in terms if n == a)
+    xb = sorted(round(x, 3) for n, x, _, _ in terms if n == b)
+    return bool(xa) and xa == xb and xa[0] > 0.2
+
+
+def zone_order(terms):
+    """Tracks of a zone, bottom to top: each a net, or a pair (a, b) drawn as mirror images that
+    shares one track (a on the left half, b on the right). A pair that is not mirrored (the ABBA
+    pair's drains) gets two tracks, each between two of a supply's, so both have the same
+    neighbours; supplies first, then the lone nets, then the pairs."""
+    nets = {t[0] for t in terms}
     quiet = "vss" if "vss" in nets or "vdd" not in nets else "vdd"
-    lone = sorted(n for n in nets if n not in ("vss", "vdd") and not any(n in p for p in PAIRS))
-    if not pairs:
-        return [n for n in ("vss", "vdd") if n in nets] + lone
-    out = [n for n in ("vss", "vdd") if n in nets and n != quiet] + [quiet]
-    if lone:
-        out += lone + [quiet]
-    for a, b in pairs:
-        out += [a, quiet, b, quiet]
+    out = [n for n in SUPPLIES if n in nets]
+    lone = sorted(n for n in nets if n not in SUPPLIES and not any(n in p for p in PAIRS))
+    out += lone
+    for a, b in PAIRS:
+        if a in nets and b in nets:
+            if mirrored(a, b, terms):
+                out.append((a, b))
+            else:
+                if out[-1] != quiet:
+                    out.append(quiet)
+                out += [a, quiet, b, quiet]
+        elif a in nets or b in nets:
+            out.append(a if a in nets else b)
     return out
+
+
+def row_margins(row):
+    """Room below and above a row's active: gate contacts on the gate side."""
+    return (0.3, -GATE_Y + 0.6) if row.flip else (-GATE_Y + 0.3, 0.6)
 
 
 # channel k lies below row k (k = len(ROWS): above the last row); lower zone: the up-terminals of
 # row k-1, upper zone: the down-terminals of row k
 channels = []
 for k in range(len(ROWS) + 1):
-    low = zone_order({t[0] for t in probe[k - 1][0] if t[3] == "up"}) if k > 0 else []
-    high = zone_order({t[0] for t in probe[k][0] if t[3] == "down"}) if k < len(ROWS) else []
+    low = zone_order([t for t in probe[k - 1][0] if t[3] == "up"]) if k > 0 else []
+    high = zone_order([t for t in probe[k][0] if t[3] == "down"]) if k < len(ROWS) else []
     channels.append((low, high))
 
 y = 0.0
-row_y, tracks = [], []      # tracks: (net, channel, y)
+row_y, tracks = [], []      # tracks: (item, channel, y, zone); item a net or a pair
 for k in range(len(ROWS) + 1):
     low, high = channels[k]
-    y += 0.6
+    y += 0.6 if low or high else 0.0
     for n in low:
         tracks.append((n, k, y, "low"))
         y += PITCH
     for n in high:
         tracks.append((n, k, y, "high"))
         y += PITCH
-    y += 0.6
     if k < len(ROWS):
-        y0 = y - GATE_Y + 0.3
+        below, above = row_margins(ROWS[k])
+        y0 = y + below - (0.0 if low or high else 0.3)
         row_y.append(y0)
-        y = y0 + row_height(ROWS[k]) + 0.6
+        y = y0 + row_height(ROWS[k]) + above
+
+
+def track_nets(item):
+    return item if isinstance(item, tuple) else (item,)
+
+
+# net tracks: (net, channel, y, zone, half) with half -1 (left), +1 (right) or 0 (both)
+ntracks = []
+for item, k, ty, zone in tracks:
+    if isinstance(item, tuple):
+        ntracks += [(item[0], k, ty, zone, -1), (item[1], k, ty, zone, 1)]
+    else:
+        ntracks.append((item, k, ty, zone, 0))
 
 # second pass: place the rows
 terms_all, xmax = [], 0.0
@@ -283,11 +333,14 @@ for k, row in enumerate(ROWS):
     for t in terms:
         terms_all.append((k, t))
 
-# Metal4 wires joining a net's tracks in different channels
+# Metal4 wires joining a net's tracks (in different channels, or both zones of one)
 # Each runs straight up at a slot x = (s + 1/2) * PITCH near the mean x of its net's terminals (it
 # crosses other nets' Metal3 tracks only); the two nets of a differential pair take mirrored slots.
-multi = sorted({n for n, _, _, _ in tracks if len({c for m, c, _, _ in tracks if m == n}) > 1})
-yspan = {n: (min(ty for m, _, ty, _ in tracks if m == n), max(ty for m, _, ty, _ in tracks if m == n))
+count = {}
+for n, _, _, _, _ in ntracks:
+    count[n] = count.get(n, 0) + 1
+multi = sorted(n for n, c in count.items() if c > 1)
+yspan = {n: (min(t[2] for t in ntracks if t[0] == n), max(t[2] for t in ntracks if t[0] == n))
          for n in multi}
 slots = {}      # slot -> list of (ylo, yhi)
 slot_of = {}
@@ -336,11 +389,9 @@ def spine_xs(n):
     return [(s + 0.5) * PITCH] if paired(n) else [(s + 0.5) * PITCH, (-s - 0.5) * PITCH]
 
 
-side = slot_of
-
 # tracks, terminal wires and their vias
 track_of = {}
-for n, k, ty, zone in tracks:
+for n, k, ty, zone, half in ntracks:
     track_of.setdefault((n, k, zone), []).append(ty)
 for k, (net, x, ty_term, sd) in terms_all:
     ch = k + 1 if sd == "up" else k
@@ -355,10 +406,10 @@ for k, (net, x, ty_term, sd) in terms_all:
     for t in tys:
         via("Metal2", "Metal3", x, t)
 track_x = {}
-for n, k, ty, zone in tracks:
+for n, k, ty, zone, half in ntracks:
     xs = [x for kk, (m, x, _, sd) in terms_all
           if m == n and (kk + 1 if sd == "up" else kk) == k and (zone == "low") == (sd == "up")]
-    if n in side:
+    if n in slot_of:
         for xsp in spine_xs(n):
             xs.append(xsp)
             via("Metal3", "Metal4", xsp, ty)
@@ -366,26 +417,31 @@ for n, k, ty, zone in tracks:
     if x1 - x0 < 0.8:                                  # M3.d: at least 0.144 um2
         x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
     track_x[(n, k, zone, ty)] = (x0, x1)
-# the two nets of a pair in one zone get tracks of the same span (ABBA puts A at the ends)
+# the two nets of a pair in one zone get tracks of the same span, mirrored when they share a track
 for a, b in PAIRS:
-    ka = [key for key in track_x if key[0] == a]
-    for key in ka:
+    for key in [kk for kk in track_x if kk[0] == a]:
         kb = [kk for kk in track_x if kk[0] == b and kk[1:3] == key[1:3]]
-        if kb:
-            (a0, a1), (b0, b1) = track_x[key], track_x[kb[0]]
+        if not kb:
+            continue
+        (a0, a1), (b0, b1) = track_x[key], track_x[kb[0]]
+        if key[3] == kb[0][3]:          # one track, two halves
+            lo, hi = min(a0, -b1), max(a1, -b0)
+            track_x[key], track_x[kb[0]] = (lo, hi), (-hi, -lo)
+        else:
             track_x[key] = track_x[kb[0]] = (min(a0, b0), max(a1, b1))
 for (n, k, zone, ty), (x0, x1) in track_x.items():
     box(M3, x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
-for n in side:
-    ys = [ty for m, _, ty, _ in tracks if m == n]
+for n in slot_of:
+    ys = [t[2] for t in ntracks if t[0] == n]
     for xsp in spine_xs(n):
         box(M4, xsp - WIRE_W / 2, min(ys) - 0.1, xsp + WIRE_W / 2, max(ys) + 0.1)
 
 # labels: the ports and the inner nets that benches probe, on Metal3
 LABELS = ["inp", "inn", "clk", "ibias", "track", "q", "qb", "vdd", "vss", "outp", "outn"]
 for n in LABELS:
-    n_, k, ty, zone = next(t for t in tracks if t[0] == n)
-    x0, x1 = track_x[(n, k, zone, ty)]
+    key = next(kk for kk in track_x if kk[0] == n)
+    x0, x1 = track_x[key]
+    ty = key[3]
     x = x0 + 0.15 if mean_x(n) <= 0 else x1 - 0.15
     top.shapes(M3PIN).insert(pya.Box(um(x - 0.1), um(ty - 0.1), um(x + 0.1), um(ty + 0.1)))
     top.shapes(M3PIN).insert(pya.Text(n, pya.Trans(um(x), um(ty))))

@@ -9,16 +9,16 @@ xc1p ck1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xc2n cki ck1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1        $ tail, precharge gates, wire: 25 fF
 xc2p cki ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 * tail
-xmt tl cki vss vss sg13_lv_nmos w=2u l=0.13u ng=1          $ 2 um for speed on the drawn cell (1 um: 1.8 ns)
+xmt tl cki vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2        $ weak: a long integration, cross pair referred 0.17x
 * input pair
-xm1 dp inp tl vss sg13_lv_nmos w=12u l=0.3u ng=2           $ W*L 3.6 um2: 0.6 mV at the input; 20 fF load
-xm2 dn inn tl vss sg13_lv_nmos w=12u l=0.3u ng=2
+xm1 dp inp tl vss sg13_lv_nmos w=20u l=0.4u ng=4           $ W*L 8 um2: sigma 1.95 mV, 0.47 mV at the input
+xm2 dn inn tl vss sg13_lv_nmos w=20u l=0.4u ng=4
 * cross-coupled pairs
 * op sits over the inp side: it falls first when inp > inn.
-xm3 op on dp vss sg13_lv_nmos w=4u l=0.3u ng=1             $ largest offset term: L 0.3 um, sigma 5 mV
-xm4 on op dn vss sg13_lv_nmos w=4u l=0.3u ng=1
-xm5 op on vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1            $ regeneration only: sigma 4 mV
-xm6 on op vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
+xm3 op on dp vss sg13_lv_nmos w=8u l=0.35u ng=2            $ W*L 2.8 um2: sigma 3.3 mV, 0.55 mV at the input
+xm4 on op dn vss sg13_lv_nmos w=8u l=0.35u ng=2
+xm5 op on vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2            $ regeneration: sigma 3.5 mV, 0.15 mV at the input
+xm6 on op vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 * precharge
 xp1 op cki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xp2 on cki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -129,10 +129,11 @@ source's noise belongs to the CDAC's kT/C budget. Also printed: `vn_pre_mv`, `vn
 `a0`, `t_int_ns`; the preamp's pole `pole_mhz` (−3 dB of the gain from the comparator's pins to the
 preamp's outputs, latch in reset as its load) and the input capacitance per side while converting
 `cin_ff`, both with a differential drive at 10 MHz; the tail current `itail_ua`, from the
-comparator's own supply current (a zero-volt source in its supply pin) converting minus cut off;
+comparator's own supply current (a zero-volt source in its supply pin) converting minus cut off
+without IBIAS (the tail is steered to VDD while tracking, so with IBIAS it would still flow);
 `rload_kohm`.
 
-Check of the rppd loads' noise: with TRACK high (pair off, no current) the output noise density at
+Check of the rppd loads' noise: with TRACK high and IBIAS off (pair off, no current) the output noise density at
 1 MHz is that of the two loads alone; `rload_noise_ratio` is it divided by √(2·4kT·R), R from the
 operating points (R = 2·(VDD − output common mode)/tail current, VDD at the comparator's pin). It
 must lie in 0.8–1.25, else ERROR.
@@ -161,7 +162,7 @@ did not run, prints ERROR and no figure. No KLU here (it breaks `.noise`).
   hysteresis against a start with q = 1 is in the design notes.
 
 ## preamp_qin (`benches/preamp_qin.sp`)
-- Drives: TRACK high (tail cut off, common source at VDD), CLK low (latch in reset, static charge
+- Drives: TRACK high (tail steered to VDD, common source at VDD), CLK low (latch in reset, static charge
   only). Both inputs move as a differential full-scale input around vcm does: inp = v,
   inn = 2·vcm − v, v ramped from 0.1 to 1.1 V in 1 µs (about 0.2 µA of displacement current,
   quasi-static) through 50 Ω each. Only the comparator loads the inputs: the CDAC's own capacitor is
