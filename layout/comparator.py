@@ -190,7 +190,7 @@ PAIR_UNIT = "25u"        # the preamp pair: two units a side of two fingers each
 SA_IN = ("20u", "0.4u", 4)
 SA_X = ("8u", "0.35u", 2)
 SA_P = ("4u", "0.2u", 2)
-SA_TAIL = ("1.5u", "0.13u", 2)
+SA_TAIL = ("3u", "0.13u", 2)
 
 # the preamp pair, ABBA: m1 (A: drain outn, gate inp) and m2 (B: drain outp, gate inn)
 unit_a = nm(PAIR_UNIT, "0.5u", "outn", "inp", "cs", ng=2)

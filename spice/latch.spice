@@ -9,7 +9,7 @@ xc1p ck1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xc2n cki ck1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1        $ tail, precharge gates, wire: 25 fF
 xc2p cki ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 * tail
-xmt tl cki vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2        $ weak: a long integration, cross pair referred 0.17x
+xmt tl cki vss vss sg13_lv_nmos w=3u l=0.13u ng=2          $ 1.5 um: offset 0.03 mV less, 0.2 ns slower
 * input pair
 xm1 dp inp tl vss sg13_lv_nmos w=20u l=0.4u ng=4           $ W*L 8 um2: sigma 1.95 mV, 0.47 mV at the input
 xm2 dn inn tl vss sg13_lv_nmos w=20u l=0.4u ng=4
