@@ -342,6 +342,10 @@ for n, _, _, _, _ in ntracks:
 multi = sorted(n for n, c in count.items() if c > 1)
 yspan = {n: (min(t[2] for t in ntracks if t[0] == n), max(t[2] for t in ntracks if t[0] == n))
          for n in multi}
+# the two nets of a pair get wires of the same height (a pair's tracks may lie at different heights)
+for a, b in PAIRS:
+    if a in yspan and b in yspan:
+        yspan[a] = yspan[b] = (min(yspan[a][0], yspan[b][0]), max(yspan[a][1], yspan[b][1]))
 slots = {}      # slot -> list of (ylo, yhi)
 slot_of = {}
 
@@ -432,9 +436,8 @@ for a, b in PAIRS:
 for (n, k, zone, ty), (x0, x1) in track_x.items():
     box(M3, x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
 for n in slot_of:
-    ys = [t[2] for t in ntracks if t[0] == n]
     for xsp in spine_xs(n):
-        box(M4, xsp - WIRE_W / 2, min(ys) - 0.1, xsp + WIRE_W / 2, max(ys) + 0.1)
+        box(M4, xsp - WIRE_W / 2, yspan[n][0] - 0.1, xsp + WIRE_W / 2, yspan[n][1] + 0.1)
 
 # labels: the ports and the inner nets that benches probe, on Metal3
 LABELS = ["inp", "inn", "clk", "ibias", "track", "q", "qb", "vdd", "vss", "outp", "outn"]
