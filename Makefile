@@ -142,8 +142,9 @@ check: all
 
 # comparator offset over 200 fixed-seed mismatch samples, outside CI (comparator extracted, tt):
 # sigma, its 95 % interval (chi-square) and a normality test (Anderson-Darling), from each sample's log
+OFFSET_JOBS ?= 3
 offset-200: all
-	-signoff sim $(CONFIG) comp_offset --samples 200 -j 3 --out build/offset-200
+	-signoff sim $(CONFIG) comp_offset --samples 200 -j $(OFFSET_JOBS) --out build/offset-200
 	$(PYTHON) benches/offset_stats.py build/offset-200/spec/comp_offset 200
 
 .PHONY: offset-200

@@ -203,7 +203,7 @@ ROWS = [
          (pm("0.5u", "0.13u", "cs", "trackb", "vdd"), pm("0.5u", "0.13u", "cs", "trackb", "vdd")),
          (NTAP, NTAP)], nwell=True),
     # preamp bias: diode on the axis, tail mirror, tail switch, steering switch, TRACK inverter
-    Row([(nm("32u", "1u", "tail", "ibias", "vss", ng=4), nm("32u", "1u", "tail", "ibias", "vss", ng=4)),
+    Row([(nm("32u", "1u", "tail", "ibias", "vss", ng=8), nm("32u", "1u", "tail", "ibias", "vss", ng=8)),
          (nm("10u", "0.13u", "cs", "trackb", "tail", ng=2), nm("10u", "0.13u", "cs", "trackb", "tail", ng=2)),
          (nm("2u", "0.13u", "vdd", "track", "tail"), nm("2u", "0.13u", "vdd", "track", "tail")),
          (nm("0.5u", "0.13u", "trackb", "track", "vss"), nm("0.5u", "0.13u", "trackb", "track", "vss")),

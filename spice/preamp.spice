@@ -10,7 +10,7 @@ xmti trackb track vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 15 fF: 55 ps (inv_d
 xmtp trackb track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * bias mirror
 xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1        $ 10 uA at 2.5 uA/um: gm/id 13-15, vgs 0.37-0.41 V
-xmt tail ibias vss vss sg13_lv_nmos w=64u l=1u ng=8        $ 16 units, 160 uA: pole and overload recovery
+xmt tail ibias vss vss sg13_lv_nmos w=64u l=1u ng=16       $ 16 units of 4 um (the diode's width; 8 um fingers: +22 %)
 * tail switch and common-source hold
 xms cs trackb tail vss sg13_lv_nmos w=20u l=0.13u ng=4     $ about 50 ohm, 8 mV at 160 uA
 xmh cs trackb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ cs to VDD while tracking: pair off
