@@ -104,9 +104,11 @@ met on the way are in [design_notes.md](design_notes.md).
 NMOS differential pair on rppd loads, NMOS tail mirror (IBIAS × 16) and the track-mode cut-off:
 while TRACK is high the tail switch is open and the common source is held at VDD, so the pair is off
 (Vgs ≤ 0) and, with no current in the loads, both outputs sit at VDD; the pair's gate charge is then
-overlap and depletion charge only, nearly linear in the input (`preamp_qin`). Polarity: outp − outn
-> 0 when inp > inn. TRACK arrives as a 0/VDD logic level; one inverter makes trackb (high while
-converting).
+overlap and depletion charge only, nearly linear in the input (`preamp_qin`). Meanwhile the tail's
+current is steered to VDD through its own switch (review R23), so the mirror keeps its current and
+its drain in saturation, the IBIAS node does not move, and the pair turns on from the same state
+after a track of any length (`cdac_settle` cmp_memory_lsb). Polarity: outp − outn > 0 when
+inp > inn. TRACK arrives as a 0/VDD logic level; one inverter makes trackb (high while converting).
 
 ### Sizes
 - Track inverter: load about 15 fF (tail switch and hold gates): 55 ps at Wn 1 µm (inv_delay_ss_hot,
@@ -115,22 +117,38 @@ converting).
   gmid_nmos_ss_cold), so the tail needs only about 0.15 V.
 - Tail, sixteen units of the diode: 160 µA nominal (eight units, 80 µA, with 28 µm loads, left the
   drawn preamp's pole at 329 MHz and the overload recovery short). Twice the current into half the
-  load keeps the gain and the output common mode and halves R·C.
+  load keeps the gain and the output common mode and halves R·C. Sixteen fingers of 4 µm, the
+  diode's width, drawn as two mirrored halves of eight: fingers of 8 µm carry 22 % more at the same
+  gate voltage (178.5 against 146.1 µA, an operating point at tt; the model's width dependence),
+  which raised a0 to 4.9 and the input's Miller capacitance by 12 fF a side on a first drawing.
 - Tail switch (on while converting): 20 µm at 700–1040 Ω·µm (ron_nmos_tt, ron_nmos_ss_hot) is about
   50 Ω, an 8 mV drop at 160 µA. Common-source hold (on while tracking) pulls cs to VDD so the pair's
   Vgs ≤ 0.
+- Steering switch (on while tracking): an NMOS from the tail to VDD with its gate on TRACK, so a
+  source follower: the tail sits at 0.34–0.67 V while tracking (ss_cold to ff_hot, schematic), near
+  its 0.2 V while converting and well inside the mirror's saturation. 4 µm: a wider one (20 µm, tail
+  0.47–0.83 V) or a PMOS to VDD (tail 0.93–1.30 V) swings the tail further at each TRACK edge and
+  kicks the IBIAS node through the mirror's gate–drain capacitance, which then recovers slowly
+  (its capacitance over the diode's gm: about 10 ns by hand), so a 14.3 ns track still differs from a long one: 0.03–0.09 and 0.24–0.26 LSB of memory
+  against 0.013–0.030 LSB for 4 µm (a scratch deck of the comparator on two sampled 5.4 pF
+  capacitors, schematic, ff_hot, tt, ss_cold; the design notes). The steered current costs
+  160 µA × 2/14 of the time, about 27 µW at 1.2 V and 10 MS/s.
 - Input pair: W·L = 25 µm² each (σ of the pair's Vth difference √2 · 3.9 mV·µm / 5 µm = 1.1 mV).
   80 µA each at 1.6 µA/µm, L 0.5 µm: gm/id about 19 at tt (gmid_nmos_tt; 22 at half the current), so
-  gm·R stays near the 4.1–5.6 that 40 µA into 28 µm loads gave: a0 4.34 at tt (`comp_noise`). Input
-  per side while converting 255 fF drawn, 217 fF on the schematic (`comp_noise` cin_ff, tt); 90 fF
-  while tracking (`preamp_qin` qin_lin_ff, tt, drawn).
-- Loads: rppd 1 × 14 µm, half the 28 µm ones, for twice the current: 3.67 kΩ at tt, 4.08 at ss_hot
-  (`comp_noise` rload_kohm, drawn); about 0.3 V drop, output common mode about 0.78 V at ss_hot. The
-  pole has to be well above the 50 Ω / 5.4 pF input pole (0.27 ns) for the overload to be gone 3 ns
-  after a +128 LSB step (review R12: `comp_delay` recovery_min_lsb): 625 MHz at tt drawn
-  (`comp_noise` pole_mhz; 1215 MHz on the schematic, which has no wires). 1 µm wide: rsh mismatch
-  1.5 %/√µm² gives 0.37 % per 28 µm resistor (a 200-instance op run at tt with the kit's mismatch
-  library; its script is not kept), about 0.5 % at 14 µm, 0.4 mV at the input.
+  gm·R stays near the 4.1–5.6 that 40 µA into 28 µm loads gave: a0 4.45 at tt (`comp_noise`).
+  Drawn as two units a side of two 6.25 µm fingers sharing their drain strip (ABBA), half the drain
+  junction of single-finger units. Input per side while converting 247 fF drawn (255 fF in the first
+  drawing), 217 fF on the schematic (`comp_noise` cin_ff, tt); 77.7 fF while tracking (89.8 fF in
+  the first drawing; `preamp_qin` qin_lin_ff, tt, drawn).
+- Loads: rppd 2 × 28 µm (the resistance of 1 × 14 µm, four times the area): 3.65 kΩ at tt
+  (`comp_noise` rload_kohm, schematic); about 0.3 V drop, output common mode about 0.78 V at
+  ss_hot. Their mismatch (the kit's rsh 1.5 %/√(w·l) and w 0.01 µm/√l per resistor) referred to the
+  input by 0.59 mV per 1 % (a scratch bisection, schematic, tt) is about 0.18 mV, against 0.40 mV
+  for 1 × 14 µm (review R22); their own capacitance adds about 2 fF a side. The pole has to be well
+  above the 50 Ω / 5.4 pF input pole (0.27 ns) for the overload to be gone 3 ns after a +128 LSB step
+  (review R12: `comp_delay` recovery_min_lsb): 676 MHz at tt drawn (`comp_noise` pole_mhz; 625 MHz
+  in the first drawing).
+  Each load is drawn as two 2 × 14 µm segments in series.
 
 ## latch (`spice/latch.spice`)
 
@@ -143,22 +161,31 @@ high during reset (hold).
 
 ### Sizes
 - Clock buffer. CLK comes from a 50 Ω source and sees only the first inverter (about 12 fF). The
-  second inverter drives the tail (2 µm), four 1 µm precharge gates and the drawn clock wire, about
+  second inverter drives the tail (3 µm), four 1 µm precharge gates and the drawn clock wire, about
   25 fF: 45 ps at Wn 4 µm (inv_delay_ss_hot, 20–50 fF rows); the first drives the second and its wire
   (about 25 fF) at Wn 4 µm too. Widths of 1 and 2 µm took 0.23 ns from CLK to cki at tt on the drawn
   cell.
-- StrongARM tail: 2 µm. A weak tail integrates longer at a lower overdrive, so the cross-coupled
-  pair's mismatch counts less. Latch offset alone (a 10-seed bisection of the latch alone at tt,
-  inputs at 0.93 V; its script is not kept): 3.2 mV σ with a 2 µm tail, 2.3 mV with 1 µm. The 1 µm
-  tail was chosen on the schematic (decision time at ss_cold 0.94 ns, 1.00 ns with the wire
-  estimates); the drawn wires made it 1.8 ns at ss_hot, and 2 µm is taken back for speed.
-- Input pair, driven at 0.75–1.05 V common mode by the preamp: W·L = 3.6 µm² each, σ of the Vth
-  difference √2 · 3.9 mV·µm / 1.9 µm = 2.9 mV, about 0.6 mV at the comparator input through the
-  preamp's gain of 4–5.5; 12 µm at L 0.3 µm is about 20 fF of gate (cgg 1.3–2.1 fF/µm at vgs 0.6 V
-  between L 0.25 and 0.35, gmid_nmos_ss_hot), within the preamp's 45 fF load budget.
-- Cross-coupled NMOS: its mismatch is the latch's largest offset term (it switches on while the pair
-  integrates), so L 0.3 µm and W·L 1.2 µm² (σ 5 mV) rather than minimum length. Cross-coupled PMOS:
-  L 0.2 µm, 0.6 µm² (PMOS 2.2 mV·µm: σ 4 mV); it acts only in regeneration.
+- Offset (review R22). The comparator's σ is the preamp's (pair 1.10 mV, loads 0.18 mV, length and
+  current-factor terms about 0.15 mV: 1.13 mV) and the latch's referred to the input. Sensitivities
+  of the input offset to a 5 mV shift of one device's threshold (a scratch bisection as
+  `comp_offset` does, schematic, tt; not kept): StrongARM input pair 0.22 (1/a0), cross-coupled
+  NMOS 0.12–0.19, cross-coupled PMOS 0.02–0.05, precharge and buffers under 0.01. With the first
+  latch (pair 12/0.3 µm, cross NMOS 4/0.3, PMOS 3/0.2, tail 2 µm) the latch gave 1.04 mV (0.65 from
+  the input pair, 0.80 from the cross NMOS): 1.58 mV on the schematic, 1.89 mV drawn. The latch is
+  now sized for about 0.65 mV: σ 1.34 mV over the 30 fixed samples on the drawn cell
+  (`comp_offset`; the design notes).
+- StrongARM tail: 3 µm. A weaker tail integrates longer at a lower overdrive, so the cross-coupled
+  pair's mismatch counts less, but slowly: 1.5 µm took 0.03 mV off σ (1.30 against 1.34 mV drawn)
+  and added 0.2 ns of decision time (1.19 against 0.97 ns at ss_hot drawn); 3 µm meets the stretch
+  decision time.
+- Input pair, driven at 0.75–1.05 V common mode by the preamp: 20/0.4 µm (four 5 µm fingers), W·L
+  = 8 µm² each, σ of the Vth difference √2 · 3.9 mV·µm / 2.83 µm = 1.95 mV, 0.43 mV at the input
+  through the preamp's gain; 0.4 µm rather than 0.3 also halves its sensitivity to the kit's
+  length mismatch (2 nm a device). About 35 fF of gate on each preamp output.
+- Cross-coupled NMOS: 8/0.35 µm (two fingers), W·L 2.8 µm², σ 3.3 mV, 0.48 mV at the input (it
+  switches on while the pair integrates). Longer (4/0.6, 8/0.5) halves its σ but slows regeneration
+  (1.17–1.19 ns at ss_hot on the schematic against 0.78) and doubles the PMOS pair's part.
+  Cross-coupled PMOS: 4/0.2 µm (two fingers), 0.8 µm², σ 3.5 mV, 0.15 mV at the input.
 - Buffers between the StrongARM and the SR latch. Each output drives one inverter whose input
   capacitance is the same on both sides at the start of evaluation (both inputs high): a NAND SR
   driven directly loads the two outputs by its state (the conducting side's channel charge), an
@@ -226,23 +253,47 @@ to the logic's input pin (and its pin capacitance).
 
 ## Layout of the comparator (`layout/comparator.py`)
 Run with `$PYTHON_EXE` (KLayout's Python module). One top cell, `comparator`, with the kit's PCells
-(nmos, pmos, rppd, ptap1, ntap1, via_stack) as sub-cells.
+(nmos, pmos, rppd, ptap1, ntap1, via_stack) as sub-cells: 40.30 × 96.88 µm, 3904 µm² (the
+first drawing, review R24: 55.98 × 160.44 µm, 8981 µm²).
 
-Floor plan, bottom to top: preamp loads, preamp input pair, StrongARM input pair, StrongARM
-cross-coupled NMOS, StrongARM PMOS, the inverter buffers, the SR latch and the clock buffer (NMOS
-row, PMOS row), then the preamp's bias and tail. Each row is a mirror image about the cell's
-vertical axis x = 0: a device on the left has its partner mirrored on the right (inp side left, inn
-side right), lone devices sit on the axis.
-- Preamp pair: m1 (A, gate inp) and m2 (B, gate inn), ten fingers each, drawn as twenty one-gate
-  devices of 5 µm in the order ABBA ABBA ... ABBA (common centroid; the pattern is its own mirror
-  image), with a shorted dummy at each end (gate, source and drain on vss).
-- Preamp loads: the two rppd side by side, one shorted dummy rppd on each side (both ends on vdd).
-- Wiring, the same for every row: each source or drain strip goes up, each gate down, on a straight
-  Metal2 wire to its net's Metal3 track in the channel above or below the row (one track a net in
-  each channel); a net with tracks in more than one channel is joined by a straight Metal4 wire near
-  its terminals, the two nets of a differential pair at mirrored places.
+Floor plan, bottom to top (seven rows, eight channels):
+1. the preamp's PMOS: TRACK inverter and common-source hold;
+2. the preamp's bias: the diode on the axis, the tail mirror (two halves of eight 4 µm fingers), the
+   tail switch, the steering switch to VDD and the TRACK inverter's NMOS, each as two mirrored halves;
+3. the preamp's input pair and its loads;
+4. the StrongARM's NMOS: its tail on the axis, the input pair, the cross-coupled NMOS;
+5. the StrongARM's PMOS, upside down: cross-coupled pair, output and pair-drain precharge;
+6. buffers, NAND SR latch and clock buffer, NMOS;
+7. the same, PMOS, upside down.
+
+Each row is a mirror image about the cell's vertical axis x = 0: a device on the left has its
+partner mirrored on the right (inp side left, inn side right), lone devices sit on the axis (the
+clock buffer's first inverter as two or four fingers, its second inverter and every bias device as
+two mirrored halves, so that the wires of the lone nets are their own mirror image).
+- Preamp pair: m1 (A, gate inp) and m2 (B, gate inn), each two units of two 6.25 µm fingers whose
+  drain strip the fingers share (half the drain junction of single-finger units), in the order
+  A B B A (common centroid; the pattern is its own mirror image), with a shorted two-finger dummy at
+  each end (gate, source and drain on vss).
+- Preamp loads: each of 2 × 28 µm drawn as two 2 × 14 µm segments in series, joined at their lower
+  ends (nets mln, mlp, mirrored); beside them one shorted dummy segment a side (both ends on vdd),
+  then a substrate tap.
+- Wiring, the same for every row: each source or drain strip goes to the channel on its side (above
+  an NMOS row, below an upside-down PMOS row), each gate to the other side, on a straight Metal2
+  wire to its net's Metal3 track; the drains of an NMOS row and of the PMOS row above it meet in the
+  one channel between them. The two nets of a pair that are drawn as mirror images (dp/dn, op/on at
+  the drains, opb/onb, sn/rn, sq/sb, q/qb, mln/mlp, the StrongARM's inputs) share one track, one net
+  on each half: they have the same neighbours by construction and never lie beside each other. A
+  pair that is not mirrored (the ABBA drains outp/outn; the cross-coupled gates, where op's gate
+  terminal lies on on's side) gets two tracks, each between two tracks of a supply, and both nets'
+  Metal2 wires run to the farther of the two, so they have the same length and cross the same
+  tracks. A net with more than one track is joined by a straight Metal4 wire near its terminals,
+  the two nets of a pair at mirrored places, a lone net by two mirrored wires.
 - Every port of `spice/comparator.spice` and the inner nets outp, outn are labelled on Metal3 in the
   top cell.
+- Extracted wiring (signoff's pex, all nets with the supplies): 324 fF (536 fF in the first
+  drawing); per net (Magic's Cw, fF, this drawing / the first): op, on 17.3 / 23.0; opb, onb 6.8 /
+  20.9; sn, rn 6.5 / 25.5; q, qb 18.5 / 32.3; dp, dn 6.5 / 11.3; outp, outn 16.2 / 27.2; inp, inn 8.4
+  / 17.9; cki 24.5 / 44.5; ck1 19.2 / 37.9; cs 31.7 / 66.1.
 
 ## Layout of bootsw (`layout/bootsw.py`)
 Floor plan, bottom to top: NMOS gate channel | NMOS row | NMOS source/drain channel | PMOS

@@ -892,3 +892,120 @@ What failed on the way:
 - Second run: logic_flow hung in synthesis (the ABC trap in the "Logic flow" section). The run was
   stopped by hand once that was seen, before comp_delay at ff_hot and the planted faults had run;
   every other bench had given its figures, the same as the run that followed.
+
+## comparator: offset margin, memory of a long cut-off, compact redraw (reviews R22, R23, R24)
+
+Runs named below: `signoff sim signoff/opampfreesar.toml BENCH --corner C` (comparator and switches
+extracted) or `signoff run signoff/comparator.toml`, at the commit named; "scratch" is a copy of a
+bench deck run by hand with ngspice on the same models and header (one thread each, not kept):
+offset bisections with a small voltage source in series with one device's gate, "main frame"
+copies of comp_delay without its two bisections, and a memory deck (below).
+
+### The memory of a long cut-off (R23)
+- Scratch memory deck: the comparator on two 5.4 pF cap_cmim sampled at vcm ± 0.5 V by switches
+  that open 80 ps before TRACK falls (ideal switches: a check, not a bench), clocked as in a
+  conversion; it reads the held difference 2.9 ns after TRACK falls, after a track of 2 clocks and
+  one of 12 clocks. On the first build's schematic it gave −1.22 LSB at ff_hot and −0.88 at tt,
+  against cdac_settle's −1.20 and −0.86: the mechanism is all in the comparator. The IBIAS node
+  read 0.2637 V at the end of the short track and 0.2743 V at the end of the long one (ff_hot).
+- Tried, schematic, ff_hot / tt / ss_cold: a PMOS from the tail to VDD, gate on trackb (4 and
+  20 µm): the tail sits at 0.93–1.30 V while tracking, memory 0.24–0.26 LSB; an NMOS follower, gate
+  on TRACK, 20 µm: 0.47–0.83 V, 0.03–0.09 LSB; 4 µm: 0.34–0.67 V, 0.013–0.030 LSB. The further the
+  tail swings at each TRACK edge, the more it kicks the IBIAS node through the mirror's gate–drain
+  capacitance, and IBIAS recovers slowly (about 10 ns by hand: its capacitance over the diode's
+  gm; at ff_hot with the PMOS it still read 3.4 mV apart after the short and the long track). Kept: the 4 µm NMOS follower.
+- Failure on the way: comp_noise's tail current is the supply current converting minus cut off;
+  with the tail steered to VDD it read −35 µA and the bench printed ERROR (rload_kohm negative).
+  Fix (bench): the cut-off operating point is taken without IBIAS as well, so nothing flows in the
+  tail there; its figures on the first build's schematic came back unchanged (vn_mv 0.277, a0 4.34,
+  pole 1215 MHz, cin 217 fF at tt).
+- Result, `cdac_settle --corner tt,ss_cold,ss_hot,ff_hot -j 1` at fc058b6 (the final circuit; the
+  layout before 96462d9, which moved only two Metal4 wires of the latch): cmp_memory_lsb 0.033 /
+  0.012 / 0.034 / 0.064 LSB (−0.77 / −0.58 / −0.73 / −1.08 before), now a project row ≤ 0.25 at
+  every corner printed as a magnitude; err_lsb 0.076 / 0.268 / 0.298 / 0.080, tau_ns 1.10 / 1.54 /
+  1.63 / 0.93.
+
+### The offset (R22)
+Budget on the schematic (scratch bisections at tt): the preamp pair 1.10 mV, its 1 × 14 µm loads
+0.40 mV, length and current-factor terms about 0.15 mV; the first latch 1.04 mV referred to the
+input (input pair 0.65, cross-coupled NMOS 0.80, PMOS 0.13): 1.56 mV in all, 1.58 mV from comp_offset's
+30 samples of that schematic, 1.89 mV drawn. With the preamp alone at 1.17 mV, σ ≈ 1.3 mV leaves
+the latch about 0.6 mV: a factor of 1.7 from the latch, whose input pair is divided only by the
+preamp's gain (0.22 mV per mV). Latch variants (schematic; σ estimated from the sensitivities;
+decision time from the main frame at ss_hot, first build's preamp unless marked):
+
+| latch (input pair; cross NMOS; cross PMOS; tail) | latch part, mV | t_dec ss_hot, ns |
+|---|---|---|
+| 12/0.3; 4/0.3; 3/0.2; 2 µm (first build) | 1.04 | 0.78 |
+| same, tail 1 µm | 0.92 | 0.97 |
+| same, cross NMOS 8/0.5 | 0.85 | 1.19 |
+| same, cross NMOS 4/0.6 | 1.00 | 1.17 |
+| same, cross NMOS 8/0.3 | 0.89 | 0.95 |
+| 16/0.4; 4/0.3; 3/0.2; 2 µm | 0.93 | 0.84 |
+| 16/0.4; 8/0.3; 4/0.2; 2 µm | 0.86 | 0.88 |
+| same, tail 1.5 µm | 0.83 | 0.92 |
+| same, tail 1 µm | 0.70 | 1.09 |
+| 20/0.4; 8/0.35; 4/0.2; 1.5 µm | 0.74 | 0.96 |
+| same, with 2 × 28 µm loads (*) | 0.60 | 0.96 |
+| same, tail 3 µm, 2 × 28 µm loads (*; kept) | 0.66 | 0.82 |
+
+(*) With the tail mirror of 8 µm fingers, whose 22 % more current raised the preamp's gain by about
+13 % (below); with the kept 4 µm fingers the latch's part is about 10 % larger.
+
+The loads' 2 × 28 µm (the same resistance, four times the area) took their part from 0.40 to
+0.18 mV and also lowered the latch's sensitivities (its input moves more slowly). A preamp gain
+raised by 14 % (16 µm loads) would have taken the latch part down by as much, but it adds 11 fF of
+Miller capacitance to each top plate while converting (comp_noise cin_ff 217 → 228 fF, schematic),
+which the drawn CDAC's gain budget (R27) has no room for; not taken. Drawn, over the 30 fixed
+samples at tt (`comp_offset --samples 30`): σ 1.302 mV with the 1.5 µm tail (865dc32), 1.336 mV
+with 3 µm (fc058b6).
+
+### The compact redraw (R24)
+- The first drawing's wiring came from one row a device type with a full-width Metal3 channel on
+  each side, a supply track between the two nets of each pair, every net's track per zone, and
+  Metal4 wires joining channels across the whole height. Now: seven rows; each PMOS row is drawn
+  upside down above its NMOS row, so both rows' drains meet in one channel; the two nets of a
+  mirrored pair share one track, one on each half (same neighbours by construction, no track
+  beside its partner); the preamp's bias row sits next to its pair, the loads in the pair's row;
+  the preamp pair as two-finger units sharing the drain. 40.30 × 96.88 µm = 3904 µm² (8981 before),
+  324 fF of wiring (536), op/on 17.3 fF, q/qb 18.5 fF, outp/outn 16.2 fF (per net in doc/circuits.md).
+  With the first latch's sizes the main frame read 1.00 ns at ss_hot and 0.99 ns at ss_cold
+  (1.37 / 1.31 before).
+- DRC: Sal.b (SalBlock space 0.42 µm) between the loads, drawn 0.8 µm apart like the transistors.
+  Fix: 1.0 µm between rppd.
+- The redraw decided with a systematic offset of +0.21 mV (comp_offset at tt without mismatch, on
+  the extracted netlist; +0.20 at ss_hot; the schematic +0.007), and comp_delay's recovery-margin
+  search then failed at both slow corners ("did not close inside −2..0 LSB": the offset decided the
+  −¼ LSB residue right at every trial). Cause: a scratch run with the wiring of op, on, dp and dn
+  removed read −0.03 mV, and op carried 0.11 fF more than on: the cross-coupled gates' two tracks
+  lie at two heights (op's gate terminal is on on's side, so they cannot share one), and each net's
+  Metal4 wire ran only over its own tracks, so op's was 1.3 µm longer. Fix: both wires of a pair
+  span the union of their heights; op and on 17.26 fF each, offset +0.032 mV at tt, +0.027 mV at
+  ss_hot (96462d9).
+- The redraw drew the tail mirror as two halves of four 8 µm fingers (the first drawing had sixteen
+  of 4 µm, the diode's width), and the schematic followed (ng 16 → 8). comp_noise on the drawn cell
+  (96462d9, every corner) then read itail 181 µA at tt (149 before), a0 4.91 (4.34) and cin_ff
+  267 fF (255): 12 fF more on each top plate while converting, through the pair's Miller
+  capacitance, where the drawn CDAC's gain budget (R27) has none to give. Cause: the model's width
+  dependence; at the same gate voltage 8 × 8 µm carry 178.5 µA and 16 × 4 µm 146.1 µA (an operating
+  point at tt). Fix: back to sixteen 4 µm fingers, drawn as two halves of eight (b9a82b5): itail
+  149 µA, a0 4.45, cin_ff 247 fF (8 fF less than the first drawing: its input wires), pole 676 MHz,
+  vn_mv 0.201 at tt; main frame 0.976 ns at ss_hot and 0.973 ns at ss_cold. The offset figures
+  above at 865dc32 and fc058b6 had the larger tail current (so the preamp's gain) under them.
+
+### The stretch decision time (≤ 1.0 ns at ss_cold and ss_hot, extracted): one attempt
+- With the offset's latch (tail 1.5 µm) the drawn cell decided in 1.19 ns at ss_hot and 1.15 ns at
+  ss_cold (main frame). Stage by stage at ss_hot (−1 mV, the slower polarity): CLK to cki 0.11 ns,
+  cki to dn at VDD/2 0.23, to on 0.31, to onb 0.21, to rn 0.10, to q 0.23 (q falls through qb,
+  one NAND more than a rising q, which is why t_neg exceeds t_pos by 0.08–0.09 ns).
+- Output chain 1.5 to 2 times wider (first inverter 3/6 µm, second 3/3, NAND 3/6): 1.16 / 1.13 ns
+  drawn, −0.02 ns (slower on the schematic, 1.00 against 0.96): the larger gates load op, on and the
+  inverters before them. Not kept.
+- The attempt kept: StrongARM tail 2 µm: 1.08 / 1.06 ns; 3 µm: 0.97 / 0.97 ns (main frame, drawn),
+  for σ 1.336 against 1.302 mV. After the Metal4 fix, `signoff run signoff/comparator.toml -j 2` at
+  96462d9: SIGNOFF PASS, t_dec_ns 0.980 at ss_cold and 0.983 at ss_hot, recovery_min_lsb 0.039 and
+  0.051, zero_defined 1 at both. With the tail mirror's 4 µm fingers, `signoff run
+  signoff/comparator.toml -j 1` at b9a82b5: SIGNOFF PASS (drc, lvs, pex, lock, spec), area 3904 µm²,
+  wiring 324.0 fF, t_dec_ns 0.973 at ss_cold and 0.976 at ss_hot (limit 1.5; the stretch's 1.0 met
+  by 0.024 ns), recovery_min_lsb 0.045 and 0.057, zero_defined 1 at both (switching input 8.0 and
+  29.9 µV), power_uw 215 and 229.
