@@ -141,7 +141,8 @@ check: all
 .PHONY: all tables datasheet plots conv7 ramp spectrum conv7-mismatch crossings check flow flow-loads
 
 # comparator offset over 200 fixed-seed mismatch samples, outside CI (comparator extracted, tt):
-# sigma, its 95 % interval (chi-square) and a normality test (Anderson-Darling), from each sample's log
+# sigma, its 95 % interval (chi-square) and a normality test (Anderson-Darling), from each sample's log.
+# About 2.1 minutes of CPU a sample (13 transients): 140 minutes at -j 3, 3.5 hours at -j 2.
 OFFSET_JOBS ?= 3
 offset-200: all
 	-signoff sim $(CONFIG) comp_offset --samples 200 -j $(OFFSET_JOBS) --out build/offset-200
