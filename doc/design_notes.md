@@ -919,11 +919,11 @@ copies of comp_delay without its two bisections, and a memory deck (below).
   Fix (bench): the cut-off operating point is taken without IBIAS as well, so nothing flows in the
   tail there; its figures on the first build's schematic came back unchanged (vn_mv 0.277, a0 4.34,
   pole 1215 MHz, cin 217 fF at tt).
-- Result, `cdac_settle --corner tt,ss_cold,ss_hot,ff_hot -j 1` at fc058b6 (the final circuit; the
-  layout before 96462d9, which moved only two Metal4 wires of the latch): cmp_memory_lsb 0.033 /
-  0.012 / 0.034 / 0.064 LSB (−0.77 / −0.58 / −0.73 / −1.08 before), now a project row ≤ 0.25 at
-  every corner printed as a magnitude; err_lsb 0.076 / 0.268 / 0.298 / 0.080, tau_ns 1.10 / 1.54 /
-  1.63 / 0.93.
+- Result, `cdac_settle --corner tt,ss_cold,ss_hot,ff_hot -j 1` at fc058b6 (tail mirror of 8 µm
+  fingers, below): cmp_memory_lsb 0.033 / 0.012 / 0.034 / 0.064 LSB (−0.77 / −0.58 / −0.73 / −1.08
+  before), now a project row ≤ 0.25 at every corner printed as a magnitude; err_lsb 0.076 / 0.268 /
+  0.298 / 0.080. On the final cell (b9a82b5): 0.009 / 0.014 / 0.012 / 0.050 LSB, err_lsb 0.088 /
+  0.285 / 0.312 / 0.082, tau_ns 1.10 / 1.54 / 1.63 / 0.93 (table at the end of this section).
 
 ### The offset (R22)
 Budget on the schematic (scratch bisections at tt): the preamp pair 1.10 mV, its 1 × 14 µm loads
@@ -1009,3 +1009,30 @@ with 3 µm (fc058b6).
   wiring 324.0 fF, t_dec_ns 0.973 at ss_cold and 0.976 at ss_hot (limit 1.5; the stretch's 1.0 met
   by 0.024 ns), recovery_min_lsb 0.045 and 0.057, zero_defined 1 at both (switching input 8.0 and
   29.9 µV), power_uw 215 and 229.
+
+### Figures of the final cell (b9a82b5), comparator and switches extracted
+
+Runs: `signoff run signoff/comparator.toml -j 1` (drc, lvs, pex, comp_delay at ss_cold and ss_hot:
+SIGNOFF PASS); `signoff sim signoff/opampfreesar.toml comp_delay --corner tt,ff_hot -j 1`;
+`signoff sim signoff/opampfreesar.toml comp_noise preamp_qin --corner tt,ss_cold,ss_hot,ff_hot -j 1`;
+`signoff sim signoff/opampfreesar.toml cdac_settle --corner ff_hot -j 1` and `--corner
+tt,ss_cold,ss_hot`. The first drawing's figures (README, CI's run of 4588027) after the slash.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| t_dec_ns (limit 1.5 slow, stretch 1.0) | 0.589 / 0.82 | 0.973 / 1.31 | 0.976 / 1.37 | 0.565 / 0.63 |
+| recovery_min_lsb (≤ 0.25) | 0.039 / 0.057 | 0.045 / 0.070 | 0.057 / 0.084 | 0.084 / 0.064 |
+| zero_defined (switching input, µV) | 1 (38.8) | 1 (8.0) | 1 (29.9) | 1 (156.4) |
+| power_uw (comp_delay's frame) | 270 / 251 | 215 / 199 | 229 / 214 | 349 / 325 |
+| vn_mv (≤ 0.5) | 0.201 / 0.238 | 0.160 / 0.175 | 0.236 / 0.266 | 0.327 / 0.425 |
+| a0 | 4.45 / 4.34 | 4.87 / 4.75 | 3.79 / 3.70 | 3.60 / 3.52 |
+| pole_mhz | 676 / 625 | 624 / 572 | 629 / 575 | 740 / 689 |
+| cin_ff, converting | 247 / 255 | 257 / 265 | 231 / 239 | 228 / 237 |
+| qin_lin_ff, tracking | 77.7 / 89.8 | 77.1 / 89.2 | 77.4 / 89.5 | 78.2 / 90.3 |
+| qin_nl_lsb (≤ 0.25) | 0.032 / 0.036 | 0.031 / 0.036 | 0.043 / 0.048 | 0.033 / 0.038 |
+| cmp_memory_lsb (≤ 0.25) | 0.009 / 0.77 | 0.014 / 0.58 | 0.012 / 0.73 | 0.050 / 1.08 |
+| err_lsb (cdac_settle, ≤ 0.5) | 0.088 / 0.128 | 0.285 / 0.309 | 0.312 / 0.324 | 0.082 / 0.126 |
+
+The comparator's power is about 20 µW higher: the steered tail current while tracking (about
+27 µW at 1.2 V) and the larger latch. The recovery margin at ff_hot, 0.084 LSB, is the largest of
+the four and higher than before (0.064); the switching input of the R8 compare there is +156 µV.
