@@ -9,15 +9,15 @@ xc1p ck1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xc2n cki ck1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1        $ tail, precharge gates, wire: 25 fF
 xc2p cki ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 * tail
-xmt tl cki vss vss sg13_lv_nmos w=3u l=0.13u ng=2          $ 1.5 um: offset 0.03 mV less, 0.2 ns slower
+xmt tl cki vss vss sg13_lv_nmos w=3u l=0.13u ng=2          $ 0.97 ns slow drawn; 1.5 um: sigma -0.03 mV, +0.2 ns
 * input pair
-xm1 dp inp tl vss sg13_lv_nmos w=20u l=0.4u ng=4           $ W*L 8 um2: sigma 1.95 mV, 0.47 mV at the input
+xm1 dp inp tl vss sg13_lv_nmos w=20u l=0.4u ng=4           $ W*L 8 um2: sigma 1.95 mV, about 0.45 mV at the input
 xm2 dn inn tl vss sg13_lv_nmos w=20u l=0.4u ng=4
 * cross-coupled pairs
 * op sits over the inp side: it falls first when inp > inn.
-xm3 op on dp vss sg13_lv_nmos w=8u l=0.35u ng=2            $ W*L 2.8 um2: sigma 3.3 mV, 0.55 mV at the input
+xm3 op on dp vss sg13_lv_nmos w=8u l=0.35u ng=2            $ W*L 2.8 um2: sigma 3.3 mV, about 0.5 mV at the input
 xm4 on op dn vss sg13_lv_nmos w=8u l=0.35u ng=2
-xm5 op on vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2            $ regeneration: sigma 3.5 mV, 0.15 mV at the input
+xm5 op on vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2            $ regeneration: sigma 3.5 mV, about 0.16 mV at the input
 xm6 on op vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 * precharge
 xp1 op cki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

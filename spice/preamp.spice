@@ -16,7 +16,7 @@ xms cs trackb tail vss sg13_lv_nmos w=20u l=0.13u ng=4     $ about 50 ohm, 8 mV 
 xmh cs trackb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ cs to VDD while tracking: pair off
 xmv vdd track tail vss sg13_lv_nmos w=4u l=0.13u ng=1      $ tail to VDD while tracking: a follower, tail 0.34-0.67 V
 * input pair
-xm1 outn inp cs vss sg13_lv_nmos w=50u l=0.5u ng=8         $ W*L 25 um2: sigma 1.1 mV; gm/id 19, a0 4.3
+xm1 outn inp cs vss sg13_lv_nmos w=50u l=0.5u ng=8         $ W*L 25 um2: sigma 1.1 mV; gm/id 19, a0 4.45 drawn
 xm2 outp inn cs vss sg13_lv_nmos w=50u l=0.5u ng=8
 * loads
 xr1 vdd outn vss rppd w=2u l=28u                           $ 3.7 kohm: 0.3 V drop; 56 um2: 0.18 mV at the input

@@ -179,13 +179,15 @@ high during reset (hold).
   and added 0.2 ns of decision time (1.19 against 0.97 ns at ss_hot drawn); 3 µm meets the stretch
   decision time.
 - Input pair, driven at 0.75–1.05 V common mode by the preamp: 20/0.4 µm (four 5 µm fingers), W·L
-  = 8 µm² each, σ of the Vth difference √2 · 3.9 mV·µm / 2.83 µm = 1.95 mV, 0.43 mV at the input
-  through the preamp's gain; 0.4 µm rather than 0.3 also halves its sensitivity to the kit's
+  = 8 µm² each, σ of the Vth difference √2 · 3.9 mV·µm / 2.83 µm = 1.95 mV, about 0.45 mV at the
+  input through the preamp's gain; 0.4 µm rather than 0.3 also halves its sensitivity to the kit's
   length mismatch (2 nm a device). About 35 fF of gate on each preamp output.
-- Cross-coupled NMOS: 8/0.35 µm (two fingers), W·L 2.8 µm², σ 3.3 mV, 0.48 mV at the input (it
+- Cross-coupled NMOS: 8/0.35 µm (two fingers), W·L 2.8 µm², σ 3.3 mV, about 0.5 mV at the input (it
   switches on while the pair integrates). Longer (4/0.6, 8/0.5) halves its σ but slows regeneration
   (1.17–1.19 ns at ss_hot on the schematic against 0.78) and doubles the PMOS pair's part.
-  Cross-coupled PMOS: 4/0.2 µm (two fingers), 0.8 µm², σ 3.5 mV, 0.15 mV at the input.
+  Cross-coupled PMOS: 4/0.2 µm (two fingers), 0.8 µm², σ 3.5 mV, about 0.16 mV at the input. (The
+  sensitivities behind these three were taken with the preamp's gain about 10 % higher, the tail
+  mirror of 8 µm fingers; the figures here are scaled to a0 4.45.)
 - Buffers between the StrongARM and the SR latch. Each output drives one inverter whose input
   capacitance is the same on both sides at the start of evaluation (both inputs high): a NAND SR
   driven directly loads the two outputs by its state (the conducting side's channel charge), an
