@@ -157,7 +157,8 @@ def place(dev, x0, y0, mirror, flip):
 def layout_row(row, y0):
     """Place a row at y0; return its terminals and its x extent. In an upright PMOS row an ntap1
     sits 1 um up, inside the buried layer that the DRC deck derives from the row's NWell (NBL.a),
-    which reaches 1 um past the row's ends for the same reason."""
+    which reaches 1 um past the row's ends for the same reason; upside down, its mirror image (its
+    top 1 um below the row's top)."""
     g = row.gap
     h = row_height(row)
     dy = lambda d: (1.0 if not row.flip else h - 2.0) if d[0] == "ntap1" else 0.0      # noqa: E731
