@@ -44,7 +44,8 @@ while n lt 13
   alterparam vd = $&mid
   reset
   save v(q) v(vsup)
-  tran 10p 18.5n
+* step limit 200 ps, not 10 ps: half the time; each switching input within 20 uV (doc/benches.md)
+  tran 10p 18.5n 0 200p
   let qd = -1
   meas tran qd find v(q) at=$&tcap
   let hv = v(vsup)[0]/2
