@@ -34,6 +34,10 @@ xadc vinp vinn clk rst_n vref ibias dout0 dout1 dout2 dout3 dout4 dout5 dout6 do
 
 .control
 save eoc dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda vps vns
+* trtol 7, SPICE's default and that of every bench without logic: ngspice lowers it to 1 for the
+* whole circuit once an XSPICE device (the d_cosim logic) is in it, which took 1.5 times the steps
+* and moved no held residue by over 5 uV (doc/design_notes.md, "CI's cost")
+set xtrtol=7
 tran 0.1n 727n uic
 let vin = v(vps) - v(vns)
 wrdata startup_wave.txt v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdda) vin

@@ -46,6 +46,10 @@ xadc vinp vinn clk rst_n vref ibias dout0 dout1 dout2 dout3 dout4 dout5 dout6 do
 set num_threads=1
 save eoc dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda vps vns
 + xadc.xswp.g xadc.xswp.cbp xadc.xswn.g xadc.xswn.cbp xadc.track
+* trtol 7, SPICE's default and that of every bench without logic: ngspice lowers it to 1 for the
+* whole circuit once an XSPICE device (the d_cosim logic) is in it, which took 1.5 times the steps
+* and moved no held residue by over 5 uV (doc/design_notes.md, "CI's cost")
+set xtrtol=7
 tran 0.1n 527n
 let vin = v(vps) - v(vns)
 * gates at the start, boot plates before the first track
