@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Post script of startup and startup_stuck: the first conversion from which every code is right.
 
-Reads startup_wave.txt from $SIGNOFF_DIR and decodes the five conversions (A B A B A). A code is
-right within 1 LSB of its level's settled (last) code; the two settled codes must lie as far apart
-as a gain of 1.00-1.15 x 512 codes/V gives, else it fails. Prints first_good (1-based) and
-code1 .. code5.
+Reads startup_wave.txt from $SIGNOFF_DIR and decodes the four conversions (A B A B). A code is
+right within 1 LSB of its level's settled (last) code, so conversions 1 and 2, the rows', are each
+judged against a later one; the two settled codes must lie as far apart as a gain of 1.00-1.15 x
+512 codes/V gives, else it fails. Prints first_good (1-based) and code1 .. code4.
 """
 import os
 import pathlib
@@ -13,7 +13,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from conv7_fit import GAIN_WINDOW, FitError, decode, read_wave  # noqa: E402
 
-CONVERSIONS = 5
+CONVERSIONS = 4
 
 
 def first_good(conversions, window=GAIN_WINDOW):

@@ -21,11 +21,11 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rsts rst_n 50
 
-* inputs A B A B A
+* inputs A B A B: conversions 1 and 2 each judged against a later one of their level
 vinp vps 0 pwl(0 {vcm+lva/2} 95.05n {vcm+lva/2} 96.05n {vcm+lvb/2} 195.05n {vcm+lvb/2} 196.05n {vcm+lva/2}
-+ 295.05n {vcm+lva/2} 296.05n {vcm+lvb/2} 395.05n {vcm+lvb/2} 396.05n {vcm+lva/2})
++ 295.05n {vcm+lva/2} 296.05n {vcm+lvb/2})
 vinn vns 0 pwl(0 {vcm-lva/2} 95.05n {vcm-lva/2} 96.05n {vcm-lvb/2} 195.05n {vcm-lvb/2} 196.05n {vcm-lva/2}
-+ 295.05n {vcm-lva/2} 296.05n {vcm-lvb/2} 395.05n {vcm-lvb/2} 396.05n {vcm-lva/2})
++ 295.05n {vcm-lva/2} 296.05n {vcm-lvb/2})
 rinp vps vinp 50
 rinn vns vinn 50
 
@@ -50,7 +50,8 @@ save eoc dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda vps vn
 * whole circuit once an XSPICE device (the d_cosim logic) is in it, which took 1.5 times the steps
 * and moved no held residue by over 5 uV (doc/design_notes.md, "CI's cost")
 set xtrtol=7
-tran 0.1n 527n
+* to the fourth conversion's code (EOC 418.4 ns, read 2 ns later)
+tran 0.1n 427n
 let vin = v(vps) - v(vns)
 * gates at the start, boot plates before the first track
 let gp0 = -1

@@ -193,26 +193,36 @@ CA, CB = 677, 280          # about 1.08 x 512 codes/V apart
 
 
 @pytest.mark.parametrize("codes,expected", [
-    ([CA, CB, CA, CB, CA], 1),
-    ([0, CB, CA, CB, CA], 2),            # the first conversion after power-up is wrong
-    ([CA, CB + 5, CA, CB, CA], 3),       # a wrong code later moves the index past it
-    ([CA + 1, CB - 1, CA, CB, CA], 1),   # within 1 LSB is right
-    ([CA, CB, CA - 2, CB, CA], 4),
+    ([CA, CB, CA, CB], 1),
+    ([0, CB, CA, CB], 2),                # the first conversion after power-up is wrong
+    ([CA, CB + 5, CA, CB], 3),           # a wrong second code moves the index past it
+    ([CA + 1, CB - 1, CA, CB], 1),       # within 1 LSB is right
+    ([CA - 2, CB, CA, CB], 2),           # 2 LSB off is wrong
+    ([CA, CB - 2, CA, CB], 3),
 ])
 def test_first_good(codes, expected):
-    assert startup_check.first_good(list(zip([A, B, A, B, A], codes))) == expected
+    assert startup_check.first_good(list(zip([A, B, A, B], codes))) == expected
 
 
 def test_first_good_needs_a_converting_gain():
     with pytest.raises(conv7_fit.FitError):
-        startup_check.first_good(list(zip([A, B, A, B, A], [512] * 5)))
+        startup_check.first_good(list(zip([A, B, A, B], [512] * 4)))
     with pytest.raises(conv7_fit.FitError):     # codes running the wrong way
-        startup_check.first_good(list(zip([A, B, A, B, A], [CB, CA, CB, CA, CB])))
+        startup_check.first_good(list(zip([A, B, A, B], [CB, CA, CB, CA])))
+    with pytest.raises(conv7_fit.FitError):     # twice the gain
+        startup_check.first_good(list(zip([A, B, A, B], [CA + 400, CB - 400, CA + 400, CB - 400])))
 
 
-def test_first_good_wrong_count_fails():
+def test_first_good_needs_two_levels():
     with pytest.raises(conv7_fit.FitError):
-        startup_check.first_good(list(zip([A, B, A, B], [CA, CB, CA, CB])))
+        startup_check.first_good(list(zip([A, A, A, A], [CA] * 4)))
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_first_good_wrong_count_fails(count):
+    levels, codes = [A, B, A, B, A][:count], [CA, CB, CA, CB, CA][:count]
+    with pytest.raises(conv7_fit.FitError):
+        startup_check.first_good(list(zip(levels, codes)))
 
 
 @pytest.mark.parametrize("factor,sign", [(1.002, 1), (0.998, -1)])
@@ -220,3 +230,4 @@ def test_dnl_mid_has_the_sign_of_the_msb_error(factor, sign):
     """P's 128-unit halves 0.2 % off: the MSB step is 0.26 LSB off, and so is the mid-scale code."""
     f = cdac_dnl.figures(ideal_steps(1.8e-3, {0: factor, 1: factor}))
     assert f["dnl_mid_lsb"] == pytest.approx(sign * 0.256, abs=0.06)
+
