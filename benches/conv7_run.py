@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Command of the bench conv7: the seven conversions on transistors, and the model's codes beside them.
 
-Starts benches/conv7.sp (on signoff's header and netlist, with the logic and the top level) as one
-ngspice process and, beside it, the model's block decks one after the other; then prints conv7's
-figures (benches/conv7_fit.py) and model_err_lsb, the largest |model code - transistor code| over
-the seven levels, the model taking its parameters from this run's block simulations alone.
+Runs benches/conv7.sp (on signoff's header and netlist, with the logic and the top level) as one
+ngspice process and the model's block decks one after the other (those that noiseless codes of DC
+levels need: the DC samples without the ramps, no noise deck), beside it (MODEL_JOBS 2, the
+default) or after it (MODEL_JOBS=1, as `make check` sets it: one simulation a bench, so that the
+configurations' jobs never outnumber the cores); then prints conv7's figures (benches/conv7_fit.py)
+and model_err_lsb, the largest |model code - transistor code| over the seven levels, the model
+taking its parameters from this run's block simulations alone.
 Exits non-zero when a simulation, the fit or a parse fails.
 """
 import os
@@ -40,17 +43,25 @@ def conv7_deck(folder, header, netlist):
     return path
 
 
+def simulations_at_once(env=os.environ):
+    """MODEL_JOBS (default 2): 1 runs the block decks after the deck, 2 beside it."""
+    text = env.get("MODEL_JOBS", "2")
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"MODEL_JOBS={text!r}: a whole number of simulations, at least 1")
+    return int(text)
+
+
 def main():
     try:
         folder, header, netlist = model_blocks.signoff_env()
         deck = conv7_deck(folder, header, netlist)
-        blocks = model_blocks.write_decks(folder, header, netlist)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = model_blocks.write_decks(folder, header, netlist, codes_only=True)
+        with ThreadPoolExecutor(max_workers=min(simulations_at_once(), 2)) as pool:
             main_run = pool.submit(model_blocks.run_deck, deck)
             block_runs = pool.submit(lambda: {name: model_blocks.run_deck(path) for name, path in blocks.items()})
             log = main_run.result()
             outputs = block_runs.result()
-        params = model_blocks.params(outputs, netlist, float(os.environ["SIGNOFF_TEMP"]))
+        params = model_blocks.params(outputs, netlist, float(os.environ["SIGNOFF_TEMP"]), codes_only=True)
         for line in log.splitlines():
             if re.match(r"^(power_mw|pvdda_mw|pvref_mw|pbias_mw)\s*=", line):
                 print(line)

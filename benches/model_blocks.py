@@ -28,6 +28,7 @@ SETTLED = ["k0", "rs", "k1", "k2", "k3"]  # steps whose settling is simulated
 SLOPE = 2 * np.pi * 4.9e6 * 0.891  # V/s: the -1 dBFS sine's steepest slope at 4.9 MHz
 SAMPLES = [(v, 0.0) for v in (-0.95, -0.6, -0.25, 0.0, 0.25, 0.6, 0.95)] + \
           [(0.0, SLOPE), (0.0, -SLOPE), (-0.6, 0.75 * SLOPE), (0.6, 0.75 * SLOPE)]
+STATIC = [(v, d) for v, d in SAMPLES if d == 0.0]  # the DC levels alone: all that the codes of DC levels need
 SLOT = 5             # clocks a sample: TRACK 2, preamp on 1, hold 1, EQ 1
 LINE = re.compile(r"^mblk\s+(\w+)\s+(\S+)\s*$")
 
@@ -134,13 +135,13 @@ def steps_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def sample_deck(header, netlist):
-    """CLK low. Both switches sample each of SAMPLES (level, slope) onto the CDAC in its start state;
+def sample_deck(header, netlist, samples=SAMPLES):
+    """CLK low. Both switches sample each of samples (level, slope) onto the CDAC in its start state;
     the preamp turns on as TRACK falls, as in the converter, and is cut off again one clock later, so
     that the held difference, read a clock after that, is the held charge over C_track. Then, preamp
     cut off and plates equalized, each step's down event and its up event one clock apart (the
     weights), all controls back to the start state, and charge injected (C_track)."""
-    n_slots = len(SAMPLES)
+    n_slots = len(samples)
     track_edges, eq_edges, ctrk_edges, t_s, t_read = [], [], [], [], []
     for j in range(n_slots):
         base = SLOT * j
@@ -160,7 +161,7 @@ def sample_deck(header, netlist):
     for i in range(36):
         toggles[i].append(back)
     pos, neg = ["0 {vcm}"], ["0 {vcm}"]
-    for (v, s), t in zip(SAMPLES, t_s):
+    for (v, s), t in zip(samples, t_s):
         for t_pt, v_pt in ((t - 15.0, v - s * 15e-9), (t + 1.0, v + s * 1e-9)):
             pos.append(f"{t_pt:.4f}n {{vcm+{v_pt / 2:.6f}}}")
             neg.append(f"{t_pt:.4f}n {{vcm-{v_pt / 2:.6f}}}")
@@ -177,8 +178,10 @@ def sample_deck(header, netlist):
              "xcmp topp topn clk ibias ctrk q qb vdd 0 comparator", *LOADS]
     for i in range(36):
         lines += level(f"ctl{i}", START[i % 18], toggles[i])
+    # Step limit 0.3 ns: CLK is held and the plates mostly hold; against a 0.05 ns limit every read
+    # is within 14 uV at 0.3 ns as at 0.1 ns (1 ns: 105 uV), in 0.7 of the time (doc/design_notes.md).
     lines += [".control", "save topp topn",
-              f"tran 0.1n {F(back + 3):.3f}n",
+              f"tran 0.1n {F(back + 3):.3f}n 0 0.3n",
               "let vt = v(topp) - v(topn)"]
     for j, t in enumerate(t_read):
         meas(lines, f"h{j}", "vt", t)
@@ -202,15 +205,20 @@ def bench_deck(path, header, netlist, extracted, latch):
     return text
 
 
-def write_decks(folder, header, netlist):
+def write_decks(folder, header, netlist, codes_only=False):
+    """The block decks in folder. codes_only (conv7's model_err_lsb: noiseless codes of DC levels): the
+    sample deck holds the DC levels alone (no ramps, so no lag) and the noise deck is left out."""
     folder = pathlib.Path(folder)
     cells = pathlib.Path(netlist).read_text()
     comparator = cells[cells.lower().index(".subckt comparator"):]
     extracted = "xlat_" in comparator[:comparator.lower().index(".ends")]
     latch = not re.search(r"^\.subckt\s+latch\b", cells, re.M | re.I)
-    decks = {"model_steps": steps_deck(header, netlist), "model_sample": sample_deck(header, netlist),
+    decks = {"model_steps": steps_deck(header, netlist),
+             "model_sample": sample_deck(header, netlist, STATIC if codes_only else SAMPLES),
              "model_noise": bench_deck(ROOT / "benches" / "comp_noise.sp", header, netlist, extracted, latch),
              "model_offset": bench_deck(ROOT / "benches" / "comp_offset.sp", header, netlist, extracted, False)}
+    if codes_only:
+        del decks["model_noise"]
     paths = {}
     for name, text in decks.items():
         paths[name] = folder / f"{name}.sp"
@@ -270,11 +278,13 @@ def unit_sigma(netlist):
     return 0.01 / np.sqrt(w * l)
 
 
-def params(outputs, netlist, temp_c):
-    """model.adc.Params from the four decks' outputs."""
+def params(outputs, netlist, temp_c, codes_only=False):
+    """model.adc.Params from the four decks' outputs; codes_only: from write_decks(codes_only=True)'s
+    three, with no lag and no noise (what noiseless codes of DC levels use is the same)."""
+    samples = STATIC if codes_only else SAMPLES
     st, sa = values(outputs["model_steps"]), values(outputs["model_sample"])
     need_st = ["cc0", "cc1", "o_lsb_before", "o_lsb_after"] + [f"o_{s}_{j}" for s in SETTLED for j in range(4)]
-    need_sa = [f"h{j}" for j in range(len(SAMPLES))] + [f"t{b}" for b in range(2 * len(sar.ORDER) + 1)] + ["ct0", "ct1"]
+    need_sa = [f"h{j}" for j in range(len(samples))] + [f"t{b}" for b in range(2 * len(sar.ORDER) + 1)] + ["ct0", "ct1"]
     missing = [k for k in need_st if k not in st] + [k for k in need_sa if k not in sa]
     if missing:
         raise BlockError(f"block results missing: {', '.join(missing)}")
@@ -296,20 +306,25 @@ def params(outputs, netlist, temp_c):
     settle = {s: tuple((st[f"o_{s}_{j}"] - st[f"o_{s}_3"]) / gain for j in range(3)) for s in SETTLED}
     for s in ("k4", "k5", "k6", "k7", "lsb"):  # small steps: the 32-unit step's residue in proportion
         settle[s] = tuple(e * sar.IDEAL[s] / sar.IDEAL["k3"] for e in settle["k3"])
-    v = np.array([x for x, _ in SAMPLES])
-    s = np.array([y for _, y in SAMPLES])
-    h = np.array([sa[f"h{j}"] for j in range(len(SAMPLES))])
+    v = np.array([x for x, _ in samples])
+    s = np.array([y for _, y in samples])
+    h = np.array([sa[f"h{j}"] for j in range(len(samples))])
     static = s == 0
     held = np.polynomial.polynomial.polyfit(v[static], h[static], 3)
-    lagged = ~static
-    delay = -(h[lagged] - np.polynomial.polynomial.polyval(v[lagged], held)) / s[lagged]
-    lag = np.polynomial.polynomial.polyfit(v[lagged], delay, 2)
+    if codes_only:
+        lag = np.zeros(1)
+    else:
+        lagged = ~static
+        delay = -(h[lagged] - np.polynomial.polynomial.polyval(v[lagged], held)) / s[lagged]
+        lag = np.polynomial.polynomial.polyfit(v[lagged], delay, 2)
     p = adc.Params(weights=weights, held=tuple(held), lag=tuple(lag), settle=settle,
                    vos=figure(outputs["model_offset"], "vos_mv") * 1e-3,
-                   vn=figure(outputs["model_noise"], "vn_mv") * 1e-3,
+                   vn=0.0 if codes_only else figure(outputs["model_noise"], "vn_mv") * 1e-3,
                    c_track=c_track, c_conv=c_conv, temp_k=temp_c + 273.15, sigma_unit=unit_sigma(netlist))
-    p.info = {"preamp_gain": gain / (c_conv / c_track), "cin_conv_ff": figure(outputs["model_noise"], "cin_ff"),
+    p.info = {"preamp_gain": gain / (c_conv / c_track),
               "held_fit_rms_lsb": float(np.sqrt(np.mean((np.polynomial.polynomial.polyval(v[static], held) - h[static]) ** 2)) / p.lsb)}
+    if not codes_only:
+        p.info["cin_conv_ff"] = figure(outputs["model_noise"], "cin_ff")
     return p
 
 

@@ -231,3 +231,18 @@ def test_dnl_mid_has_the_sign_of_the_msb_error(factor, sign):
     f = cdac_dnl.figures(ideal_steps(1.8e-3, {0: factor, 1: factor}))
     assert f["dnl_mid_lsb"] == pytest.approx(sign * 0.256, abs=0.06)
 
+
+# ---- conv7_run: simulations at once ----
+
+import conv7_run  # noqa: E402
+
+
+@pytest.mark.parametrize("text,jobs", [(None, 2), ("1", 1), ("2", 2), (" 3 ", 3)])
+def test_conv7_simulations_at_once(text, jobs):
+    assert conv7_run.simulations_at_once({} if text is None else {"MODEL_JOBS": text}) == jobs
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "", "two", "1.5"])
+def test_conv7_simulations_at_once_garbled_fails(text):
+    with pytest.raises(ValueError):
+        conv7_run.simulations_at_once({"MODEL_JOBS": text})

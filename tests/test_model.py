@@ -246,6 +246,48 @@ def test_params_from_block_results(netlist):
     assert p.vos == pytest.approx(1e-4) and p.vn == pytest.approx(2.5e-4)
 
 
+def codes_only(out):
+    """The three decks of write_decks(codes_only=True): DC samples h0..h6, no noise deck."""
+    n = len(model_blocks.STATIC)
+    keep = [l for l in out["model_sample"].splitlines() if not (l.startswith("mblk h") and int(l.split()[1][1:]) >= n)]
+    return {"model_steps": out["model_steps"], "model_sample": "\n".join(keep), "model_offset": out["model_offset"]}
+
+
+def test_codes_only_params_as_the_full_ones(netlist):
+    """conv7's decks: everything that noiseless codes of DC levels use equals the full set's."""
+    full = model_blocks.params(fake_outputs(), netlist, 27.0)
+    short = model_blocks.params(codes_only(fake_outputs()), netlist, 27.0, codes_only=True)
+    assert model_blocks.STATIC == model_blocks.SAMPLES[:len(model_blocks.STATIC)]
+    assert all(d == 0.0 for _, d in model_blocks.STATIC) and len(model_blocks.STATIC) == 7
+    assert short.weights == full.weights and short.settle == full.settle
+    assert short.held == pytest.approx(full.held) and short.vos == full.vos
+    assert short.c_track == full.c_track and short.c_conv == full.c_conv
+    assert short.lag == (0.0,) and short.vn == 0.0
+    levels = [-0.85, -0.517, -0.211, 0.0013, 0.263, 0.589, 0.843]
+    assert list(adc.convert(short, adc.sample(short, levels))) == list(adc.convert(full, adc.sample(full, levels)))
+
+
+def test_codes_only_missing_dc_sample_fails(netlist):
+    out = codes_only(fake_outputs())
+    out["model_sample"] = "\n".join(l for l in out["model_sample"].splitlines() if not l.startswith("mblk h6 "))
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.params(out, netlist, 27.0, codes_only=True)
+
+
+def test_codes_only_decks(tmp_path):
+    """write_decks(codes_only=True): no noise deck, and a sample deck of the seven DC slots alone."""
+    (tmp_path / "cells.spice").write_text(".subckt comparator a b\nxlat_x a b nm\n.ends\n")
+    (tmp_path / "f").mkdir()
+    (tmp_path / "s").mkdir()
+    full = model_blocks.write_decks(tmp_path / "f", "h.spice", tmp_path / "cells.spice")
+    short = model_blocks.write_decks(tmp_path / "s", "h.spice", tmp_path / "cells.spice", codes_only=True)
+    assert sorted(full) == ["model_noise", "model_offset", "model_sample", "model_steps"]
+    assert sorted(short) == ["model_offset", "model_sample", "model_steps"]
+    count = lambda path: sum(1 for l in path.read_text().splitlines() if l.startswith("meas tran h"))
+    assert count(full["model_sample"]) == 11 and count(short["model_sample"]) == 7
+    assert full["model_steps"].read_text() == short["model_steps"].read_text()
+
+
 def test_missing_block_result_fails(netlist):
     out = fake_outputs()
     out["model_sample"] = "\n".join(l for l in out["model_sample"].splitlines() if not l.startswith("mblk t5 "))
