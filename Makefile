@@ -40,7 +40,7 @@ doc/timing.png: doc/plot_timing.py rtl/sar_logic.sv rtl/sar_cosim.sv tests/logic
 	$(PYTHON) doc/plot_timing.py $@
 
 # datasheet table from CI's run folders (`make check` leaves them)
-# The comparator's own configuration repeats comp_delay of the converter's; bootsw's runs cdac_settle
+# The comparator's own configuration repeats comp_delay's decision time; bootsw's runs cdac_settle
 # with the switch alone extracted.
 datasheet:
 	$(PYTHON) doc/datasheet_table.py build/signoff/opampfreesar --command "make check" \
@@ -116,25 +116,23 @@ flow-loads:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/flow-loads/
 	cd build/flow-loads && PDK=ihp-sg13g2 ngspice -b ../../flow/inv_cin.sp | grep '^cin_'
 
-# README's test command
-# The configurations run at once (the converter's on eight cores, the drawn cells' on two each);
-# their logs follow in turn.
+# README's test command: the project's tests, then `signoff run` on each configuration in signoff/,
+# one configuration after the other, each with CHECK_JOBS simulations at once: the cores that this
+# process may use (nproc follows taskset). Every bench is one simulation at a time (MODEL_JOBS=1:
+# conv7 and model run their block decks one after the other), so no more simulations run at once
+# than there are cores, and each bench's `minutes` holds its CPU time (doc/design_notes.md).
+CHECK_JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 check: all
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/check && mkdir -p build/check
+	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in opampfreesar) cores=8 ;; *) cores=2 ;; esac; \
-	  echo "signoff run -j $$cores $$config: log in build/check/$$name.log"; \
-	  (signoff run -j $$cores $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc) & \
-	done; \
-	wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
+	  echo "signoff run -j $(CHECK_JOBS) $$config (log in build/check/$$name.log)"; \
+	  MODEL_JOBS=1 signoff run -j $(CHECK_JOBS) $$config > build/check/$$name.log 2>&1; rc=$$?; \
 	  cat build/check/$$name.log; \
-	  [ "$$(cat build/check/$$name.rc)" = 0 ] || { echo "signoff run $$config exited non-zero" >&2; status=1; }; \
+	  [ $$rc = 0 ] || { echo "signoff run $$config exited $$rc" >&2; status=1; }; \
 	done; \
 	exit $$status
 
