@@ -13,8 +13,11 @@ the top plates is 1.81 mV (`cdac_weights` lsb_mv) unless a section says otherwis
 The whole converter (`spice/sar_adc.spice`, logic in d_cosim) converts one over-range warm-up level
 and then seven DC levels spread over ±0.85 V (one within 2 mV of mid-scale, not symmetric, each at
 least 10 codes inside the range at a gain of 1.15 × 512 codes/V). The command runs the deck on
-signoff's header and netlist and, beside it as a second process, the model's block decks
-(`benches/model_blocks.py`, the same as the bench `model` runs; no result is shared). A code is
+signoff's header and netlist and the model's block decks (`benches/model_blocks.py`, those of the
+bench `model` that noiseless codes of DC levels need: its steps, its offset and its DC samples
+without the ramps; no result is shared), beside it as a second process, or after it where
+`MODEL_JOBS=1` (`make check`: one simulation a bench). trtol is 7 (`set xtrtol=7`), as in the
+benches without logic; ngspice would lower it to 1 for the d_cosim device. A code is
 read 2 ns after each rising edge of EOC; its input level 80 ns before that edge, during the hold.
 The fit is the least-squares line code = a·v + b over the seven levels (the independently based
 gain and offset of IEEE Std 1241, section 7.4.1, as "A Method to Reduce Influence of Gain Errors
@@ -27,15 +30,18 @@ transistor code|, the model taking its parameters from this run's block decks al
 `doc/plot_conv7.py RUN_FOLDER` draws the codes' errors and the residue.
 
 ## model (command `benches/model_bench.py`, decks `benches/model_blocks.py`)
-Four block decks on signoff's header and netlist at the corner, two at once: `model_sample` (both
+Four block decks on signoff's header and netlist at the corner, two at once (`MODEL_JOBS`; 1 in
+`make check`): `model_sample` (both
 switches, the CDAC and the comparator with CLK low: eleven held samples, seven DC levels and four
 ramps, in slots of five clocks with the preamp turned on as TRACK falls as in a conversion; then,
 preamp cut off, each step's down and up event a clock apart for the weights; then a 10 fC
-injection for the top plates' capacitance while tracking), `model_steps` (the same cells with the
+injection for the top plates' capacitance while tracking; step limit 0.3 ns), `model_steps` (the
+same cells with the
 preamp converting and CLK at 140 MHz: a 10 fC injection for the capacitance while converting; for
 the steps k0, RS, k1, k2, k3 a down event, two clocks of overload and an up event, the preamp's
 output read at the next three compares, 3.05 ns after each step, over its gain from the LSB's
-step), and the comparator's `comp_noise` (.noise estimate) and `comp_offset` (untrimmed, the
+step; step limit 0.1 ns), and the comparator's `comp_noise` (.noise estimate) and `comp_offset`
+(untrimmed, the
 systematic offset at a corner without a mismatch sample). `model/adc.py` then converts a coherent
 4096-point sine at 2007/4096 × 10 MHz, −1 dBFS of 2.0 Vpp, with kT/C and comparator noise drawn
 from seeded generators, for ten fixed seeds of capacitor mismatch (1 %/√area of the netlist's
@@ -57,11 +63,13 @@ Writes `params.json` in its run folder for `make spectrum` and `make plots`.
 ## startup (`benches/startup.sp`, post `benches/startup_check.py`)
 - Drives: VDDA and VREF ramp from 0 in 200 ns, every node starts at 0 V (uic, no operating point),
   reset released at 220 ns; conversion 0 starts at the next falling edge (225.05 ns) and conversion
-  *n* at 225.05 + 100 *n* ns. Five conversions alternate between two levels (A B A B A), each input
-  changing 30 ns before its conversion.
+  *n* at 225.05 + 100 *n* ns. Four conversions alternate between two levels (A B A B), each input
+  changing 30 ns before its conversion, so that conversions 1 and 2 (the row's) are each judged
+  against a later conversion of their level; the run ends 8.6 ns after the fourth EOC. trtol 7 as in
+  `conv7`.
 - Reads: DOUT at each EOC (`startup_wave.txt`).
 - Prints: `first_good`, the index (1 = the first conversion after reset) from which every code
-  equals the settled code of its level (its last conversion) within 1 LSB; `code1`..`code5`. The
+  equals the settled code of its level (its last conversion) within 1 LSB; `code1`..`code4`. The
   script fails when the two settled codes are not as far apart as a gain of 1.00–1.15 × 512 codes/V
   gives.
 
@@ -72,17 +80,23 @@ Writes `params.json` in its run folder for `make spectrum` and `make plots`.
   and the operating point is solved around those values (no uic). rshunt, 1 TΩ from every node to
   ground, lets gmin stepping converge: ngspice's transient fallback would not hold the `.ic` values,
   and 1 pA/V is nothing to any node here. Such a state follows a brown-out or a long reset (reset
-  holds TRACK low). Reset is released at 20 ns; conversion *n* starts at 25.05 + 100 *n* ns; five
-  conversions A B A B A as in `startup`, with A at +0.80 V (vinp 1.0 V), where a switch whose boost
-  is short (0.64 V instead of 1.06 V) is nearly off and its first sample late.
+  holds TRACK low). Reset is released at 20 ns; conversion *n* starts at 25.05 + 100 *n* ns; four
+  conversions A B A B as in `startup`, with A at +0.80 V (vinp 1.0 V), where a switch whose boost
+  is short (0.64 V instead of 1.06 V) is nearly off and its first sample late. trtol 7 as in
+  `conv7`.
 - Reads and prints: as `startup` (`first_good`); also the switches' gates at the start and the boot
   capacitors' top plates just before the first track.
 
-## comp_delay (`benches/comp_delay.sp`)
-The comparator runs one conversion-like frame of 14 clocks: TRACK high until F2 (preamp cut off),
-then compares on R3..R13, the input changed on the falling edge before each, as the logic does.
-Rising edge *k* is at *k*·T + 0.05 ns (50 %), falling edge *k* at *k*·T + T/2 + 0.05 ns. Each input
-side comes through 50 Ω onto a 5.4 pF cap_cmim (the CDAC's top plate).
+## comp_delay (`benches/comp_delay.sp`; `benches/comp_delay_tdec.sp` in `signoff/comparator.toml`)
+Both decks include `benches/comp_delay_frame.inc`: the frame's circuit, its transient (10 ps step
+limit: t_dec within 0.2 ps of a 2 ps limit's) and the decision-time measure, which prints
+`t_dec_ns`, `t_pos_ns` and `t_neg_ns`. The comparator's own configuration has one row, the decision
+time at the slow corners, and runs `comp_delay_tdec.sp`, the frame alone; `comp_delay.sp` adds the
+frame's other measures and the two searches. The comparator runs one conversion-like frame of 14
+clocks: TRACK high until F2 (preamp cut off), then compares on R3..R13, the input changed on the
+falling edge before each, as the logic does. Rising edge *k* is at *k*·T + 0.05 ns (50 %), falling
+edge *k* at *k*·T + T/2 + 0.05 ns. Each input side comes through 50 Ω onto a 5.4 pF cap_cmim (the
+CDAC's top plate).
 
 | edge | differential input | read |
 |---|---|---|
@@ -99,16 +113,17 @@ and `power_uw` (VDD and IBIAS pin power averaged over F0..F14, one conversion at
 
 Margin of the overload recovery (review R12): the R7 residue is bisected frame by frame
 (`alterparam` and `reset`; a mismatch sample keeps its draw across them; frames cut after the
-capture edge, 10 ps steps) over −2..0 LSB in ten halvings (0.002 LSB). `recovery_min_lsb` is the
-smallest residue still decided right (q < VDD/2 at F7) 3.0 ns after the +128 LSB residue, the upper
-end of the last window. If either end of the window never moved the search did not close and no
-figure is printed.
+capture edge, 20 ps step limit: 5, 10 and 20 ps close on the same window) over −2..0 LSB in ten
+halvings (0.002 LSB). `recovery_min_lsb` is the smallest residue still decided right (q < VDD/2 at
+F7) 3.0 ns after the +128 LSB residue, the upper end of the last window. If either end of the window
+never moved the search did not close and no figure is printed.
 
 Metastable case (review R13): the R8 input (after R7 left q = 0) is bisected over −2..+2 mV in 22
 halvings, to 1 nV, below which the simulator's own tolerances (vntol 1 µV, reltol 1e-4) decide; the
 frame is then run at the middle of the last window. `zero_defined` = 1 if q at F8 lies more than
 0.1·VDD from VDD/2, the threshold of the logic's single-threshold bridge; `q_meta_v` is that level,
-`meta_in_uv` the input.
+`meta_in_uv` the input. Step limit 100 ps in these frames (10 ps gave the same zero_defined, and an
+input 0.6 µV away, under vntol; which side q lands on in the last 1 nV window is arbitrary).
 
 ## comp_noise (`benches/comp_noise.sp`)
 ngspice has no periodic noise analysis and its devices are silent in a transient, so `vn_mv` is an
@@ -161,7 +176,9 @@ did not run, prints ERROR and no figure. No KLU here (it breaks `.noise`).
   mismatch sample (seeds 1..30 at tt), and a sample keeps its mismatch across `alterparam` and
   `reset`.
 - Reads: q at F2, the capture edge; q = 1 means vd is above the offset. Thirteen halvings of the
-  window −20..+20 mV leave 5 µV.
+  window −20..+20 mV leave 5 µV. Step limit 200 ps: the input is DC from the start; against 10 ps
+  each sample's switching input moves by 0 to 20 µV (5 ps against 10 ps already by one 5 µV step:
+  the last steps of the search are the integration's), and the sigma of the 30 by 0.003 mV.
 - Prints: `vos_mv`, signed, the middle of the last window; a window edge never moved (offset outside
   the window) fails the run. Every trial starts with q = 0, so the search ends on the side that
   flips the SR latch (the worse one for a converter that keeps the latch's last state); the
