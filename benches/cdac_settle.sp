@@ -70,7 +70,16 @@ xlbp qbl qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .control
 set num_threads=1
 save topp topn track ctrk clk
-tran 0.05n 497n 0 0.05n uic
+* Phase D, the comparator's memory, runs unless a deck that includes this one set cdac_settle_no_d
+* (benches/cdac_settle_err.sp, for signoff/bootsw.toml's one row): C's read is at 319.1 ns.
+if $?cdac_settle_no_d
+  let cs_d = 0
+  let cs_end = 322e-9
+else
+  let cs_d = 1
+  let cs_end = 497e-9
+end
+tran 0.05n $&cs_end 0 0.05n uic
 let vtd = v(topp) - v(topn)
 let vh = vecmax(v(clk))/2
 let tclk = 7.142857e-9
@@ -85,9 +94,11 @@ let tcc = -1
 meas tran trb when v(track)=$&vh rise=2
 meas tran tb when v(track)=$&vh fall=2
 meas tran tc when v(track)=$&vh fall=3
-meas tran td when v(track)=$&vh fall=4
+if cs_d
+  meas tran td when v(track)=$&vh fall=4
+end
 meas tran tcc when v(ctrk)=$&vh rise=3
-let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9) & (abs(td - (tf0 + 64*tclk + tco)) lt 0.2e-9) & (abs(tcc - (tf0 + 38*tclk + tco)) lt 0.2e-9)
+let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9) & ((cs_d eq 0) | (abs(td - (tf0 + 64*tclk + tco)) lt 0.2e-9)) & (abs(tcc - (tf0 + 38*tclk + tco)) lt 0.2e-9)
 if ok
   let tbh = tb + 2.9e-9
   let tch = tc + 2.9e-9
@@ -112,7 +123,9 @@ if ok
   let la = 1e9
   meas tran hb find vtd at=$&tbh
   meas tran hc find vtd at=$&tch
-  meas tran hd find vtd at=$&tdh
+  if cs_d
+    meas tran hd find vtd at=$&tdh
+  end
   meas tran kc find vtd at=$&tc
   meas tran vm find vtd at=$&tbm
   meas tran v3 find vtd at=$&tb3
@@ -120,7 +133,7 @@ if ok
   meas tran lp avg vtd from=$&tlp to=$&tl0
   meas tran lb avg vtd from=$&tl0 to=$&tl1
   meas tran la avg vtd from=$&tl2 to=$&tl3
-  let found = (hb lt 1e8) & (hc lt 1e8) & (hd lt 1e8) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8) & (lp lt 1e8)
+  let found = (hb lt 1e8) & (hc lt 1e8) & ((cs_d eq 0) | (hd lt 1e8)) & (kc lt 1e8) & (vm lt 1e8) & (v3 lt 1e8) & (v5 lt 1e8) & (lb lt 1e8) & (la lt 1e8) & (lp lt 1e8)
   let drift = lb - lp
   let lsb = lb - la + 2*drift
   if found & (lsb gt 1e-3) & (lsb lt 3e-3)
@@ -134,7 +147,9 @@ if ok
     echo "lsb_mv = $&lsb_mv"
     echo "err_lsb = $&err_lsb"
     echo "pedestal_lsb = $&pedestal_lsb"
-    echo "cmp_memory_lsb = $&cmp_memory_lsb"
+    if cs_d
+      echo "cmp_memory_lsb = $&cmp_memory_lsb"
+    end
     echo "err_half_lsb = $&err_half_lsb"
     echo "held_b_v = $&held_b_v"
     echo "held_c_v = $&held_c_v"
