@@ -195,7 +195,10 @@ did not run, prints ERROR and no figure. No KLU here (it breaks `.noise`).
 - Prints: `qin_lin_ff`, the slope of the least-squares line through Q_in(v); `qin_nl_lsb`, the largest
   deviation from that line in LSB of top-plate charge (VREF·Cu = 1.0 V · 9.8 fF = 9.8 fC).
 
-## cdac_settle (`benches/cdac_settle.sp`)
+## cdac_settle (`benches/cdac_settle.sp`; `benches/cdac_settle_err.sp` in `signoff/bootsw.toml`)
+`cdac_settle_err.sp` sets `cdac_settle_no_d` and includes `cdac_settle.sp`, which then stops after
+phase C's read (322 ns) and prints everything but `cmp_memory_lsb`: the switch's own
+configuration has one row, err_lsb.
 A full-scale step from 50 Ω sources, sampled in one 14.3 ns track, read as the comparator sees it
 (review R11). Both switches sample onto the CDAC with the comparator (its own TRACK `ctrk`, CLK,
 IBIAS) on the top plates. TRACK, EQ and the bottom-plate controls change 0.526 ns after a falling
