@@ -33,8 +33,11 @@ xadc vinp vinn clk rst_n vref ibias dout0 dout1 dout2 dout3 dout4 dout5 dout6 do
 + sar_adc
 
 * both switches in the second hold state
-* rshunt lets gmin stepping hold the .ic values; the transient fallback would not.
-.option rshunt=1e12
+* rshunt lets gmin stepping hold the .ic values; the transient fallback would not. 1e12 failed at
+* tt with the switch of 7d25b45 (gmin and source stepping; the fallback then started g at 0 V with
+* trtol 1, at 0.6 V with trtol 7); 1e11 (10 pA/V) converges at every corner. The run is void unless
+* both gates start at 0.6 V (below).
+.option rshunt=1e11
 .ic v(xadc.xswp.g)=0.6 v(xadc.xswp.cbp)=0.66 v(xadc.xswp.p)=0.01 v(xadc.xswp.cbn)=0
 + v(xadc.xswp.tb)={vdd} v(xadc.xswp.t)=0 v(xadc.xswp.k)={vdd} v(xadc.xswp.d1)={vdd}
 + v(xadc.xswp.td)=0 v(xadc.xswp.hl)={vdd} v(xadc.xswp.n1)=0 v(xadc.xswp.n2)=0
@@ -56,16 +59,26 @@ let vin = v(vps) - v(vns)
 * gates at the start, boot plates before the first track
 let gp0 = -1
 let gn0 = -1
+let cbp0 = -1
+let cbn0 = -1
 let cbpp = -1
 let cbpn = -1
 meas tran gp0 find v(xadc.xswp.g) at=0
 meas tran gn0 find v(xadc.xswn.g) at=0
+meas tran cbp0 find v(xadc.xswp.cbp) at=0
+meas tran cbn0 find v(xadc.xswn.cbp) at=0
 meas tran cbpp find v(xadc.xswp.cbp) at=24n
 meas tran cbpn find v(xadc.xswn.cbp) at=24n
 echo "g_start_p_v = $&gp0"
 echo "g_start_n_v = $&gn0"
 echo "cbp_first_track_p_v = $&cbpp"
 echo "cbp_first_track_n_v = $&cbpn"
-wrdata startup_wave.txt v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdda) vin
+* The state under test: both switches at t = 0 as the .ic gives them, or no wave (and no figure)
+let held = (abs(gp0 - 0.6) lt 0.02) & (abs(gn0 - 0.6) lt 0.02) & (abs(cbp0 - 0.66) lt 0.02) & (abs(cbn0 - 0.66) lt 0.02)
+if held
+  wrdata startup_wave.txt v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdda) vin
+else
+  echo "ERROR: the switches did not start in their second hold state (g, cbp at t = 0 above)"
+end
 .endc
 .end
