@@ -77,9 +77,11 @@ Writes `params.json` in its run folder for `make spectrum` and `make plots`.
 - Drives: the whole converter with both input switches started by `.ic` in the switch's second hold
   state (review R14): g 0.60 V, cbp 0.66 V, p at cbn (0.01 V), cbn 0 V, the switch's clock nodes at
   their hold values (TRACK, t, td, n1, n2 low; tb, k, d1, hl at VDD). Supplies are up from the start
-  and the operating point is solved around those values (no uic). rshunt, 1 TΩ from every node to
+  and the operating point is solved around those values (no uic). rshunt, 100 GΩ from every node to
   ground, lets gmin stepping converge: ngspice's transient fallback would not hold the `.ic` values,
-  and 1 pA/V is nothing to any node here. Such a state follows a brown-out or a long reset (reset
+  and 10 pA/V is nothing to any node here (1 TΩ no longer converged at tt with the switch of
+  7d25b45). The run writes no wave, so gives no figure, unless both gates start at 0.6 V and both
+  boot plates at 0.66 V. Such a state follows a brown-out or a long reset (reset
   holds TRACK low). Reset is released at 20 ns; conversion *n* starts at 25.05 + 100 *n* ns; four
   conversions A B A B as in `startup`, with A at +0.80 V (vinp 1.0 V), where a switch whose boost
   is short (0.64 V instead of 1.06 V) is nearly off and its first sample late. trtol 7 as in

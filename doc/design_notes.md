@@ -1014,3 +1014,187 @@ tt / ss_cold / ss_hot / ff_hot. At ss_cold the lag term alone gives 65.6 dB and 
   and `make -B spice/cdac.spice` (`signoff sim ... bootsw_stress --corner C -j 1`): eq_residue_mv
   318.4 at tt and 590.3 at ss_cold, row eq_residue missed; the stress rows stay met (1.289 / 1.319 V
   at tt). ss_hot and ff_hot were not run by hand; signoff's [[fault]] reruns the row at all four.
+
+## CI's cost (reviews R25, R30)
+
+What was run: each bench alone at tt on one thread, `/usr/bin/time -v signoff sim
+signoff/opampfreesar.toml BENCH --corner tt -j 1 --out build/t/BENCH-before` on the tree before this
+work (commit 59e8ac8) and the same with `-after` on this branch (MODEL_JOBS=1 for conv7 and model,
+as `make check` sets it); CPU is user + system. The machine was shared with two other sessions'
+simulations (5 to 8 processes on its 8 cores) throughout, so a CPU time carries about ±10 % of load
+noise. `make check` and `.ci/run` were not run here.
+
+- Where the time goes. The whole-converter decks spend 17 ms on each time point, 85 % of it in the
+  devices' load (`rusage`; perf on a conv7 run: PSP103's eval 42 %, libm's pow, log and exp 13 %):
+  306 PSP transistors (CDAC 150, the extracted comparator 84 against its schematic's 39, the two
+  extracted switches 68, the logic's input inverters 4) and 1064 unit capacitors, each the kit's
+  cap_cmim (a 55 mΩ resistor and a capacitor), 2240 equations. The step is set by the truncation
+  error, not by the limit: conv7 took 38,440 points over 812 ns, 4,559 of them (12 %) at the 0.1 ns
+  limit, in the quiet 4.5 ns of each clock; the rest in the 1 ns after each clock edge (latch,
+  clock, the logic's 36 outputs and the CDAC's steps settling to reltol 1e-4).
+- trtol. ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is in it
+  ("Reducing trtol to 1 for xspice 'A' devices"): the d_cosim logic made conv7, startup and
+  startup_stuck take 1.5 times the time points of the same analog circuit in any other bench.
+  `set xtrtol=7` (ngspice's override) puts them back on SPICE's default. A 212 ns conv7 (reset,
+  warm-up, level 1) took 131.6 s against 197.8 s (6,108 points accepted against 10,084), the same
+  codes, and the top plates' difference at every rising CLK edge of the holds within 5 µV of the
+  trtol-1 run (only the tracking input differs, by up to 0.5 mV 14 ns into a track).
+- Step limit of the whole-converter decks: kept at 0.1 ns. With 1 ns the same 212 ns took 116.7 s
+  (trtol 7) but the held difference at the RS and D8 compares moved by 0.13–0.15 mV (0.07–0.08
+  LSB): the floating top plates keep every step's charge error. With 0.2 ns: 5,405 points against
+  6,108, and no less CPU (134.6 s; more steps rejected).
+- startup_stuck three times slower per simulated ns than startup (R25): not so on one thread. CPU
+  per simulated ns before this work: startup 0.86 (tt) and 0.76 (ss_hot), startup_stuck 0.89 /
+  0.86 / 0.86 / 0.92 (tt / ss_cold / ss_hot / ff_hot); time points per ns 42 / 40 against 44–50.
+  The operating point from the .ic state with rshunt and gmin stepping takes about 2 s (a 2 ns run:
+  7.6 s of CPU in all, 266 points). The deck costs what startup's does per ns; the 38–40 minutes
+  of CI's run folders were the cores' share, not the deck. (signoff also writes a queued run's
+  deck before it starts: with -j 1 two corners' run.log.cmd carried the same second.)
+- Start-up runs longer than their rows: each ran five conversions (A B A B A) where its row judges
+  conversion 2 (startup, ≤ 2) or 1 (startup_stuck, ≤ 1). Now four (A B A B): conversions 1 and 2
+  are each judged against a later conversion of their level, and the run ends 8.6 ns after the
+  fourth EOC (727 → 627 ns, 527 → 427 ns). Three (A B A) would have left conversion 2 unjudged.
+- comp_delay. Its first frame now lives in `benches/comp_delay_frame.inc` with the decision-time
+  measure; `comp_delay.sp` includes it and adds the frame's other measures and both searches, and
+  `comp_delay_tdec.sp` (the comparator's own configuration, whose one row is the decision time at
+  the slow corners) includes it alone: 33 s of CPU at tt instead of the 622 s that repeated both
+  searches. Step limits, against the figures of smaller ones (tt, extracted):
+
+  | part | limit before → after | figure at 2 / 5 / 10 / 20 / 50 / 100 / 200 ps |
+  |---|---|---|
+  | frame: t_dec_ns | 5 → 10 ps | 0.81871 / 0.81879 / 0.81854 / 0.81509 / – / – / – |
+  | recovery search: recovery_min_lsb | 10 → 20 ps | – / 0.0566 / 0.0566 / 0.0566 / 0.0547 / 0.0469 / 0.0137 |
+  | metastable search: meta_in_uv | 10 → 100 ps | – / – / −31.88 / −32.08 / −32.51 / −32.51 / −32.48 |
+
+  The recovery margin needs its limit: the +128 LSB overload's tail is held to reltol of the
+  0.6 V nodes, about 60 µV a step, against a 0.45 mV residue; 50 ps already moves the window.
+  zero_defined is 1 at every limit tried; which side q lands on in the last 1 nV window is
+  arbitrary (q_meta_v −0.0005 V at 10 ps, 1.199 V at 20–200 ps), and the switching input moves by
+  0.6 µV, under vntol (1 µV).
+- comp_offset: step limit 200 ps (was 10 ps), 40 s a sample instead of 77. The input is DC from the
+  start. At tt without mismatch 10, 50, 200 ps and 1 ns gave the same window (−0.0415 mV); over the
+  30 samples each switching input moved by 0 to 20 µV (sample 12: 1.98975 / 1.99463 / 1.97998 /
+  1.97510 mV at 5 / 10 / 50 / 200 ps, so 10 ps was not converged to the search's 5 µV either) and
+  the sigma from 1.8918 to 1.8891 mV.
+- The model's decks (`benches/model_blocks.py`, run by model and by conv7): model_sample at a
+  0.3 ns limit (was 0.1 ns). CLK is held and the plates mostly hold; against a run at 0.05 ns every
+  read lies within 13.6 µV at 0.3 ns as within 13.8 µV at 0.1 ns (1 ns: 105 µV, a plate offset of
+  81 µV frozen into every later read), and the model's figures from the three runs (tt, before the
+  switch's resizing) are SNDR 60.013 / 59.989 / 60.018 dB, SFDR 70.66 / 70.60 / 70.81 dB, lag
+  745.77 / 745.41 / 746.10 ps, lag spread 14.94 / 15.15 / 14.69 ps at 0.05 / 0.1 / 0.3 ns: the
+  last digits printed are the integration's. model_steps stays at 0.1 ns: 1 ns saved 11 % and moved
+  the preamp's output 3.05 ns after the MSB step by 0.65 mV (0.09 LSB at its input). model_offset
+  takes comp_offset's 200 ps. After the switch's resizing (this branch on 7d25b45), model at
+  ss_cold: 438 s → 349 s of CPU, hd3_sample_db 74.091 → 74.087, SFDR 71.25 → 71.37 dB, SNDR
+  60.447 → 60.457 dB, held cubic −0.2541 → −0.2515 LSB, lag spread 9.696 → 9.745 ps; at tt the
+  same model_sample deck at 0.05 / 0.1 / 0.3 ns gives hd3_sample_db 79.49 / 79.60 / 79.32 dB and lag
+  spread 5.54 / 5.46 / 5.67 ps (the 0.1 ns figure is CI's of 7d25b45): the spread, a few ps, is
+  resolved to about 0.1 ps either way.
+- conv7's model_err_lsb uses noiseless codes of DC levels, which read no lag and no noise: conv7 now
+  runs model_steps, model_offset and model_sample with the seven DC slots alone (no ramps, no noise
+  deck; `write_decks(..., codes_only=True)`), about 30 s less a corner, the same codes.
+- cdac_settle: its 0.05 ns limit is not what costs. With 0.2 ns the run took 254.8 s against
+  254.6 s (the points are set by the truncation error while the comparator clocks through all
+  497 ns) and err_half_lsb moved 1.619 → 1.573, lsb_mv 1.8195 → 1.8210; kept at 0.05 ns. The
+  switch's configuration judges err_lsb alone, read after phase C: `cdac_settle_err.sp` includes
+  `cdac_settle.sp` with `cdac_settle_no_d` set, which stops at 322 ns instead of 497 ns and leaves
+  out cmp_memory_lsb; 297 s → 195 s of CPU at tt (on 7d25b45), every figure it prints equal.
+- cdac_weights: 1 ns instead of 200 ps saved 22 % but moved a step by 96 µV; kept.
+- Planted faults rerun their row at every corner. cdac_rs_half (RS at 8 units) was aimed at sndr,
+  the model at four corners (4 × 385 s); its slip also breaks the CDAC's static transfer through
+  the model's SAR algorithm, row cdac_dnl: 1.03 (tt) to 1.05 LSB (ff_hot) against 0.25, caught at
+  every corner (`signoff sim ... cdac_weights` on a patched copy), 20 s a corner; the model's SNDR
+  with it is 34.7 dB at tt (the same copy, bench model). Now aimed at cdac_dnl. eq_undersized stays
+  on eq_residue (bootsw_stress, 4 × 273 s): no shorter bench's row sees a weak equaliser
+  (cdac_settle's 14.3 ns track settles a larger start as well).
+- Job counts (R30). `make check` runs the configurations one after the other, each with
+  `signoff run -j $(nproc)` (nproc follows taskset), and MODEL_JOBS=1 makes conv7 and model run one
+  simulation at a time, so no more simulations run at once than there are cores. One shared pool
+  would need one scheduler over the three `signoff run`s, which signoff does not offer; in turn,
+  the two drawn cells' configurations cost 1.2 and 4.2 minutes of wall clock on 8 cores
+  (`signoff run signoff/comparator.toml -j 2`: 73 s, SIGNOFF PASS, decision time 1.308 / 1.369 ns
+  at ss_cold / ss_hot), a few cores idle for those minutes, while the converter's configuration keeps
+  all of them busy for half an hour or more.
+  logic_flow asks the stock flow for two cores (flow/logic_flow.sh) but used 1.07 on average.
+- `minutes` (wall clock): with a core a bench, each long bench's is at least twice its CPU at tt
+  on this branch and 7d25b45, so that a slower corner or machine fits: conv7 30 (13.8 min of CPU),
+  comp_delay 20 (6.3), startup 15 (6.0), startup_stuck 15 (4.9), model 15 (5.6), cdac_settle 15
+  (5.6), bootsw_stress 15 (5.8), logic_flow 20 (5.0 of CPU, 4.7 of wall clock); comp_delay in
+  comparator.toml 10 (0.6 at tt, 1.2 at the slow corners); cdac_settle in bootsw.toml 15 (3.3).
+  The rest keep signoff's 30 (each under 1.5 min).
+- startup_stuck on 7d25b45 (the switch resized): at tt gmin and source stepping failed with rshunt
+  1e12 and ngspice's transient fallback took over; at trtol 1 (the deck of 7d25b45) it started both
+  gates at 0 V, so the row was judged on a converter that was never in the state under test
+  (g_start_p_v 2.6e-7, first_good 1), while at trtol 7 it happened to keep 0.6 V. Cause: the
+  operating point of the resized switch with its .ic state. Fix: rshunt 1e11 (10 pA/V), with which
+  gmin stepping converges at all four corners (2 ns runs: g 0.60 V, cbp 0.66 V at t = 0), and the
+  deck writes no wave, so the post script fails, unless both gates start within 20 mV of 0.60 V and
+  both boot plates of 0.66 V (checked both ways at tt: 1e12 at trtol 1 gives the error, 1e11 the
+  wave). Full runs with 1e11 were made at tt only (first_good 1, codes 945 289 945 289).
+
+Each bench at tt, before (59e8ac8) and after (this branch before its rebase onto 7d25b45: the same
+circuits), CPU of `signoff sim ... --corner tt -j 1` (comp_offset: its 30 samples, `-j 2`):
+
+| bench | figures before → after | CPU s before → after |
+|---|---|---|
+| conv7 | codes 48 230 396 512 655 833 971 → same; gain 1.065 → 1.065; offset_lsb −0.0007 → −0.0007; max_err_lsb 0.4485 → 0.4485; model codes and model_err_lsb 1 → same; power_mw 0.3016 → 0.3012 (pvdda 0.25432 → 0.25383, pvref 0.043912 → 0.043999: the supply charge integrated on the trtol-7 steps, 0.13 %) | 1039 → 808 |
+| startup | codes 675 288 675 288 (675) → 675 288 675 288; first_good 1 → 1 | 626 → 321 |
+| startup_stuck | codes 948 288 948 288 (948) → 948 288 948 288; first_good 1 → 1; g at t = 0 0.6 / 0.6 V → same; cbp before the first track 1.1999 → 1.1999 V | 468 → 248 |
+| model | sndr 59.989 → 60.018 dB, sfdr 70.598 → 70.807, enob 9.6726 → 9.6775, inl 0.2557 → 0.2557, dnl 0.3126 → 0.3126, corrected 100 → 100 %; lag 745.41 → 746.10 ps, lag spread 15.146 → 14.692 ps, held cubic −0.0674 → −0.0675 LSB, curvature −0.0600 → −0.0601; every other parameter the same (0.05 ns reference above) | 385 → 328 |
+| comp_delay | t_dec 0.81879 → 0.81854 ns; recovery_ok 1 → 1; recovery_out_mv −1.5620 → −1.5628; power_uw 250.97 → 250.82; recovery_min_lsb 0.056641 → 0.056641; zero_defined 1 → 1; meta_in_uv −31.882 → −32.511; q_meta_v −0.0005 → 1.1992 V (either side is defined) | 622 → 351 |
+| comp_delay (comparator.toml) | t_dec 0.81879 → 0.81854 ns (the same deck and extraction as the converter's before) | 622 → 33 |
+| comp_offset | sigma of 30 1.891832 → 1.889099 mV (each sample within 20 µV) | 2325 → 1195 |
+| cdac_settle (bootsw.toml; on 7d25b45) | err_lsb 0.088928 → same, and every other figure printed; cmp_memory_lsb no longer printed there | 297 → 195 |
+| cdac_settle, comp_noise, preamp_qin, cdac_weights, bootsw_stress, bootsw_stuck, logic_bench, logic_flow | unchanged benches | 256, 12, 7, 20, 273, 5, 14, 301 |
+
+CI's CPU, estimated from these: each bench's CPU at tt times its runs (four corners; comp_offset's
+30 samples as measured; cdac_weights 4 + 30 runs), the faults' reruns, the drawn cells'
+configurations, pytest (69 s) and `make all` with the converter's extractions (about 30 s). On the
+machine above the same sum for the tree before gives 23,030 s against the 19,779 s that CI's own
+run measured, so the estimate is also given scaled by 0.86.
+
+| part | before: runs × s | after: runs × s, this branch on 7d25b45 |
+|---|---|---|
+| conv7 | 4 × 1039 | 4 × 830 |
+| startup | 4 × 626 | 4 × 363 |
+| startup_stuck | 4 × 468 | 4 × 292 |
+| model | 4 × 385 | 4 × 335 |
+| comp_delay | 4 × 622 | 4 × 378 |
+| comp_offset (30 samples) | 2325 | 1195 |
+| cdac_settle | 4 × 256 | 4 × 339 |
+| cdac_weights | 34 × 20 | 34 × 20 |
+| bootsw_stress | 4 × 273 | 4 × 345 |
+| eq_leak (new on 7d25b45) | — | 5 × 78 |
+| comp_noise, preamp_qin, bootsw_stuck | 4 × (12 + 7 + 5) | the same |
+| logic_bench, logic_flow | 14 + 301 | the same |
+| fault eq_undersized (bootsw_stress) | 4 × 273 | 4 × 345 |
+| fault cdac_rs_half | model, 4 × 385 | cdac_weights, 4 × 20 |
+| fault rs_weight_16 (logic_bench) | 14 | 14 |
+| comparator.toml (drc, lvs, pex, comp_delay at 2 corners) | 41 + 2 × 622 | 110 (its whole run, measured) |
+| bootsw.toml (drc, lvs, pex, cdac_settle, fault) | 39 + 4 × 214 + 10 | 39 + 4 × 195 + 10 |
+| pytest, make all, extraction | 100 | 100 |
+| total on this machine | 23,030 s (384 min) | 16,720 s (279 min) |
+| scaled to CI's machine (× 0.86) | 19,779 s (330 min, CI's own) | about 14,400 s (240 min) |
+
+The switch and equaliser of 7d25b45 made their benches dearer on this machine: before this work's
+changes, startup_stuck 468 → 566 s, cdac_settle in bootsw.toml 214 → 297 s, bootsw_stress 273 →
+345 s, cdac_settle 256 → 339 s (load noise on this machine: about ±10 %, e.g. comp_delay, whose
+circuit did not change, 351 → 378 s). On the circuits of 59e8ac8 this branch's changes give about
+14,930 s here, 215 minutes scaled.
+
+Wall clock, estimated by placing the runs above greedily on N cores in signoff's order (the
+configurations in turn, the faults after the benches): 8 cores about 37–40 minutes, 2 cores about
+122 minutes (scaled). Not met: CPU 240 against 150 minutes, 8 cores 37–40 against 30, 2 cores 122
+against 110 (`make check` and `.ci/run` were not run here).
+
+What is left, outside this work's files, largest first:
+- bootsw_stress (4 × 345 s) and its rerun by the fault eq_undersized (4 × 345 s), 16 % of the
+  total: eq_residue in a bench of its own (one EQ clock after an opposite full-scale sample, about
+  40 ns against 520 ns) would take the fault to about a tenth.
+- The extracted comparator simulates 84 transistors where its schematic has 39 (each finger and
+  dummy of the drawn cell a device): a quarter of the devices in every deck that holds it.
+- cdac_settle's phase C holds for 11 clocks after its read before D's equalising clock; one clock
+  would cut 71 of 497 ns (14 %) but changes what precedes D, the row comparator_track_memory's
+  phase: for the comparator's designer.
+- Every deck with the CDAC spends most of its points settling top plates to reltol 1e-4 of
+  0.6–1.2 V (60 µV a step): the project's accuracy, not the benches', sets the floor.
