@@ -1047,8 +1047,8 @@ noise. `make check` and `.ci/run` were not run here.
   per simulated ns before this work: startup 0.86 (tt) and 0.76 (ss_hot), startup_stuck 0.89 /
   0.86 / 0.86 / 0.92 (tt / ss_cold / ss_hot / ff_hot); time points per ns 42 / 40 against 44–50.
   The operating point from the .ic state with rshunt and gmin stepping takes about 2 s (a 2 ns run:
-  7.6 s of CPU in all, 266 points). The deck costs what startup's does per ns; the 38–40 minutes
-  of CI's run folders were the cores' share, not the deck. (signoff also writes a queued run's
+  7.6 s of CPU in all, 266 points). The deck costs what startup's does per ns, so the 38–40 minutes
+  seen in CI's run folders came from sharing the cores (not checked on CI's machine). (signoff also writes a queued run's
   deck before it starts: with -j 1 two corners' run.log.cmd carried the same second.)
 - Start-up runs longer than their rows: each ran five conversions (A B A B A) where its row judges
   conversion 2 (startup, ≤ 2) or 1 (startup_stuck, ≤ 1). Now four (A B A B): conversions 1 and 2
@@ -1070,7 +1070,9 @@ noise. `make check` and `.ci/run` were not run here.
   0.6 V nodes, about 60 µV a step, against a 0.45 mV residue; 50 ps already moves the window.
   zero_defined is 1 at every limit tried; which side q lands on in the last 1 nV window is
   arbitrary (q_meta_v −0.0005 V at 10 ps, 1.199 V at 20–200 ps), and the switching input moves by
-  0.6 µV, under vntol (1 µV).
+  0.6 µV, under vntol (1 µV). At ss_hot (7d25b45, before → after): 675 → 347 s of CPU, t_dec
+  1.3697 → 1.3694 ns, recovery_min_lsb 0.083984 → 0.083984, zero_defined 1 → 1, meta_in_uv −46.51 →
+  −47.44, power_uw 213.64 → 213.57.
 - comp_offset: step limit 200 ps (was 10 ps), 40 s a sample instead of 77. The input is DC from the
   start. At tt without mismatch 10, 50, 200 ps and 1 ns gave the same window (−0.0415 mV); over the
   30 samples each switching input moved by 0 to 20 µV (sample 12: 1.98975 / 1.99463 / 1.97998 /
@@ -1088,7 +1090,7 @@ noise. `make check` and `.ci/run` were not run here.
   ss_cold: 438 s → 349 s of CPU, hd3_sample_db 74.091 → 74.087, SFDR 71.25 → 71.37 dB, SNDR
   60.447 → 60.457 dB, held cubic −0.2541 → −0.2515 LSB, lag spread 9.696 → 9.745 ps; at tt the
   same model_sample deck at 0.05 / 0.1 / 0.3 ns gives hd3_sample_db 79.49 / 79.60 / 79.32 dB and lag
-  spread 5.54 / 5.46 / 5.67 ps (the 0.1 ns figure is CI's of 7d25b45): the spread, a few ps, is
+  spread 5.54 / 5.46 / 5.67 ps (79.60 is the figure in 7d25b45's notes): the spread, a few ps, is
   resolved to about 0.1 ps either way.
 - conv7's model_err_lsb uses noiseless codes of DC levels, which read no lag and no noise: conv7 now
   runs model_steps, model_offset and model_sample with the seven DC slots alone (no ramps, no noise
