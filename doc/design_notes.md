@@ -1132,7 +1132,12 @@ noise. `make check` and `.ci/run` were not run here.
   gmin stepping converges at all four corners (2 ns runs: g 0.60 V, cbp 0.66 V at t = 0), and the
   deck writes no wave, so the post script fails, unless both gates start within 20 mV of 0.60 V and
   both boot plates of 0.66 V (checked both ways at tt: 1e12 at trtol 1 gives the error, 1e11 the
-  wave). Full runs with 1e11 were made at tt only (first_good 1, codes 945 289 945 289).
+  wave). Full runs with 1e11 on this branch: first_good 1 at tt, ss_hot and ff_hot (codes 945 289,
+  944 290, 946 289; both switches held at t = 0); ss_cold was checked by its 2 ns run only.
+- Other corners run on this branch (7d25b45 under it), beside tt: conv7 at ff_hot (842 s; codes 50
+  231 397 512 654 832 970, model's the same, max_err_lsb 0.5748, gain 1.0612, power 0.3685 mW),
+  startup at ss_cold (355 s, first_good 1), comp_delay at ss_hot (above). Not run: the other
+  corners of conv7, startup and model, and the bootsw configuration's cdac_settle_err beyond tt.
 
 Each bench at tt, before (59e8ac8) and after (this branch before its rebase onto 7d25b45: the same
 circuits), CPU of `signoff sim ... --corner tt -j 1` (comp_offset: its 30 samples, `-j 2`):
