@@ -86,7 +86,7 @@ conv7-mismatch: all
 # crossings/opampfreesar.toml is not under signoff/, so `make check` never runs it.
 CROSS_CONFIG := crossings/opampfreesar.toml
 CROSSINGS := x_sf x_fs x_ff_lowv_hot x_ss_highv_cold x_ss_bcs_cold x_ff_wcs_hot
-CROSS_BENCHES := comp_delay comp_noise preamp_qin cdac_weights bootsw_stress cdac_settle
+CROSS_BENCHES := comp_delay comp_noise preamp_qin cdac_weights bootsw_stress cdac_settle eq_leak
 CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)/$(c).log))
 
 crossings: all

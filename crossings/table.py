@@ -21,6 +21,7 @@ EXTRA = {
     "cdac_weights": ["lsb_mv"],
     "preamp_qin": ["qin_lin_ff"],
     "comp_noise": ["cin_ff", "pole_mhz"],
+    "eq_leak": ["eq_leak_na", "held_diff_v"],
 }
 
 
