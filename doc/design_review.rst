@@ -180,11 +180,12 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - The 2/4 µm equaliser has τ ≈ 30 ns at mid-rail at ss_cold against the 7 ns of DONE: each
        track started with 23–45 % of the last sample between the plates; ``bootsw_stress`` used a
        20/40 µm stand-in.
-     - Equaliser NMOS 20 µm, PMOS 80 µm, sized from the ss_cold mid-rail rows of ``char/tables``
-       (``spice/gen_cdac.py``). ``bootsw_stress`` loads the switches with the ``cdac`` cell and the
+     - Equaliser sized from the ss_cold mid-rail rows of ``char/tables`` (``spice/gen_cdac.py``):
+       first a 20/80 µm transmission gate, now one NMOS of 26/0.35 µm (R19). ``bootsw_stress`` loads the switches with the ``cdac`` cell and the
        comparator and prints the plates' difference as each track starts (``eq_residue_mv``).
      - Project row ``eq_residue`` (≤ 100 mV) at every corner; planted fault
-       ``tests/faults/eq_undersized.patch`` (the 2/4 µm gate again) is caught by it.
+       ``tests/faults/eq_undersized.patch`` (the equaliser generated 2.4 µm wide, a finger's width
+       written as the total) is caught by it.
    * - R16
      - minor
      - ``make conv7``, the main job, exits non-zero while ``model_agreement`` is unmeasured, and the
@@ -215,6 +216,18 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        3.071 ns before its next rising edge with the receiving inverters' loads, cmp 1.5 ns after
        it; rows ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route``; it also prints
        ``clk_cmp_skew_ns`` and ``clk_to_out_ns``.
+   * - R19
+     - serious
+     - ``hold_droop`` was read on a third switch holding a bare cap_cmim, without the CDAC's
+       equaliser: its 80 µm PMOS (gate at VDD) leaks 702 nA between the held plates at ff, 1.08 V,
+       105 °C with +FS, about 1 LSB before the MSB step, which RS cannot correct.
+     - The equaliser is one NMOS (26/0.35 µm, 11 fingers) whose gate is at 0 V when off, so a plate
+       above VDD cannot turn it on (``spice/gen_cdac.py``); ``hold_droop`` stays the switch's own
+       leak (R28).
+     - Bench ``eq_leak``: the equaliser's own channel charge between the CDAC's held plates at +FS,
+       both switches holding and the comparator converting, from the sampling edge to the MSB step;
+       project rows ``eq_leak`` (≤ 0.1 LSB, every corner) and ``eq_leak_ff_lowv`` (ff_hot at
+       1.08 V). A copy of the bench on the old equaliser read 0.79 LSB at ff, 1.08 V.
    * - R20
      - serious
      - ``logic_setup_slack`` (0.060 ns) is timed with gate-only loads on the ctl outputs; 100–250 µm
@@ -229,6 +242,45 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - Clock gating per register group with ``sg13g2_lgcp_1``, rising-edge registers behind one
        inversion.
      - Not yet: ``logic_flow`` prints ``logic_power_uw`` (1.12 mW); no row bounds it yet.
+   * - R22
+     - serious
+     - ``comparator_offset``: σ 1.89 mV over 30 fixed seeds against 2.0 mV; a reseeded 30-sample
+       run would exceed 2.0 mV about 30 % of the time.
+     - The latch's offset cut: input pair 20/0.4 µm, cross-coupled NMOS 8/0.35 µm, PMOS 4/0.2 µm,
+       and the preamp's loads 2 × 28 µm of the same resistance; the preamp pair unchanged (its
+       capacitance sits on the top plates, R27) (``spice/latch.spice``, ``spice/preamp.spice``).
+     - Project row ``comparator_offset_margin`` (σ ≤ 1.6 mV over the same 30 fixed samples,
+       extracted comparator); ``make offset-200`` (outside CI): σ over 200 samples with its
+       chi-square interval and an Anderson–Darling normality test, recorded in
+       ``doc/design_notes.md``.
+   * - R23
+     - serious
+     - After a track longer than 14.3 ns the first held sample shifted by up to 1.08 LSB (ff_hot):
+       the preamp's tail mirror lost its drain while TRACK cut it off.
+     - While tracking, an NMOS follower (4 µm, gate on TRACK) carries the tail current to VDD, so
+       the mirror keeps its current and its drain (``spice/preamp.spice``).
+     - ``cdac_settle`` prints ``cmp_memory_lsb`` as a magnitude; project row
+       ``comparator_track_memory`` (≤ 0.25 LSB, every corner, extracted comparator).
+   * - R24
+     - minor
+     - The drawn comparator decided 1.7 times slower than its schematic (536 fF of wiring, 8981 µm²):
+       the stretch decision time was missed by the layout.
+     - A compact, mirror-symmetric redraw (``layout/comparator.py``: PMOS rows upside down over
+       their NMOS rows, each pair's two nets on one shared track, 3904 µm², 324 fF of wiring) and a
+       StrongARM tail of 3 µm.
+     - ``decision_time`` (locked, in ``signoff/comparator.toml`` and the converter's configuration)
+       and ``decision_time_stretch`` (printed): one recorded attempt, in ``doc/design_notes.md``.
+   * - R25
+     - serious
+     - CI's cost: 330 min of CPU and 53 min of wall clock on 8 cores; on 2 cores past CI's 120-minute
+       limit.
+     - ngspice's trtol back to 7 in the whole-converter decks (the d_cosim device had lowered it to
+       1 for the whole circuit), four start-up conversions where five ran past the rows, the
+       comparator's own configuration on the decision-time frame alone, step limits taken as large
+       as each figure's convergence allows, conv7's model decks cut to what its codes need, the
+       switch's configuration stopping ``cdac_settle`` after its row's read; every figure checked
+       before and after at tt (``doc/design_notes.md``, "CI's cost").
+     - ``.ci/run``'s CPU and wall time (``/usr/bin/time``) on a clean clone, stated in the README.
    * - R26
      - serious
      - A dither through the RS pair over-ranges the later bits: with D_RS forced, vin = +5 LSB gives
@@ -245,6 +297,14 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        with the dither pair inside it.
      - Not yet: a project row on ``conv7``'s ``gain`` comes with the drawn CDAC. Today's gain is
        1.063–1.068 (README).
+   * - R28
+     - serious
+     - R19's first fix (droop on the real plates with the equaliser over the 86 ns hold) cannot
+       pass: the switch alone reads 0.239 of 0.25 LSB at ff_hot, and the plates sit at full scale
+       only from sampling to the MSB step.
+     - ``hold_droop`` stays the switch's leak over the hold; the equaliser's leak gets its own row
+       over the real exposure (one clock and the logic's 0.5 ns).
+     - Rows ``eq_leak`` and ``eq_leak_ff_lowv`` (R19).
    * - R29
      - serious
      - Sized output buffers cannot recover the setup slack with the wires of R20: at 30–45 fF the
@@ -252,3 +312,21 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - ``clk_cmp`` deliberately later than the registers' clock by 0.2–0.3 ns at slow, taken from
        the ``cmp`` path's spare time.
      - Not yet: comes with the logic's wires (R20).
+   * - R30
+     - serious
+     - ``make check`` started the configurations at once with fixed job counts (8, 2, 2): on 2
+       cores each simulation gets a seventh of a core and conv7 runs past its ``minutes``.
+     - ``make check`` runs the configurations one after the other, each with ``signoff run -j
+       $(nproc)`` (nproc follows taskset); conv7 and model run one simulation at a time
+       (MODEL_JOBS=1); each long bench's ``minutes`` is at least twice its CPU at tt.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, its wall time stated in the README.
+   * - R31
+     - serious
+     - The held sample's distortion at ss_cold: worst-seed SFDR 64.8 dB there (69–76 dB elsewhere),
+       cubic −0.31 LSB at 0.95 V and an input-dependent lag of 31 ps, above the −66 dBc sampling
+       budget; the switch had been tuned at ss_hot only.
+     - The switch's turn-off made fast and input-independent at ss_cold: mx 6 µm, cb 1.02 pF, ca
+       296 fF, mbn/mbp 1 µm (``spice/bootsw.spice``), redrawn (``layout/bootsw.py``).
+     - The model prints ``hd3_sample_db`` (the held sample's third harmonic below the signal at
+       4.9 MHz, −1 dBFS, no mismatch or noise); project row ``hd3_sample_db`` (≥ 66 dB, every
+       corner).
