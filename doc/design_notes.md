@@ -1036,3 +1036,21 @@ tt,ss_cold,ss_hot`. The first drawing's figures (README, CI's run of 4588027) af
 The comparator's power is about 20 µW higher: the steered tail current while tracking (about
 27 µW at 1.2 V) and the larger latch. The recovery margin at ff_hot, 0.084 LSB, is the largest of
 the four and higher than before (0.064); the switching input of the R8 compare there is +156 µV.
+
+### The offset of the final cell, 30 and 200 samples
+- `signoff sim signoff/opampfreesar.toml comp_offset --samples 30 -j 1` at 2eefc93 (the circuit and
+  drawing of b9a82b5): σ 1.139 mV over the 30 fixed samples on the extracted cell at tt (rows
+  comparator_offset ≤ 2.0 and comparator_offset_margin ≤ 1.6 met). The same 30 samples read
+  1.302 mV and 1.336 mV on the drawings of 865dc32 and fc058b6: the extracted netlist's devices are
+  numbered anew with each drawing, so each drawing draws its mismatch afresh, and a fixed 30-sample
+  σ moves by ±0.25 of itself (95 %) between drawings of the same circuit.
+- `make offset-200 OFFSET_JOBS=2` at 1f627cb (the same cell) was started at 02:00 and did not
+  finish in the session: at about 2.1 minutes of CPU a sample on this machine, 200 samples take
+  3.5 hours at -j 2 (2.3 hours at -j 3). It was stopped with samples 1-159 done (seeds 1-159; its
+  samples 1-30 equal the 30-sample run's above, value for value). benches/offset_stats.py refuses a
+  run with samples missing, so the figures below are its functions applied by hand to the 159
+  values: mean +0.068 mV, σ 1.299 mV, 95 % interval 1.171-1.460 mV (chi-square, 158 degrees of
+  freedom), one-sided 95 % upper bound 1.433 mV; Anderson-Darling A*2 0.369, p 0.43: normality not
+  rejected at 5 %. The true σ therefore lies near the 1.3 mV aimed at, and a reseeded 30-sample run
+  exceeds 1.6 mV in about 4 % of draws at σ = 1.30 mV (chi-square, 29 degrees of freedom). The
+  full 200-sample run is still to be made: `make offset-200` (about 2.3 hours at -j 3).
