@@ -1166,8 +1166,8 @@ the four and higher than before (0.064); the switching input of the R8 compare t
   1.302 mV and 1.336 mV on the drawings of 865dc32 and fc058b6: the extracted netlist's devices are
   numbered anew with each drawing, so each drawing draws its mismatch afresh, and a fixed 30-sample
   σ moves by ±0.25 of itself (95 %) between drawings of the same circuit.
-- `make offset-200 OFFSET_JOBS=2` at 1f627cb (the same cell) was started at 02:00 and did not
-  finish in the session: at about 2.1 minutes of CPU a sample on this machine, 200 samples take
+- `make offset-200 OFFSET_JOBS=2` at 1f627cb (the same cell) was stopped before it finished: at
+  about 2.1 minutes of CPU a sample on this machine, 200 samples take
   3.5 hours at -j 2 (2.3 hours at -j 3). It was stopped with samples 1-159 done (seeds 1-159; its
   samples 1-30 equal the 30-sample run's above, value for value). benches/offset_stats.py refuses a
   run with samples missing, so the figures below are its functions applied by hand to the 159
