@@ -14,8 +14,11 @@ rib ibias 0 1meg
 cib ibias 0 1p
 vtrk trks 0 pwl(0 {vdd} {0.5*tper} {vdd} {0.5*tper+50p} 0)
 rtrk trks track 50
-vinp inps 0 dc {vcm+vd/2}
-vinn inns 0 dc {vcm-vd/2}
+* the trial's vd/2 on each side in sources of its own, which the search alters (no reset)
+vinp inpc 0 dc {vcm}
+vinn innc 0 dc {vcm}
+vdp inps inpc dc {vd/2}
+vdn inns innc dc {-vd/2}
 rinp inps inp 50
 rinn inns inn 50
 xctp inp 0 cap_cmim w=60u l=60u
@@ -32,20 +35,28 @@ xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 .ic v(q)=0 v(qb)={vdd}
 
 .control
-* bisect -20..+20 mV to 5 uV
+* bisect -20..+20 mV to 5 uV (4.88 uV: 13 halvings)
+* Each trial alters the two vd/2 sources and runs a new transient, with its own operating point
+* from the .ic state; no alterparam and reset: those re-expanded the whole netlist and the kit's
+* model cards for every trial (0.9 s of a 3 s trial at tt). The sample's mismatch is drawn once.
 let lo = -20e-3
 let hi = 20e-3
 let movedlo = 0
 let movedhi = 0
 let n = 0
 let tcap = 2.5*7.142857e-9 + 0.05e-9
+* a trial ends 20 ps after its reading instant (was 18.5 ns, 0.59 ns after it): q is the SR
+* latch's, held through the latch's reset that starts at F2
+let tend = tcap + 20e-12
 while n lt 13
   let mid = (lo + hi)/2
-  alterparam vd = $&mid
-  reset
+  let hp = mid/2
+  let hn = -mid/2
+  alter vdp dc = $&hp
+  alter vdn dc = $&hn
   save v(q) v(vsup)
 * step limit 200 ps, not 10 ps: half the time; each switching input within 20 uV (doc/benches.md)
-  tran 10p 18.5n 0 200p
+  tran 10p $&tend 0 200p
   let qd = -1
   meas tran qd find v(q) at=$&tcap
   let hv = v(vsup)[0]/2
