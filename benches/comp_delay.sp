@@ -34,16 +34,42 @@ if ok
 else
   echo "ERROR: a measure of comp_delay did not run"
 end
+* The frame's own R7 (-1/4 LSB) and R8 (0 V) decisions are the first trials of the searches
+* below: R7 at -1/4 LSB is the recovery search's third (after -1 and -1/2 LSB, both right when
+* -1/4 LSB is), R8 at 0 V the metastable search's first. Each starts from them; the end a frame
+* decision sets must still be moved by a trial of the search, else the search fails.
+let q8 = -1
+let c8 = 8.5*tp + 0.05e-9
+meas tran q8 find v(q) at=$&c8
+let rec_right = 0
+if ok
+  let rec_right = qrec lt hv
+end
+let side8 = 0
+if q8 gt -0.5
+  let side8 = 1 + (q8 gt hv)
+else
+  echo "ERROR: the frame's decision at R8 was not measured"
+end
+* shell variables outlive the frame's plot
+set rec_right = $&rec_right
+set side8 = $&side8
 destroy all
-* recovery margin: bisect R7, -2..0 LSB
+* recovery margin: bisect R7, -2..0 LSB, to 2/1024 LSB
 let lsbv = 1.81e-3
 let lo = 0
 let hi = 2
 let movedlo = 0
 let movedhi = 0
 let n = 0
+if $rec_right
+* the frame decided -1/4 LSB right: -1, -1/2 and -1/4 LSB are taken, 7 halvings remain
+  let hi = 0.25
+  let n = 3
+end
 let tc7 = 7.5*7.142857e-9 + 0.05e-9
-let tend7 = tc7 + 0.2e-9
+* a trial ends 20 ps after its reading instant F7 (was 0.2 ns): q is the SR latch's, held
+let tend7 = tc7 + 20e-12
 while n lt 10
   let mid = (lo + hi)/2
   let dm = -mid*lsbv
@@ -73,7 +99,7 @@ if (n eq 10) & movedlo & movedhi
   let recovery_min_lsb = hi
   echo "recovery_min_lsb = $&recovery_min_lsb"
 else
-  echo "ERROR: the recovery margin search did not close inside -2..0 LSB"
+  echo "ERROR: the recovery margin search did not close inside -2..0 LSB (from -1/4 LSB when the frame decided it right)"
 end
 * metastable case: bisect R8 to 1 nV
 let d7v = -0.25*1.81e-3
@@ -83,8 +109,18 @@ let hi = 2e-3
 let movedlo = 0
 let movedhi = 0
 let n = 0
+* the frame's R8 at 0 V is the first halving: side8 2 (q high) puts the switching input below 0
+if $side8 eq 2
+  let hi = 0
+  let n = 1
+end
+if $side8 eq 1
+  let lo = 0
+  let n = 1
+end
 let tc8 = 8.5*7.142857e-9 + 0.05e-9
-let tend8 = tc8 + 0.2e-9
+* a trial ends 20 ps after its reading instant F8 (was 0.2 ns)
+let tend8 = tc8 + 20e-12
 while n lt 22
   let mid = (lo + hi)/2
   alterparam d8 = $&mid
@@ -129,7 +165,7 @@ if (n eq 22) & movedlo & movedhi
     echo "meta_in_uv = $&meta_in_uv"
   end
 else
-  echo "ERROR: the metastable search did not close inside -2..+2 mV"
+  echo "ERROR: the metastable search did not close inside -2..+2 mV (from the frame's R8 decision at 0 V)"
 end
 .endc
 .end
