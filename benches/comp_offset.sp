@@ -37,8 +37,8 @@ xlbp qbl qb vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
 .control
 * bisect -20..+20 mV to 5 uV (4.88 uV: 13 halvings)
 * Each trial alters the two vd/2 sources and runs a new transient, with its own operating point
-* from the .ic state; no alterparam and reset: those re-expanded the whole netlist and the kit's
-* model cards for every trial (0.9 s of a 3 s trial at tt). The sample's mismatch is drawn once.
+* from the .ic state; no alterparam and reset: those re-expanded and re-parsed the netlist with the
+* kit's model cards for every trial (about 0.5 s of a 3 s trial). The sample's mismatch is drawn once.
 let lo = -20e-3
 let hi = 20e-3
 let movedlo = 0
