@@ -118,11 +118,21 @@ Margin of the overload recovery (review R12): the R7 residue is bisected frame b
 capture edge, 20 ps step limit: 5, 10 and 20 ps close on the same window) over −2..0 LSB in ten
 halvings (0.002 LSB). `recovery_min_lsb` is the smallest residue still decided right (q < VDD/2 at
 F7) 3.0 ns after the +128 LSB residue, the upper end of the last window. If either end of the window
-never moved the search did not close and no figure is printed.
+never moved the search did not close and no figure is printed. The frame's own R7 is the search's
+third trial (−¼ LSB, after −1 and −½ LSB, which are right whenever −¼ LSB is): when the frame decides
+it right (recovery_ok = 1) the search starts at 0..¼ LSB with 7 halvings left, on the same grid, so
+it closes on the same window; else it runs all ten over −2..0 LSB. The upper end is then counted as
+moved only by a trial of the search itself: a frame (10 ps limit) and search (20 ps) that disagree
+at −¼ LSB, or a margin in the last 0.002 LSB below ¼ LSB, leave it unmoved and the search fails. Each trial ends 20 ps after F7 (q is the SR
+latch's, held through the latch's reset).
 
 Metastable case (review R13): the R8 input (after R7 left q = 0) is bisected over −2..+2 mV in 22
 halvings, to 1 nV, below which the simulator's own tolerances (vntol 1 µV, reltol 1e-4) decide; the
-frame is then run at the middle of the last window. `zero_defined` = 1 if q at F8 lies more than
+frame is then run at the middle of the last window. The first halving (0 V) is the frame's own R8
+(d8 = 0, after the same R7): its q at F8 sets one end to 0 V and 21 halvings follow; that end must
+still be moved by a trial of the search (else it fails: the frame's 10 ps and the trials' 100 ps
+limits disagree at 0 V, or the switching input lies in the last 1 nV below or above it). Trials end
+20 ps after F8. `zero_defined` = 1 if q at F8 lies more than
 0.1·VDD from VDD/2, the threshold of the logic's single-threshold bridge; `q_meta_v` is that level,
 `meta_in_uv` the input. Step limit 100 ps in these frames (10 ps gave the same zero_defined, and an
 input 0.6 µV away, under vntol; which side q lands on in the last 1 nV window is arbitrary).
@@ -179,7 +189,9 @@ did not run, prints ERROR and no figure. No KLU here (it breaks `.noise`).
   mismatch sample (seeds 1..30 at tt), and a sample keeps its mismatch across `alterparam` and
   `reset`.
 - Reads: q at F2, the capture edge; q = 1 means vd is above the offset. Thirteen halvings of the
-  window −20..+20 mV leave 5 µV. Step limit 200 ps: the input is DC from the start; against 10 ps
+  window −20..+20 mV leave 5 µV. vd/2 and −vd/2 are sources of their own in series with vcm, which
+  each trial alters (`alter`) before its transient: no `alterparam` and `reset`, which re-expanded
+  the netlist and the kit's libraries every trial (about 0.5 s). A trial ends 20 ps after F2. Step limit 200 ps: the input is DC from the start; against 10 ps
   each sample's switching input moves by 0 to 20 µV (5 ps against 10 ps already by one 5 µV step:
   the last steps of the search are the integration's), and the sigma of the 30 by 0.003 mV.
 - Prints: `vos_mv`, signed, the middle of the last window; a window edge never moved (offset outside

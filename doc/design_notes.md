@@ -1349,3 +1349,57 @@ What is left, outside this work's files, largest first:
   phase: for the comparator's designer.
 - Every deck with the CDAC spends most of its points settling top plates to reltol 1e-4 of
   0.6–1.2 V (60 µV a step): the project's accuracy, not the benches', sets the floor.
+
+### The comparator's searches (second pass)
+
+What was run: `/usr/bin/time -v signoff sim signoff/opampfreesar.toml BENCH --corner C -j 1` (comp_offset
+`--samples 30 -j 2`) on main (347df9d, "before") and on this branch ("after"), one run at a time
+beside one other, `taskset -c 2-7`, on a machine shared with other sessions' simulations (load 9 to
+12 on 8 cores): CPU (user + system) carries about ±10 % of load noise. One trial of each comp_delay
+search was timed alone with ngspice's `rusage` at tt: a recovery trial 11.5 s (3,196 points, 90 %
+of it the devices' load), a metastable trial 9.5 s (1,758 points); each `reset` after `alterparam`
+costs about 0.5 s (netlist and parameter expansion 0.28–0.32 s, parsing 0.16–0.20 s).
+
+- comp_delay's frame already holds the first trials of both searches: its R7 at −¼ LSB is the
+  recovery search's third trial (−1, −½, −¼ LSB; the first two are right whenever −¼ is) and its R8
+  at 0 V, after the same R7, the metastable search's first. Both searches now start from those
+  decisions, on the same grids, so they close on the windows the whole searches close on: 7 + 21
+  trials instead of 10 + 22. The end a frame decision sets counts as moved only when a trial of the
+  search moves it too, so a frame (10 ps limit) and a search (20 ps, 100 ps) that disagree fail the
+  search instead of printing (tests/test_comp_searches.py checks the windows against the whole
+  searches on a stand-in comparator). With recovery_ok = 0 the recovery search runs its ten.
+- Trials end 20 ps after their reading instant (comp_delay: F7, F8, 0.2 ns before; comp_offset: F2,
+  0.59 ns before). q is the SR latch's output, held through the latch's reset that starts there.
+- comp_offset's trials alter the two vd/2 sources (`alter`) instead of `alterparam` and `reset`;
+  the sample's mismatch is drawn once either way. The model's offset deck is comp_offset.sp itself
+  (`benches/model_blocks.py`), so it takes the change unchanged.
+- Not done: the comp_delay trials by `alter` (the frame's sources would need series sources of
+  their own in comp_delay_frame.inc, shared with comp_delay_tdec.sp; about 15 s a corner).
+
+| bench, corner | figures before → after | CPU s before → after |
+|---|---|---|
+| comp_delay, tt | t_dec 0.81854 → 0.81854 ns (t_pos 0.72474, t_neg 0.81854 both); recovery_ok 1 → 1; recovery_out_mv −1.56277 → −1.56277; power_uw 250.823 → 250.823; recovery_min_lsb 0.0566406 → 0.0566406; zero_defined 1 → 1; q_meta_v 1.19922 → 1.19922; meta_in_uv −32.4225 → −32.4225 | 344.3 → 299.6 |
+| comp_delay, ss_hot | t_dec 1.36939 → 1.36939 ns (t_pos 1.21244 both); recovery_ok 1 → 1; recovery_out_mv −0.906344 → −0.906344; power_uw 213.572 → 213.572; recovery_min_lsb 0.0839844 → 0.0839844; zero_defined 1 → 1; q_meta_v 1.07846 → 1.07846; meta_in_uv −47.4353 → −47.4353 | 324.7 → 273.4 |
+| comp_offset, tt, 30 samples | every sample's vos_mv the same to its last printed digit (e.g. sample 1 2.08252, sample 2 −2.44873); sigma 1.889094 → 1.889094 mV | 895.5 → 848.1 |
+
+Saving: comp_delay 45 s at tt and 51 s at ss_hot (13–16 %), about 4 × 48 = 190 s over its four
+corners; comp_offset 47 s over its 30 samples (5 %, inside this machine's load noise: a 2-sample
+run of the new deck took 33 s a sample, the 30-sample runs 30 and 28); the model's offset deck, run
+once a corner, about 1.6 s each, 4 × 1.6 s (estimated from comp_offset's per-sample saving, not run).
+About 240 s in all, 4 minutes of CI's 279 on this machine (240 scaled): far from the 90 minutes
+still missing (150-minute budget) and from the 2-core wall clock's 12. comp_delay at the other corners,
+the model and `make check` were not run here.
+
+What the searches cost now, and what is left there:
+- Every comp_delay trial simulates the frame from t = 0: the recovery trials repeat 47 ns of the
+  54 ns before their input differs (s7), the metastable trials 54 of 61 ns (F7), 85–88 % of each
+  trial. ngspice cannot return to a saved state inside one run (`snload` refuses while a circuit
+  is loaded, and `stop`/`resume` only go forward). Starting each trial from the frame's node
+  voltages at s7 or F7 (`.ic` and `uic`, times shifted) would take the searches to about a seventh,
+  about 230 s a corner; but it drops the integration history and the devices' internal nodes, so
+  each figure would have to be shown equal to the whole trial's first: a change of the bench for
+  the comparator's designer to review, not done here.
+- comp_offset's trials are 18 ns, most of it the 3.6 ns of tracking and the first compare that
+  its row defines; 13 halvings are the fewest that leave 5 µV of ±20 mV. A narrower first window
+  needs a bound on the offset that the run itself proves: R1's decision at the same input is not
+  R2's (the latch's memory), so it does not give one.
