@@ -80,7 +80,7 @@ set num_threads=1
 let ttr = 14.2857e-9
 let ts0 = 20e-9 + ttr
 let tp = 100e-9
-save inp inn outp outn topp topn trk vdd outh i(vdds) i(vmp) eq
+save inp inn outp outn trk vdd outh i(vdds) i(vmp)
 + xdutp.g xdutp.cbp xdutp.cbn xdutp.p xdutp.k xdutp.n1 xdutp.tb xdutp.t xdutp.d1 xdutp.td xdutp.hl xdutp.n2 xdutp.q
 + xdutn.g xdutn.cbp xdutn.cbn xdutn.p xdutn.k xdutn.n1 xdutn.tb xdutn.t xdutn.d1 xdutn.td xdutn.hl xdutn.n2 xdutn.q
 tran 5p 520n 0 100p uic
@@ -218,20 +218,6 @@ meas tran iavg avg i(vdds) from=$&p0 to=$&p1
 meas tran vavg avg v(vdd) from=$&p0 to=$&p1
 let power_mw = -iavg * vavg * 1e3
 
-* equalizer residue at TRACK's rise
-let vdiff = v(topp) - v(topn)
-let vhalf = vecmax(v(vdd))/2
-let eq_residue_mv = -1
-foreach k 2 3 4 5
-  let rk = 1e9
-  meas tran rk find vdiff when v(trk)=$&vhalf rise=$k
-  if rk gt 1e8
-    let eq_residue_mv = -1e9
-  else
-    let eq_residue_mv = max(eq_residue_mv, abs(rk)*1e3)
-  end
-end
-
 echo "vds_max_v = $&vds_max_v"
 echo "vg_max_v = $&vg_max_v"
 echo "vds_first_v = $&vds_first_v"
@@ -241,10 +227,5 @@ echo "ron_vin_v = $&vinron"
 echo "boot_start_v = $&boot_start_v"
 echo "droop_lsb = $&droop_lsb"
 echo "power_mw = $&power_mw"
-if eq_residue_mv lt 0
-  echo "ERROR: a measure of the equalizer's residue did not run"
-else
-  echo "eq_residue_mv = $&eq_residue_mv"
-end
 .endc
 .end

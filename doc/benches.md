@@ -280,8 +280,30 @@ Prints (LSB = the measured ctl16 step, differential):
     of 1.80 mV (`cdac_weights` lsb_mv 1.793–1.796 over the corners with the first equalizer, 1.808
     with the NMOS one).
   - `power_mw`: VDD power of the two switches, conversions 1–4.
-  - `eq_residue_mv`: |v(topp) − v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
-    conversions 1–4, each after an opposite full-scale or over-range sample.
+  - The equalizer's residue (row eq_residue) is read by its own bench, `eq_residue`, below; here EQ
+    still closes each hold, so the track-start stress after an opposite sample is the equalized one.
+
+## eq_residue (`benches/eq_residue.sp`)
+The top plates' difference as a track starts after one clock of EQ (review R15; row eq_residue,
+≤ 100 mV at every corner, and the planted fault eq_undersized).
+- Drives: bootsw_stress's circuit without its hold instance: both bootsw cells sample onto the
+  `cdac` cell (bottoms in the start state) with the comparator on the plates (CLK falling 0.5 ns
+  before TRACK and EQ change, its TRACK with the switches', IBIAS, the logic's input inverters).
+  Every node starts at 0 V (uic, supplies in 10 ns). TRACK rises at 20 ns for 2 clocks, then every
+  5 clocks; each hold is 3 clocks, the last of them EQ, which falls as TRACK rises. The P input
+  (N mirrored about vcm) is 1.1 V for the first track (+FS, from 0 V), 0.05 V for the second (−1.1 V
+  differential, over-range), 1.15 V after, each step 10–12 ns after the sample. 92 ns.
+- Reads: TOPP − TOPN as EQ rises (the held sample, `held_fs_v`, `held_or_v`) and as the next TRACK
+  crosses VDD/2 rising (EQ off, the switches not yet on).
+- Prints: `eq_residue_mv`, the larger |TOPP − TOPN| of the two TRACK rises, in mV; `held_fs_v`,
+  `held_or_v`. It prints ERROR and no figure if an EQ or TRACK rise is missing, or the plates did not
+  hold +0.9 V or more after the first track and −1.0 V or less after the second.
+- Until the CI's-cost work the row read bootsw_stress at its TRACK rises 2–5 (three full-scale
+  samples and one over-range, each after an 86 ns hold). The hold's length does not enter the
+  residue (over 86 ns a held plate moves by under 0.25 LSB, 0.45 mV, row hold_droop), and a larger
+  opposite sample leaves a larger residue (the equalizer's discharge of a symmetric pair follows one
+  trajectory), so the over-range sample is the worst; the full-scale one is kept beside it.
+  `tests/test_eq_residue.py` runs the measurement on known waveforms.
 
 ## bootsw_stuck (`benches/bootsw_stuck.sp`)
 - Drives: one bootsw started by `.ic` in its second hold state (review R14: g 0.60 V, cbp 0.66 V,
