@@ -4,10 +4,19 @@ bootsw_stress: stress, on-resistance, start-up and droop of the switch (doc/benc
 .include ../spice/cdac.spice
 .include ../spice/comparator.spice
 
-.param tp = 100n
+.param tclk = 7.142857n
 .param t0 = 20n
 .param ttr = 14.2857n
 .param teq = 7.142857n
+* conversions 0-2 are held 3 clocks (the input steps, then one clock of EQ), 3 and 4 the converter's
+* 12 (100 ns frames) for the droop: TRACK rises at t0, t1 ... t4, the run ends at t5
+.param tp = 100n
+.param tps = {ttr+3*tclk}
+.param t1 = {t0+tps}
+.param t2 = {t0+2*tps}
+.param t3 = {t0+3*tps}
+.param t4 = {t3+tp}
+.param t5 = {t4+tp}
 
 * supplies: switches under test apart
 vdds vdd_s 0 pwl(0 0 10n {vdd})
@@ -15,27 +24,34 @@ rdds vdd_s vdd 0.2
 vddh vddh_s 0 pwl(0 0 10n {vdd})
 rddh vddh_s vddh 0.2
 
-* TRACK
-vtrk trk_s 0 pulse(0 {vdd} {t0} 50p 50p {ttr-50p} {tp})
+* TRACK, 2 clocks from each of t0 ... t4
+vtrk trk_s 0 pwl(0 0 {t0} 0 {t0+50p} {vdd} {t0+ttr} {vdd} {t0+ttr+50p} 0
++ {t1} 0 {t1+50p} {vdd} {t1+ttr} {vdd} {t1+ttr+50p} 0
++ {t2} 0 {t2+50p} {vdd} {t2+ttr} {vdd} {t2+ttr+50p} 0
++ {t3} 0 {t3+50p} {vdd} {t3+ttr} {vdd} {t3+ttr+50p} 0
++ {t4} 0 {t4+50p} {vdd} {t4+ttr} {vdd} {t4+ttr+50p} 0)
 rtrk trk_s trk 50
-* EQ, the clock before each TRACK
-veq eq_s 0 pulse(0 {vdd} {t0+tp-teq} 50p 50p {teq-50p} {tp})
+* EQ, the clock before each TRACK from t1 on
+veq eq_s 0 pwl(0 0 {t1-teq} 0 {t1-teq+50p} {vdd} {t1} {vdd} {t1+50p} 0
++ {t2-teq} 0 {t2-teq+50p} {vdd} {t2} {vdd} {t2+50p} 0
++ {t3-teq} 0 {t3-teq+50p} {vdd} {t3} {vdd} {t3+50p} 0
++ {t4-teq} 0 {t4-teq+50p} {vdd} {t4} {vdd} {t4+50p} 0
++ {t5-teq} 0 {t5-teq+50p} {vdd} {t5} {vdd})
 req eq_s eq 50
 
-* inputs, stepped after each sample
-.param ts0 = {t0+ttr}
+* inputs, stepped 10-12 ns after each sample (TRACK's fall)
 vinp inp_s 0 pwl(0 0 10n {vcm+0.5}
-+ {ts0+10n} {vcm+0.5} {ts0+12n} {vcm-0.5}
-+ {ts0+tp+10n} {vcm-0.5} {ts0+tp+12n} {vcm+0.5}
-+ {ts0+2*tp+10n} {vcm+0.5} {ts0+2*tp+12n} {vcm-0.55}
-+ {ts0+3*tp+10n} {vcm-0.55} {ts0+3*tp+12n} {vcm+0.55}
-+ {ts0+4*tp+10n} {vcm+0.55} {ts0+4*tp+12n} {vcm-0.55})
++ {t0+ttr+10n} {vcm+0.5} {t0+ttr+12n} {vcm-0.5}
++ {t1+ttr+10n} {vcm-0.5} {t1+ttr+12n} {vcm+0.5}
++ {t2+ttr+10n} {vcm+0.5} {t2+ttr+12n} {vcm-0.55}
++ {t3+ttr+10n} {vcm-0.55} {t3+ttr+12n} {vcm+0.55}
++ {t4+ttr+10n} {vcm+0.55} {t4+ttr+12n} {vcm-0.55})
 vinn inn_s 0 pwl(0 0 10n {vcm-0.5}
-+ {ts0+10n} {vcm-0.5} {ts0+12n} {vcm+0.5}
-+ {ts0+tp+10n} {vcm+0.5} {ts0+tp+12n} {vcm-0.5}
-+ {ts0+2*tp+10n} {vcm-0.5} {ts0+2*tp+12n} {vcm+0.55}
-+ {ts0+3*tp+10n} {vcm+0.55} {ts0+3*tp+12n} {vcm-0.55}
-+ {ts0+4*tp+10n} {vcm-0.55} {ts0+4*tp+12n} {vcm+0.55})
++ {t0+ttr+10n} {vcm-0.5} {t0+ttr+12n} {vcm+0.5}
++ {t1+ttr+10n} {vcm+0.5} {t1+ttr+12n} {vcm-0.5}
++ {t2+ttr+10n} {vcm-0.5} {t2+ttr+12n} {vcm+0.55}
++ {t3+ttr+10n} {vcm+0.55} {t3+ttr+12n} {vcm-0.55}
++ {t4+ttr+10n} {vcm-0.55} {t4+ttr+12n} {vcm+0.55})
 rinp inp_s inp 50
 rinn inn_s inn 50
 rinh inp_s inh 50
@@ -58,7 +74,6 @@ xdac topp topn ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla 
 + ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb ctla ctlb eq vref vddh 0 cdac
 
 * comparator on the top plates
-.param tclk = 7.142857n
 vclk clk_s 0 pulse(0 {vdd} {t0-0.501n-tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_s clk 50
 iib 0 ibias dc 10u
@@ -78,17 +93,24 @@ xcth outh 0 cap_cmim w=60u l=60u
 .control
 set num_threads=1
 let ttr = 14.2857e-9
-let ts0 = 20e-9 + ttr
 let tp = 100e-9
+* TRACK's rises t0 ... t4 and the end t5, as the .params above
+let t0 = 20e-9
+let t1 = t0 + ttr + 3*7.142857e-9
+let t2 = t1 + ttr + 3*7.142857e-9
+let t3 = t2 + ttr + 3*7.142857e-9
+let t4 = t3 + tp
+let t5 = t4 + tp
+let ts0 = t0 + ttr
 save inp inn outp outn trk vdd outh i(vdds) i(vmp)
 + xdutp.g xdutp.cbp xdutp.cbn xdutp.p xdutp.k xdutp.n1 xdutp.tb xdutp.t xdutp.d1 xdutp.td xdutp.hl xdutp.n2 xdutp.q
 + xdutn.g xdutn.cbp xdutn.cbn xdutn.p xdutn.k xdutn.n1 xdutn.tb xdutn.t xdutn.d1 xdutn.td xdutn.hl xdutn.n2 xdutn.q
-tran 5p 520n 0 100p uic
+tran 5p 327.2n 0 100p uic
 
 * device stress
 * Pairs listed by hand from spice/bootsw.spice: a device added or rewired there needs its pairs here.
 let tw = 30e-9
-let tend = 520e-9
+let tend = t5
 let vds_max_v = 0
 let vg_max_v = 0
 let vds_first_v = 0
@@ -185,8 +207,8 @@ end
 
 * on-resistance at vin 1.1 V
 let vsw = v(inp) - v(outp)
-let tr0 = ts0 + 2*tp - ttr
-let tr1 = ts0 + 2*tp
+let tr0 = t2
+let tr1 = t2 + ttr
 meas tran tron when vsw=0.02 fall=1 from=$&tr0 to=$&tr1
 meas tran iron find i(vmp) at=$&tron
 meas tran vinron find v(inp) at=$&tron
@@ -201,19 +223,19 @@ meas tran bsn find vbn at=$&tb0
 let boot_start_v = min(bsp, bsn)
 
 * hold droop, conversions 3 and 4
-let h3a = ts0 + 3*tp + 8e-9
-let h3b = ts0 + 4*tp - ttr - 0.1e-9
-let h4a = ts0 + 4*tp + 8e-9
-let h4b = ts0 + 5*tp - ttr - 0.1e-9
+let h3a = t3 + ttr + 8e-9
+let h3b = t4 - 0.1e-9
+let h4a = t4 + ttr + 8e-9
+let h4b = t5 - 0.1e-9
 meas tran d3a find v(outh) at=$&h3a
 meas tran d3b find v(outh) at=$&h3b
 meas tran d4a find v(outh) at=$&h4a
 meas tran d4b find v(outh) at=$&h4b
 let droop_lsb = max(abs(d3b - d3a), abs(d4b - d4a)) * 86e-9 / (h3b - h3a) / 1.80e-3
 
-* power, conversions 1-4
-let p0 = ts0 - ttr + tp
-let p1 = p0 + 4*tp
+* power, conversions 3 and 4 (the converter's 100 ns frames)
+let p0 = t3
+let p1 = t5
 meas tran iavg avg i(vdds) from=$&p0 to=$&p1
 meas tran vavg avg v(vdd) from=$&p0 to=$&p1
 let power_mw = -iavg * vavg * 1e3

@@ -263,9 +263,13 @@ Prints (LSB = the measured ctl16 step, differential):
   instance (xhold, P's input, no EQ) holds its sample on a 5.41 pF cap_cmim for the droop (the
   stand-in equals CDAC, wiring and preamp input; a held plate of its own has no second plate to
   equalize with). Every node starts at 0 V (uic, supplies and inputs ramp in 10 ns); TRACK first
-  rises at 20 ns, then every 100 ns, high for 2 clocks (14.29 ns). P-side input by conversion *k*
+  rises at 20 ns, high for 2 clocks (14.29 ns); conversions 0–2 hold for 3 clocks (the input's step,
+  one clock, EQ) and 3–4 for the converter's 12 (100 ns frames, the droop's holds): TRACK rises at
+  20, 55.7, 91.4, 127.1 and 227.1 ns, and the run ends at 327.1 ns. P-side input by conversion *k*
   (N mirrored about vcm), changed 10–12 ns after each sampling: *k* = 0: 1.1 V (first track, from
   vout = 0); 1: 0.1 V; 2: 1.1 V (ron); 3: 0.05 V (over-range); 4: 1.15 V (over-range); then 0.05 V.
+  Until the CI's-cost work every conversion held for 12 clocks (520 ns): the rows read the TRACK
+  edges, the input's steps and the two droop holds, which the 3-clock holds keep (design notes).
 - Reads and prints:
   - `vds_max_v`, `vg_max_v`: largest |Vds|, and largest |Vgs| or |Vgd|, of any device of xdutp and
     xdutn from 30 ns on (both TRACK edges, holding). The terminal pairs are listed by hand from
@@ -279,7 +283,8 @@ Prints (LSB = the measured ctl16 step, differential):
     input step included), scaled to the 86 ns hold; worse of the 1.15 V and the 0.05 V sample; in LSB
     of 1.80 mV (`cdac_weights` lsb_mv 1.793–1.796 over the corners with the first equalizer, 1.808
     with the NMOS one).
-  - `power_mw`: VDD power of the two switches, conversions 1–4.
+  - `power_mw`: VDD power of the two switches over conversions 3–4, the two 100 ns frames (before
+    the shortened holds: conversions 1–4).
   - The equalizer's residue (row eq_residue) is read by its own bench, `eq_residue`, below; here EQ
     still closes each hold, so the track-start stress after an opposite sample is the equalized one.
 
