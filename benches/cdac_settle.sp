@@ -35,17 +35,17 @@ rinn vns vinn 50
 vtrk trks 0 pwl(0 0 {ta0} 0 {ta0+50p} {vdd} {ta0+2*tclk} {vdd} {ta0+2*tclk+50p} 0
 + {ta0+14*tclk} 0 {ta0+14*tclk+50p} {vdd} {ta0+16*tclk} {vdd} {ta0+16*tclk+50p} 0
 + {ta0+28*tclk} 0 {ta0+28*tclk+50p} {vdd} {ta0+40*tclk} {vdd} {ta0+40*tclk+50p} 0
-+ {ta0+52*tclk} 0 {ta0+52*tclk+50p} {vdd} {ta0+64*tclk} {vdd} {ta0+64*tclk+50p} 0)
++ {ta0+42*tclk} 0 {ta0+42*tclk+50p} {vdd} {ta0+54*tclk} {vdd} {ta0+54*tclk+50p} 0)
 rtrk trks track 50
-* comparator's TRACK: in C from F38 only
+* comparator's TRACK: in C from F38 only; D follows C's read after one clock and an EQ clock (F41-F42)
 vctk ctks 0 pwl(0 0 {ta0} 0 {ta0+50p} {vdd} {ta0+2*tclk} {vdd} {ta0+2*tclk+50p} 0
 + {ta0+14*tclk} 0 {ta0+14*tclk+50p} {vdd} {ta0+16*tclk} {vdd} {ta0+16*tclk+50p} 0
 + {ta0+38*tclk} 0 {ta0+38*tclk+50p} {vdd} {ta0+40*tclk} {vdd} {ta0+40*tclk+50p} 0
-+ {ta0+52*tclk} 0 {ta0+52*tclk+50p} {vdd} {ta0+64*tclk} {vdd} {ta0+64*tclk+50p} 0)
++ {ta0+42*tclk} 0 {ta0+42*tclk+50p} {vdd} {ta0+54*tclk} {vdd} {ta0+54*tclk+50p} 0)
 rctk ctks ctrk 50
 veq eqs 0 pwl(0 0 {ta0+13*tclk} 0 {ta0+13*tclk+50p} {vdd} {ta0+14*tclk} {vdd} {ta0+14*tclk+50p} 0
 + {ta0+27*tclk} 0 {ta0+27*tclk+50p} {vdd} {ta0+28*tclk} {vdd} {ta0+28*tclk+50p} 0
-+ {ta0+51*tclk} 0 {ta0+51*tclk+50p} {vdd} {ta0+52*tclk} {vdd} {ta0+52*tclk+50p} 0)
++ {ta0+41*tclk} 0 {ta0+41*tclk+50p} {vdd} {ta0+42*tclk} {vdd} {ta0+42*tclk+50p} 0)
 req eqs eq 50
 * bottom plates in the start state
 * ctl16 steps low from F24 to F26: the LSB.
@@ -77,7 +77,7 @@ if $?cdac_settle_no_d
   let cs_end = 322e-9
 else
   let cs_d = 1
-  let cs_end = 497e-9
+  let cs_end = 425.6e-9
 end
 tran 0.05n $&cs_end 0 0.05n uic
 let vtd = v(topp) - v(topn)
@@ -98,7 +98,7 @@ if cs_d
   meas tran td when v(track)=$&vh fall=4
 end
 meas tran tcc when v(ctrk)=$&vh rise=3
-let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9) & ((cs_d eq 0) | (abs(td - (tf0 + 64*tclk + tco)) lt 0.2e-9)) & (abs(tcc - (tf0 + 38*tclk + tco)) lt 0.2e-9)
+let ok = (abs(trb - (tf0 + 14*tclk + tco)) lt 0.2e-9) & (tb gt trb) & (tb lt (tf0 + 16*tclk + 1e-9)) & (abs(tc - (tf0 + 40*tclk + tco)) lt 0.2e-9) & ((cs_d eq 0) | (abs(td - (tf0 + 54*tclk + tco)) lt 0.2e-9)) & (abs(tcc - (tf0 + 38*tclk + tco)) lt 0.2e-9)
 if ok
   let tbh = tb + 2.9e-9
   let tch = tc + 2.9e-9

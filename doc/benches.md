@@ -215,8 +215,14 @@ the SR latch does not always converge (x_sf: "timestep too small").
 | A | F0–F2 | track −FS (vinp 0.1 V, vinn 1.1 V); hold; EQ F13–F14 (DONE) |
 | B | F14–F16 | the sources step to +FS as TRACK rises (100 ps edges); TRACK falls at F16, 14.3 ns later; hold; EQ F27–F28 |
 | — | F24–F26 | in B's hold, P's LSB unit (ctl16) steps from VREF to ground and back: 1 LSB of the code |
-| C | F28–F40 | a long track (12 clocks, 86 ns) at the same +FS, the reference of settled plates; the preamp is cut off only for its last two clocks (ctrk F38–F40), as in B; hold; EQ F51–F52 |
-| D | F52–F64 | C again with the preamp cut off for the whole long track (ctrk = TRACK) |
+| C | F28–F40 | a long track (12 clocks, 86 ns) at the same +FS, the reference of settled plates; the preamp is cut off only for its last two clocks (ctrk F38–F40), as in B; hold one clock (C's read); EQ F41–F42 |
+| D | F42–F54 | C again with the preamp cut off for the whole long track (ctrk = TRACK) |
+
+C's hold was 11 clocks (EQ F51–F52, D F52–F64, 497 ns) until the CI's-cost work (design notes, "CI's
+cost"): one clock is what C's read needs (2.9 ns after TRACK falls). What D's read depends on is the
+comparator's state after D's 86 ns cut-off, which has forgotten what came before the cut-off (the
+IBIAS node recovers in about 10 ns): before D the comparator converts the same held +FS for 1 clock
+instead of 11 and has the same EQ clock; the run ends at 425.6 ns.
 
 The held differential top-plate voltage is read 2.9 ns after TRACK falls: the switches have opened
 (about 0.3 ns after TRACK), the preamp is on, and the first compare's CLK edge is 3.05 ns after
