@@ -26,12 +26,13 @@ logs=$work/logs/ihp-sg13g2/sar_logic/base
 export SAR_FLOW="$root/flow" SAR_SDC="$root/flow/sar_logic.sdc" SAR_CLOCK_ARRIVAL="$clock_arrival"
 export SAR_RESULTS="$results"
 
-# Stock flow, two cores
+# Stock flow, one core: signoff counts this bench as one job (make check runs -j $(nproc)); with two
+# it used 1.07 cores on average
 start=$(date +%s)
 # yosys's reused ABC process hangs in the abc pass when TERM is unset or dumb (its readline prompt;
 # CI runs with an empty environment); vt100 served
 if ! TERM=vt100 TMPDIR="$work/tmp" make -C "$FLOW_HOME" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish > "$work/flow.log" 2>&1; then
   tail -40 "$work/flow.log" >&2
   echo "the stock flow failed (log: $work/flow.log)" >&2
   exit 1
