@@ -1349,3 +1349,95 @@ What is left, outside this work's files, largest first:
   phase: for the comparator's designer.
 - Every deck with the CDAC spends most of its points settling top plates to reltol 1e-4 of
   0.6–1.2 V (60 µV a step): the project's accuracy, not the benches', sets the floor.
+
+### bootsw_stress, eq_residue, cdac_settle and logic_flow's cores (R25, R30)
+
+What was run: `/usr/bin/time -v signoff sim signoff/opampfreesar.toml BENCH --corner C -j 1 --out
+build/t/NAME`, one thread each, `taskset -c 2-7`, "before" on a copy of 347df9d (main) and "after"
+on this branch, both with the comparator's GDS rebuilt from 347df9d's layout/comparator.py (a first
+pair of runs on a GDS left from before R23's fix read cmp_memory_lsb 0.777 at tt and was discarded).
+CPU is user + system; the machine carried 6–10 other simulations throughout (about ±10 %).
+`make check`, `.ci/run` and logic_flow were not run.
+
+- eq_residue has a bench of its own, `benches/eq_residue.sp` (doc/benches.md): bootsw_stress's
+  switches, CDAC and comparator, a +FS sample (the first track) and a −1.1 V over-range one, each
+  held 3 clocks with EQ in the last, read as the next TRACK rises; 92 ns against 520. A larger
+  opposite sample leaves a larger residue (the patched copy below: 293 mV after +FS, 316 mV after
+  the over-range sample at tt), so the over-range case is the worst of bootsw_stress's four; the
+  +FS one is kept beside it. The fault eq_undersized reruns this bench, not bootsw_stress.
+- bootsw_stress's conversions 0–2 hold for 3 clocks (the input's step at 10–12 ns, then the EQ
+  clock) instead of 12; 3 and 4 keep the converter's 100 ns frame for hold_droop's two 86 ns holds.
+  Every case stays: the first track, both edges of every full-scale and over-range conversion, the
+  track starts after an opposite sample with EQ before them, the on-resistance track. 520 → 327 ns.
+  power_mw now averages conversions 3–4 (the two whole frames) instead of 1–4.
+  The stress maxima come from the same events before and after (the meas lines' `at=`): vg_max_v
+  from conversion 4's turn-off (and 3's on N) at tt and ss_cold, vds_max_v from a track start after
+  an opposite sample (tt: conversion 3's before, 1.28680 V; conversion 2's after, 1.28731 V). At the
+  same event the peak moved by −0.3 mV (tt) and −1.7 mV (ss_cold) although the 100 ns before it
+  are driven alike. Scratch copies at ss_cold with 4- and 6-clock holds gave vg_max_v 1.25043 and
+  1.25105 V (12: 1.25269, 3: 1.25101), no trend with the hold, so this reads as where the time points
+  fall on a peak some tens of ps wide, not as a lost case; not proven (no smaller step was run).
+  ron_ohm does follow the hold at ss_cold: 163.87 / 164.86 / 164.12 / 163.93 Ω with 12 / 3 / 4 / 6
+  clocks (+0.6 % with 3; at tt +0.08 %): the boost before conversion 2 is a little lower after a
+  3-clock hold. ron_ohm has no row.
+- cdac_settle: D follows C's read after one clock (the read is 2.9 ns after TRACK falls, so EQ can
+  start no earlier than F41) instead of eleven. What D's read compares with C's is the comparator
+  after an 86 ns cut-off against a 14.3 ns one; the slow state that carries the memory is the IBIAS
+  node, which recovers in about 10 ns (R23 section), so 86 ns of cut-off forget whether the
+  comparator converted 1 or 11 clocks before it. Those clocks convert the same held +FS (the bottoms
+  never move), and D's EQ clock and 12-clock track are as before. Figures read before D are the
+  same to the last digit; cmp_memory_lsb moved by under 0.001 LSB (table). 497 → 425.6 ns.
+  cdac_settle_err.sp (bootsw.toml) stops at C's read and is unchanged: nothing of it is idle
+  (A's 11-clock hold gives B's read the comparator's history of a conversion, which err_lsb needs).
+- logic_flow asks the stock flow for one core (NUM_CORES=1): signoff counts it as one job, and with
+  two it used 1.07 on average. Not run with one core here.
+- The planted fault, by hand on a copy of this branch with tests/faults/eq_undersized.patch applied
+  and `make -B spice/cdac.spice`: `signoff sim ... eq_residue --corner C -j 1` gave eq_residue_mv
+  316.2 at tt and 588.6 at ss_cold, "row eq_residue, missed" at both (bootsw_stress on 7d25b45's copy, section above: 318.4 and
+  590.3); 40.8 s and 42.6 s of CPU. ss_hot and ff_hot were not run by hand.
+
+| bench, corner | figure | before | after |
+|---|---|---|---|
+| bootsw_stress, tt | vds_max_v / vg_max_v | 1.28681 / 1.31941 | 1.28731 / 1.31910 |
+| | vds_first_v / vg_first_v | 1.28545 / 1.27613 | 1.28545 / 1.27613 |
+| | ron_ohm (ron_vin_v) | 112.230 (1.09054) | 112.319 (1.09055) |
+| | boot_start_v | 1.05222 | 1.05222 |
+| | droop_lsb | 0.134196 | 0.134812 |
+| | power_mw | 0.0111226 (conversions 1–4) | 0.0111562 (3–4) |
+| | eq_residue_mv | 0.0670479 | (moved to eq_residue) |
+| | CPU s | 293.5 | 183.1 |
+| eq_residue, tt | eq_residue_mv (held_fs_v, held_or_v) | (bootsw_stress) | 0.0668665 (0.99388, −1.08793) |
+| eq_residue, ss_cold | eq_residue_mv (held_fs_v, held_or_v) | 53.7674 (bootsw_stress, worst of TRACK rises 2–5) | 53.7169 (0.98922, −1.08647) |
+| | CPU s, tt and ss_cold together | — | 106.0 |
+| cdac_settle, tt | err_lsb / pedestal_lsb | 0.0759699 / −5.49877 | 0.0759699 / −5.49877 |
+| | cmp_memory_lsb | 0.00840996 | 0.00930702 |
+| | lsb_mv, err_half_lsb, held_b_v, held_c_v, hold_drift_mv_ns, tau_ns | 1.7836, 1.19337, 0.990196, 0.990331, −8.4e-5, 1.03927 | the same |
+| | CPU s | 288.7 | 243.6 |
+| cdac_settle, ff_hot | err_lsb / pedestal_lsb | 0.0723695 / −5.65043 | 0.0723695 / −5.65043 |
+| | cmp_memory_lsb | 0.0503391 | 0.0494983 |
+| | lsb_mv, err_half_lsb, held_b_v, held_c_v, hold_drift_mv_ns, tau_ns | 1.7839, 0.282471, 0.989871, 0.99, −0.015722, 0.896416 | the same |
+| | CPU s | 293.4 | 245.9 |
+| bootsw_stress, ss_cold | vds_max_v / vg_max_v | 1.24576 / 1.25269 | 1.24575 / 1.25101 |
+| | vds_first_v / vg_first_v | 1.19046 / 1.19569 | 1.19046 / 1.19569 |
+| | ron_ohm (ron_vin_v) | 163.871 (1.09358) | 164.864 (1.09360) |
+| | boot_start_v / droop_lsb | 0.819623 / 0.123731 | 0.819623 / 0.124347 |
+| | power_mw | 0.0091507 (1–4) | 0.00920253 (3–4) |
+| | CPU s | 259.0 | 167.6 |
+
+Saving, CPU at tt on this machine (before → after, a corner; four corners each):
+
+| part | before | after | over CI |
+|---|---|---|---|
+| bootsw_stress × 4 | 293.5 | 183.1 | −442 s |
+| fault eq_undersized × 4 | 293.5 (bootsw_stress) | 40.8 (eq_residue, patched) | −1011 s |
+| eq_residue × 4 (new) | — | 53 | +212 s |
+| cdac_settle × 4 | 288.7 | 243.6 | −180 s |
+| cdac_settle_err (bootsw.toml) × 4 | unchanged | unchanged | 0 |
+| total | | | −1421 s (23.7 min) |
+
+The section's estimate above took bootsw_stress at 345 s and cdac_settle at 339 s; with these
+ratios its 16,720 s become about 15,050 s here, about 216 minutes scaled by 0.86, against the
+budget of 150; on 2 cores about 12 minutes less wall clock than its 122 (not placed again). Still
+open: the CPU budget (most of what is left is conv7, startup, startup_stuck, model and comp_delay,
+outside this work), and the other designers' benches. The first two items of "What is left" above
+are done here; cdac_settle's phase C was shortened after the comparator's figures above were taken.
