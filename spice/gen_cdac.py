@@ -27,7 +27,7 @@ EQ_INV1 = (0.5, 1)      # Wn, Wp of the first inverter: drives the second one on
 EQ_INV2 = (2, 4)        # Wn, Wp of the inverter driving the gate: 2.7 fF a um of EQ_W (gmid_nmos_ss_cold)
 # What a sweep of the device alone gives (doc/design_notes.md): left between the plates after one
 # clock from a 1.1 V difference at ss_cold (mV), and leaked over the 7.64 ns exposure at ff, 1.08 V,
-# 105 C (LSB). Measured by benches/bootsw_stress.sp (eq_residue_mv) and benches/eq_leak.sp.
+# 105 C (LSB). Measured by benches/eq_residue.sp (eq_residue_mv) and benches/eq_leak.sp.
 EQ_ESTIMATE = {"residue_mv_ss_cold": 57, "leak_lsb_ff_1v08": 0.052}
 CREF_INSTANCES, CREF_SIDE = 4, 40.8  # 4 x cap_cmim 40.8 x 40.8 um = 4 x 2.50 pF = 10 pF (review R9)
 

@@ -227,8 +227,14 @@ the SR latch does not always converge (x_sf: "timestep too small").
 | A | F0–F2 | track −FS (vinp 0.1 V, vinn 1.1 V); hold; EQ F13–F14 (DONE) |
 | B | F14–F16 | the sources step to +FS as TRACK rises (100 ps edges); TRACK falls at F16, 14.3 ns later; hold; EQ F27–F28 |
 | — | F24–F26 | in B's hold, P's LSB unit (ctl16) steps from VREF to ground and back: 1 LSB of the code |
-| C | F28–F40 | a long track (12 clocks, 86 ns) at the same +FS, the reference of settled plates; the preamp is cut off only for its last two clocks (ctrk F38–F40), as in B; hold; EQ F51–F52 |
-| D | F52–F64 | C again with the preamp cut off for the whole long track (ctrk = TRACK) |
+| C | F28–F40 | a long track (12 clocks, 86 ns) at the same +FS, the reference of settled plates; the preamp is cut off only for its last two clocks (ctrk F38–F40), as in B; hold one clock (C's read); EQ F41–F42 |
+| D | F42–F54 | C again with the preamp cut off for the whole long track (ctrk = TRACK) |
+
+C's hold was 11 clocks (EQ F51–F52, D F52–F64, 497 ns) until the CI's-cost work (design notes, "CI's
+cost"): one clock is what C's read needs (2.9 ns after TRACK falls). What D's read depends on is the
+comparator's state after D's 86 ns cut-off, which has forgotten what came before the cut-off (the
+IBIAS node recovers in about 10 ns): before D the comparator converts the same held +FS for 1 clock
+instead of 11 and has the same EQ clock; the run ends at 425.6 ns.
 
 The held differential top-plate voltage is read 2.9 ns after TRACK falls: the switches have opened
 (about 0.3 ns after TRACK), the preamp is on, and the first compare's CLK edge is 3.05 ns after
@@ -275,9 +281,13 @@ Prints (LSB = the measured ctl16 step, differential):
   instance (xhold, P's input, no EQ) holds its sample on a 5.41 pF cap_cmim for the droop (the
   stand-in equals CDAC, wiring and preamp input; a held plate of its own has no second plate to
   equalize with). Every node starts at 0 V (uic, supplies and inputs ramp in 10 ns); TRACK first
-  rises at 20 ns, then every 100 ns, high for 2 clocks (14.29 ns). P-side input by conversion *k*
+  rises at 20 ns, high for 2 clocks (14.29 ns); conversions 0–2 hold for 3 clocks (the input's step,
+  one clock, EQ) and 3–4 for the converter's 12 (100 ns frames, the droop's holds): TRACK rises at
+  20, 55.7, 91.4, 127.1 and 227.1 ns, and the run ends at 327.1 ns. P-side input by conversion *k*
   (N mirrored about vcm), changed 10–12 ns after each sampling: *k* = 0: 1.1 V (first track, from
   vout = 0); 1: 0.1 V; 2: 1.1 V (ron); 3: 0.05 V (over-range); 4: 1.15 V (over-range); then 0.05 V.
+  Until the CI's-cost work every conversion held for 12 clocks (520 ns): the rows read the TRACK
+  edges, the input's steps and the two droop holds, which the 3-clock holds keep (design notes).
 - Reads and prints:
   - `vds_max_v`, `vg_max_v`: largest |Vds|, and largest |Vgs| or |Vgd|, of any device of xdutp and
     xdutn from 30 ns on (both TRACK edges, holding). The terminal pairs are listed by hand from
@@ -291,9 +301,32 @@ Prints (LSB = the measured ctl16 step, differential):
     input step included), scaled to the 86 ns hold; worse of the 1.15 V and the 0.05 V sample; in LSB
     of 1.80 mV (`cdac_weights` lsb_mv 1.793–1.796 over the corners with the first equalizer, 1.808
     with the NMOS one).
-  - `power_mw`: VDD power of the two switches, conversions 1–4.
-  - `eq_residue_mv`: |v(topp) − v(topn)| as TRACK rises (EQ off, switches not yet on), worst of
-    conversions 1–4, each after an opposite full-scale or over-range sample.
+  - `power_mw`: VDD power of the two switches over conversions 3–4, the two 100 ns frames (before
+    the shortened holds: conversions 1–4).
+  - The equalizer's residue (row eq_residue) is read by its own bench, `eq_residue`, below; here EQ
+    still closes each hold, so the track-start stress after an opposite sample is the equalized one.
+
+## eq_residue (`benches/eq_residue.sp`)
+The top plates' difference as a track starts after one clock of EQ (review R15; row eq_residue,
+≤ 100 mV at every corner, and the planted fault eq_undersized).
+- Drives: bootsw_stress's circuit without its hold instance: both bootsw cells sample onto the
+  `cdac` cell (bottoms in the start state) with the comparator on the plates (CLK falling 0.5 ns
+  before TRACK and EQ change, its TRACK with the switches', IBIAS, the logic's input inverters).
+  Every node starts at 0 V (uic, supplies in 10 ns). TRACK rises at 20 ns for 2 clocks, then every
+  5 clocks; each hold is 3 clocks, the last of them EQ, which falls as TRACK rises. The P input
+  (N mirrored about vcm) is 1.1 V for the first track (+FS, from 0 V), 0.05 V for the second (−1.1 V
+  differential, over-range), 1.15 V after, each step 10–12 ns after the sample. 92 ns.
+- Reads: TOPP − TOPN as EQ rises (the held sample, `held_fs_v`, `held_or_v`) and as the next TRACK
+  crosses VDD/2 rising (EQ off, the switches not yet on).
+- Prints: `eq_residue_mv`, the larger |TOPP − TOPN| of the two TRACK rises, in mV; `held_fs_v`,
+  `held_or_v`. It prints ERROR and no figure if an EQ or TRACK rise is missing, or the plates did not
+  hold +0.9 V or more after the first track and −1.0 V or less after the second.
+- Until the CI's-cost work the row read bootsw_stress at its TRACK rises 2–5 (three full-scale
+  samples and one over-range, each after an 86 ns hold). The hold's length does not enter the
+  residue (over 86 ns a held plate moves by under 0.25 LSB, 0.45 mV, row hold_droop), and a larger
+  opposite sample leaves a larger residue (the equalizer's discharge of a symmetric pair follows one
+  trajectory), so the over-range sample is the worst; the full-scale one is kept beside it.
+  `tests/test_eq_residue.py` runs the measurement on known waveforms.
 
 ## bootsw_stuck (`benches/bootsw_stuck.sp`)
 - Drives: one bootsw started by `.ic` in its second hold state (review R14: g 0.60 V, cbp 0.66 V,
