@@ -104,7 +104,9 @@ def lines_for(bench, crossing, rows, folder):
     out, good = [], True
     for row in rows:
         source, _, name = row.get("figure", "").rpartition(".")
-        if source != bench or row.get("stretch") or row.get("samples"):
+        # A row with `at` (a supply or temperature of its own) is judged on a run of its own, whose
+        # log is not the crossing's: left out rather than shown with the crossing's value.
+        if source != bench or row.get("stretch") or row.get("samples") or row.get("at"):
             continue
         said = status.get(row.get("about") or row["name"])
         if name not in printed or said is None or not said.startswith(("met", "missed")):

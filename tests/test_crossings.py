@@ -88,10 +88,11 @@ def test_a_garbled_table_fails(tmp_path):
         table.lines_for("cdac_settle", "x_sf", [MAX_ROW], folder)
 
 
-def test_rows_of_other_benches_stretch_and_sample_rows_are_left_out(tmp_path):
+def test_rows_of_other_benches_stretch_sample_and_at_rows_are_left_out(tmp_path):
     rows = [MAX_ROW, {"name": "other", "figure": "comp_delay.t_dec_ns", "max": 1.5},
             {"name": "s", "figure": "cdac_settle.err_lsb", "max": 1, "stretch": True},
-            {"name": "m", "figure": "cdac_settle.err_lsb", "max": 1, "samples": 30}]
+            {"name": "m", "figure": "cdac_settle.err_lsb", "max": 1, "samples": 30},
+            {"name": "v", "figure": "cdac_settle.err_lsb", "max": 1, "at": {"vdd": 1.08}}]
     folder = run_folder(tmp_path, "err_lsb = 0.1\n", [("settling | error", "met on the schematic")])
     lines, good = table.lines_for("cdac_settle", "x_sf", rows, folder)
     assert good and len([line for line in lines if "limit" not in line and "<=" in line]) == 1
