@@ -126,8 +126,9 @@ while n lt 22
   alterparam d8 = $&mid
   reset
   save v(q) v(vsup)
-* step limit 100 ps: zero_defined as at 10 ps; the switching input moves by 0.6 uV, under vntol
-  tran 10p $&tend8 0 100p
+* step limit 50 ps: zero_defined as at 10 ps. At 100 ps the 17th trial at ff_hot (about 30 nV, the
+* latch balanced 0.84 ns after the clock) stopped on "timestep too small" at vddc, voiding the run
+  tran 10p $&tend8 0 50p
   let qd = -1
   meas tran qd find v(q) at=$&tc8
   let hvt = v(vsup)[0]/2
@@ -150,8 +151,8 @@ if (n eq 22) & movedlo & movedhi
   alterparam d8 = $&dmeta
   reset
   save v(q) v(vsup)
-* step limit 100 ps: zero_defined as at 10 ps; the switching input moves by 0.6 uV, under vntol
-  tran 10p $&tend8 0 100p
+* step limit 50 ps, as the search's trials
+  tran 10p $&tend8 0 50p
   let qm = -1
   meas tran qm find v(q) at=$&tc8
   let hvt = v(vsup)[0]/2

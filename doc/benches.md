@@ -130,12 +130,13 @@ Metastable case (review R13): the R8 input (after R7 left q = 0) is bisected ove
 halvings, to 1 nV, below which the simulator's own tolerances (vntol 1 µV, reltol 1e-4) decide; the
 frame is then run at the middle of the last window. The first halving (0 V) is the frame's own R8
 (d8 = 0, after the same R7): its q at F8 sets one end to 0 V and 21 halvings follow; that end must
-still be moved by a trial of the search (else it fails: the frame's 10 ps and the trials' 100 ps
+still be moved by a trial of the search (else it fails: the frame's 10 ps and the trials' 50 ps
 limits disagree at 0 V, or the switching input lies in the last 1 nV below or above it). Trials end
 20 ps after F8. `zero_defined` = 1 if q at F8 lies more than
 0.1·VDD from VDD/2, the threshold of the logic's single-threshold bridge; `q_meta_v` is that level,
-`meta_in_uv` the input. Step limit 100 ps in these frames (10 ps gave the same zero_defined, and an
-input 0.6 µV away, under vntol; which side q lands on in the last 1 nV window is arbitrary).
+`meta_in_uv` the input. Step limit 50 ps in these frames (10 ps gave the same zero_defined, and an
+input 0.6 µV away, under vntol; which side q lands on in the last 1 nV window is arbitrary). At
+100 ps a trial at ff_hot with the latch balanced stopped on "timestep too small" (doc/design_notes.md).
 
 ## comp_noise (`benches/comp_noise.sp`)
 ngspice has no periodic noise analysis and its devices are silent in a transient, so `vn_mv` is an

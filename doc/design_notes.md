@@ -1513,3 +1513,22 @@ budget of 150; on 2 cores about 12 minutes less wall clock than its 122 (not pla
 open: the CPU budget (most of what is left is conv7, startup, startup_stuck, model and comp_delay,
 outside this work), and the other designers' benches. The first two items of "What is left" above
 are done here; cdac_settle's phase C was shortened after the comparator's figures above were taken.
+
+### What the first whole CI of this work found (808315a)
+
+- comp_delay at ff_hot gave no value: the 17th trial of the metastable search (about 30 nV at
+  the input, the latch still balanced 0.84 ns after the clock) stopped on "timestep too small" at
+  vddc under the 100 ps step limit, and an ngspice error voids the run, so all five of its rows
+  went unmeasured. Cause: the second pass changed which inputs the search tries (it starts from
+  the frame's decisions), and one of the new ones sits where a 100 ps limit lets the step run
+  into the latch's regeneration. Fix: 50 ps for the metastable trials. What was run:
+  `signoff sim signoff/opampfreesar.toml comp_delay --corner C` at all four corners: zero_defined 1
+  at each; meta_in_uv 35.796 (tt), 7.792 (ss_cold), 27.552 (ss_hot), 151.18 µV (ff_hot);
+  recovery_min_lsb 0.0391 / 0.0449 / 0.0547 / 0.0820; t_dec 0.58763 / 0.97304 / 0.97631 /
+  0.56283 ns. The deck alone at ff_hot (ngspice, one thread): 396 s of CPU at 50 ps, 493 s at 20 ps
+  (the same figures to the last digit but meta_in_uv 153.09).
+- Two planted faults no longer applied (signoff's faults check: "1 out of 1 hunk FAILED"):
+  eq_undersized.patch after the equalizer's comment in spice/gen_cdac.py was reworded, and
+  bootsw_cb_plates_swapped.patch after the boot capacitor went from 20 to 26 µm. Both patches were
+  made again against the current sources; `git apply --check` passes for all four, and signoff's
+  faults check of bootsw.toml passes again (LVS fails on the patched copy).
