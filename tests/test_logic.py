@@ -198,7 +198,8 @@ def test_cosim_smoke(tmp_path):
 
 def test_cosim_smoke_fails_without_vvp(tmp_path):
     # d_cosim does not stop on a vvp file it cannot load: the run goes on with the outputs at 0
-    # (or hangs: a good run takes about 3 s, so 30 s is a time-out), and the checks must catch it.
-    rc, log = run_smoke(tmp_path, vvp_path=str(tmp_path / "build" / "missing.vvp"), timeout=30)
+    # (or hangs: a good run takes about 3 s, so 10 s is a time-out), and the checks must catch it.
+    # Either way the run fails, so the time-out only bounds what a hang costs CI (30 s before).
+    rc, log = run_smoke(tmp_path, vvp_path=str(tmp_path / "build" / "missing.vvp"), timeout=10)
     with pytest.raises(AssertionError):
         check_smoke(rc, log)
