@@ -24,7 +24,8 @@ BEGIN = "<!-- datasheet_table begin -->"
 END = "<!-- datasheet_table end -->"
 COLUMNS = ["row, `figure`", "unit", "min", "typ (tt)", "max", "limit", "source", "run"]
 SAMPLED = re.compile(r"^(\w+), (sigma|mean|3sigma|sigma/mean) of (\d+) samples$")
-CORNER = re.compile(r"^\w+$")
+# a corner, alone or with the settings of a row's `at` (signoff writes "ff_hot vdd=1.08")
+CORNER = re.compile(r"^\w+( \w+=-?\d+(\.\d+)?)*$")
 ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot"]  # the locked corners, in the table's order
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.M | re.I)
 NETLISTS = ("configured", "schematic", "layout")

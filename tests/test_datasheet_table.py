@@ -107,12 +107,23 @@ def test_sample_statistic_and_sources(project):
     assert schematic[7] == "schematic"
 
 
+def test_corner_with_settings_is_its_own_corner_and_not_tt(project):
+    # a row with `at` (the supply of its own): signoff's where is "CORNER vdd=V"
+    line = table(project, ["noise,ff_hot vdd=1.08,0.61,mV rms,configured"])["noise"]
+    assert (line[3], line[4], line[5]) == (0.61, None, 0.61)
+    assert line[8] == "`nb` at ff_hot vdd=1.08"
+    both = table(project, ["noise,tt vdd=1.08,0.3,mV rms,configured", "noise,tt,0.24,mV rms,configured"])["noise"]
+    assert (both[3], both[4], both[5]) == (0.24, 0.24, 0.3)
+
+
 @pytest.mark.parametrize("lines", [
     ["noise,tt,abc,mV rms,configured"],               # not a number
     ["noise,tt,nan,mV rms,configured"],               # not finite
     ["noise,tt,0.24,mV rms"],                         # a field short
     ["noise,tt,0.24,mV rms,extracted"],               # unknown netlist
     ["noise,tt at 1.0 V,0.24,mV rms,configured"],     # unknown where
+    ["noise,ff_hot vdd=,0.24,mV rms,configured"],     # a setting without its value
+    ["noise,ff_hot vdd=1.08V,0.24,mV rms,configured"],  # a setting with its unit
     ["unknown_row,tt,0.24,mV rms,configured"],        # row not in the configuration
     ["noise,tt,0.24,mV rms,configured", "noise,tt,0.25,mV rms,configured"],   # corner twice
     ["noise,tt,0.24,mV rms,configured", "noise,ss_hot,240,uV rms,configured"],  # two units

@@ -98,58 +98,63 @@ earlier runs (commits 98387ef and 6142457) are the same to the digits shown in C
 which simulated the same circuits.
 
 <!-- datasheet_table begin -->
-From `make check (.ci/run on a clean clone)` at commit 4588027; typ is the tt value (a sample row's statistic).
+From `make check (.ci/run on a clean clone)` at commit 2e68215; typ is the tt value (a sample row's statistic).
 
 | row, `figure` | unit | min | typ (tt) | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| conversion_typical, `conv7.max_err_lsb` | LSB | 0.4485 | 0.4485 | 0.4485 | ≤ 2 | extracted bootsw, comparator | `conv7` at tt |
-| conversion, `conv7.max_err_lsb` | LSB | 0.3631 | 0.4485 | 0.4599 | ≤ 2 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| conversion_typical, `conv7.max_err_lsb` | LSB | 0.3823 | 0.3823 | 0.3823 | ≤ 2 | extracted bootsw, comparator | `conv7` at tt |
+| conversion, `conv7.max_err_lsb` | LSB | 0.3823 | 0.3823 | 0.4914 | ≤ 2 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
 | startup, `startup.first_good` | conversion | 1 | 1 | 1 | ≤ 2 | extracted bootsw, comparator | `startup` at tt, ss_cold, ss_hot, ff_hot |
-| power, `conv7.power_mw` | mW | 0.3016 | 0.3016 | 0.3016 | ≤ 0.8 | extracted bootsw, comparator | `conv7` at tt |
-| decision_time, `comp_delay.t_dec_ns` | ns | 1.309 | — | 1.37 | ≤ 1.5 | extracted comparator | `comp_delay` at ss_cold, ss_hot |
-| decision_time_stretch, `comp_delay.t_dec_ns` | ns | 1.309 | — | 1.37 | ≤ 1 (stretch) | extracted comparator | `comp_delay` at ss_cold, ss_hot |
-| comparator_noise, `comp_noise.vn_mv` | mV rms | 0.1747 | 0.2384 | 0.4252 | ≤ 0.5 | extracted comparator | `comp_noise` at tt, ss_cold, ss_hot, ff_hot |
-| comparator_offset, `comp_offset.vos_mv` | mV | — | 1.892 | — | ≤ 2 | extracted comparator | `comp_offset` at tt: sigma of 30 samples |
-| cdac_settling, `cdac_settle.err_lsb` | LSB | 0.1256 | 0.1279 | 0.3235 | ≤ 0.5 | extracted bootsw, comparator | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot |
-| sndr, `model.sndr_db` | dB | 59.08 | 59.99 | 59.99 | ≥ 55 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| model_agreement, `conv7.model_err_lsb` | LSB | 0 | 1 | 1 | ≤ 1 | model; blocks extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power, `conv7.power_mw` | mW | 0.3245 | 0.3245 | 0.3245 | ≤ 0.8 | extracted bootsw, comparator | `conv7` at tt |
+| decision_time, `comp_delay.t_dec_ns` | ns | 0.973 | — | 0.9763 | ≤ 1.5 | extracted comparator | `comp_delay` at ss_cold, ss_hot |
+| decision_time_stretch, `comp_delay.t_dec_ns` | ns | 0.973 | — | 0.9763 | ≤ 1 (stretch) | extracted comparator | `comp_delay` at ss_cold, ss_hot |
+| comparator_noise, `comp_noise.vn_mv` | mV rms | 0.1599 | 0.2008 | 0.3267 | ≤ 0.5 | extracted comparator | `comp_noise` at tt, ss_cold, ss_hot, ff_hot |
+| comparator_offset, `comp_offset.vos_mv` | mV | — | 1.14 | — | ≤ 2 | extracted comparator | `comp_offset` at tt: sigma of 30 samples |
+| cdac_settling, `cdac_settle.err_lsb` | LSB | 0.07237 | 0.07597 | 0.1943 | ≤ 0.5 | extracted bootsw, comparator | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot |
+| sndr, `model.sndr_db` | dB | 59.63 | 60.28 | 60.44 | ≥ 55 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| model_agreement, `conv7.model_err_lsb` | LSB | 0 | 0 | 0 | ≤ 1 | model; blocks extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
 | early_errors_corrected, `model.corrected_pct` | % | 100 | 100 | 100 | ≥ 99 (stretch) | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
 | logic_bench, `logic_bench.failures` | failures | 0 | 0 | 0 | ≤ 0 | schematic | `logic_bench` at tt |
 | logic_reset, `logic_bench.unknown_outputs` | outputs | 0 | 0 | 0 | ≤ 0 | schematic | `logic_bench` at tt |
 | logic_setup_slack, `logic_flow.setup_slack_ns` | ns | 0.0599 | 0.0599 | 0.0599 | ≥ 0 | schematic | `logic_flow` at tt |
 | logic_hold_slack, `logic_flow.hold_slack_ns` | ns | 0.1773 | 0.1773 | 0.1773 | ≥ 0 | schematic | `logic_flow` at tt |
 | logic_route, `logic_flow.route_violations` | violations | 0 | 0 | 0 | ≤ 0 | schematic | `logic_flow` at tt |
-| cdac_dnl, `cdac_weights.dnl_max_lsb` | LSB | 0.03084 | 0.03084 | 0.06237 | ≤ 0.25 | schematic | `cdac_weights` at tt, ss_cold, ss_hot, ff_hot |
-| cdac_mid_dnl_mismatch, `cdac_weights.dnl_mid_lsb` | LSB | — | 0.09949 | — | ≤ 0.25 | schematic | `cdac_weights` at tt: sigma of 30 samples |
-| bootsw_vds, `bootsw_stress.vds_max_v` | V | 1.225 | 1.289 | 1.382 | ≤ 1.5 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
-| bootsw_vg, `bootsw_stress.vg_max_v` | V | 1.241 | 1.319 | 1.451 | ≤ 1.65 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
-| bootsw_vds_power_up, `bootsw_stress.vds_first_v` | V | 1.18 | 1.286 | 1.383 | ≤ 1.5 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
-| bootsw_vg_power_up, `bootsw_stress.vg_first_v` | V | 1.181 | 1.288 | 1.406 | ≤ 1.65 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
-| hold_droop, `bootsw_stress.droop_lsb` | LSB | 0.1213 | 0.1336 | 0.2395 | ≤ 0.25 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
-| bootsw_hold_unique, `bootsw_stuck.stuck_exit_ns` | ns | 1.357 | 1.381 | 2.491 | ≤ 85.7 | extracted bootsw | `bootsw_stuck` at tt, ss_cold, ss_hot, ff_hot |
+| cdac_dnl, `cdac_weights.dnl_max_lsb` | LSB | 0.01538 | 0.01603 | 0.01603 | ≤ 0.25 | schematic | `cdac_weights` at tt, ss_cold, ss_hot, ff_hot |
+| cdac_mid_dnl_mismatch, `cdac_weights.dnl_mid_lsb` | LSB | — | 0.1056 | — | ≤ 0.25 | schematic | `cdac_weights` at tt: sigma of 30 samples |
+| bootsw_vds, `bootsw_stress.vds_max_v` | V | 1.246 | 1.287 | 1.382 | ≤ 1.5 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_vg, `bootsw_stress.vg_max_v` | V | 1.249 | 1.319 | 1.451 | ≤ 1.65 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_vds_power_up, `bootsw_stress.vds_first_v` | V | 1.175 | 1.285 | 1.379 | ≤ 1.5 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_vg_power_up, `bootsw_stress.vg_first_v` | V | 1.174 | 1.276 | 1.404 | ≤ 1.65 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| hold_droop, `bootsw_stress.droop_lsb` | LSB | 0.1243 | 0.1348 | 0.2401 | ≤ 0.25 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
+| bootsw_hold_unique, `bootsw_stuck.stuck_exit_ns` | ns | 1.203 | 1.509 | 2.768 | ≤ 85.7 | extracted bootsw | `bootsw_stuck` at tt, ss_cold, ss_hot, ff_hot |
 | startup_from_stuck, `startup_stuck.first_good` | conversion | 1 | 1 | 1 | ≤ 1 | extracted bootsw, comparator | `startup_stuck` at tt, ss_cold, ss_hot, ff_hot |
-| preamp_track_charge, `preamp_qin.qin_nl_lsb` | LSB | 0.0359 | 0.03628 | 0.04769 | ≤ 0.25 | extracted comparator | `preamp_qin` at tt, ss_cold, ss_hot, ff_hot |
+| preamp_track_charge, `preamp_qin.qin_nl_lsb` | LSB | 0.03137 | 0.03164 | 0.04284 | ≤ 0.25 | extracted comparator | `preamp_qin` at tt, ss_cold, ss_hot, ff_hot |
 | overload_recovery, `comp_delay.recovery_ok` | 1 = right | 1 | 1 | 1 | ≥ 1 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
-| recovery_margin, `comp_delay.recovery_min_lsb` | LSB | 0.05664 | 0.05664 | 0.08398 | ≤ 0.25 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
+| recovery_margin, `comp_delay.recovery_min_lsb` | LSB | 0.03906 | 0.03906 | 0.08203 | ≤ 0.25 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
 | unresolved_bit_defined, `comp_delay.zero_defined` | 1 = defined | 1 | 1 | 1 | ≥ 1 | extracted comparator | `comp_delay` at tt, ss_cold, ss_hot, ff_hot |
-| eq_residue, `bootsw_stress.eq_residue_mv` | mV | 0.001599 | 0.009413 | 15.27 | ≤ 100 | extracted bootsw, comparator | `bootsw_stress` at tt, ss_cold, ss_hot, ff_hot |
-| cdac_settling, `cdac_settle.err_lsb` | LSB | 0.09933 | 0.1039 | 0.3065 | ≤ 0.5 | extracted bootsw | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot (bootsw) |
+| eq_residue, `eq_residue.eq_residue_mv` | mV | 0.002259 | 0.06687 | 53.72 | ≤ 100 | extracted bootsw, comparator | `eq_residue` at tt, ss_cold, ss_hot, ff_hot |
+| hd3_sample_db, `model.hd3_sample_db` | dB | 74.13 | 79.37 | 83.59 | ≥ 66 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| eq_leak, `eq_leak.eq_leak_lsb` | LSB | 4.508e-06 | 0.0002952 | 0.06487 | ≤ 0.1 | extracted bootsw, comparator | `eq_leak` at tt, ss_cold, ss_hot, ff_hot |
+| eq_leak_ff_lowv, `eq_leak.eq_leak_lsb` | LSB | 0.06279 | — | 0.06279 | ≤ 0.1 | extracted bootsw, comparator | `eq_leak` at ff_hot vdd=1.08 |
+| comparator_offset_margin, `comp_offset.vos_mv` | mV | — | 1.14 | — | ≤ 1.6 | extracted comparator | `comp_offset` at tt: sigma of 30 samples |
+| comparator_track_memory, `cdac_settle.cmp_memory_lsb` | LSB | 0.007646 | 0.009307 | 0.0495 | ≤ 0.25 | extracted bootsw, comparator | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot |
+| cdac_settling, `cdac_settle.err_lsb` | LSB | 0.06135 | 0.06392 | 0.1901 | ≤ 0.5 | extracted bootsw | `cdac_settle` at tt, ss_cold, ss_hot, ff_hot (bootsw) |
 
 Figures of the same run that no row judges:
 
 | figure | unit | min | typ (tt) | max | source | run |
 |---|---|---|---|---|---|---|
-| SNDR without mismatch, 4.90 MHz, -1 dBFS, `model.sndr_nominal_db` | dB | 59.29 | 60.3 | 60.3 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| SFDR, worst of the mismatch seeds, `model.sfdr_db` | dB | 64.75 | 70.6 | 75.58 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| ENOB, worst of the mismatch seeds, `model.enob` | bit | 9.521 | 9.673 | 9.673 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| largest INL magnitude, worst of the mismatch seeds, `model.inl_max_lsb` | LSB | 0.2557 | 0.2557 | 0.3369 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| largest DNL magnitude, worst of the mismatch seeds, `model.dnl_max_lsb` | LSB | 0.3124 | 0.3126 | 0.3129 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| model's gain, `model.gain` | x 512 codes/V | 1.063 | 1.066 | 1.068 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
-| fitted gain, `conv7.gain` | x 512 codes/V | 1.063 | 1.065 | 1.068 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
-| fitted offset, `conv7.offset_lsb` | LSB | -0.0007 | -0.0007 | 0.1552 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
-| power from VDDA, `conv7.pvdda_mw` | mW | 0.2056 | 0.2543 | 0.3273 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
-| power from VREF, `conv7.pvref_mw` | mW | 0.0397 | 0.04391 | 0.04836 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
-| power from IBIAS, `conv7.pbias_mw` | mW | 0.002667 | 0.003368 | 0.003875 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| SNDR without mismatch, 4.90 MHz, -1 dBFS, `model.sndr_nominal_db` | dB | 59.86 | 60.6 | 60.79 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| SFDR, worst of the mismatch seeds, `model.sfdr_db` | dB | 70.63 | 72.56 | 73 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| ENOB, worst of the mismatch seeds, `model.enob` | bit | 9.613 | 9.72 | 9.747 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| largest INL magnitude, worst of the mismatch seeds, `model.inl_max_lsb` | LSB | 0.252 | 0.2766 | 0.2771 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| largest DNL magnitude, worst of the mismatch seeds, `model.dnl_max_lsb` | LSB | 0.3127 | 0.3127 | 0.3128 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| model's gain, `model.gain` | x 512 codes/V | 1.055 | 1.056 | 1.058 | model; blocks extracted bootsw, comparator | `model` at tt, ss_cold, ss_hot, ff_hot |
+| fitted gain, `conv7.gain` | x 512 codes/V | 1.055 | 1.056 | 1.058 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| fitted offset, `conv7.offset_lsb` | LSB | -0.0869 | -0.065 | 0.2293 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power from VDDA, `conv7.pvdda_mw` | mW | 0.2208 | 0.2771 | 0.3584 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power from VREF, `conv7.pvref_mw` | mW | 0.03989 | 0.04404 | 0.04839 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
+| power from IBIAS, `conv7.pbias_mw` | mW | 0.002669 | 0.003369 | 0.003875 | extracted bootsw, comparator | `conv7` at tt, ss_cold, ss_hot, ff_hot |
 | logic's power, typical Liberty, the logic bench's activity, `logic_flow.logic_power_uw` | µW | 1116 | 1116 | 1116 | schematic | `logic_flow` at tt |
 | clk_cmp to the slowest step output, slow, `logic_flow.clk_to_out_ns` | ns | 0.4401 | 0.4401 | 0.4401 | schematic | `logic_flow` at tt |
 <!-- datasheet_table end -->
