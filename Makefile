@@ -72,7 +72,7 @@ ramp: all
 spectrum: all
 	-signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/spectrum
 	$(PYTHON) benches/model_spectrum.py build/spectrum doc/sndr_vs_fin.png \
-	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model signoff || echo '+')" \
+	  "make spectrum, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model signoff || echo '+')" \
 	  > build/spectrum/sndr_vs_fin.md
 	cat build/spectrum/sndr_vs_fin.md
 
@@ -140,7 +140,7 @@ check: all
 
 # comparator offset over 200 fixed-seed mismatch samples, outside CI (comparator extracted, tt):
 # sigma, its 95 % interval (chi-square) and a normality test (Anderson-Darling), from each sample's log.
-# About 2.1 minutes of CPU a sample (13 transients): 140 minutes at -j 3, 3.5 hours at -j 2.
+# About 34 s of CPU a sample (13 transients): 28 minutes at -j 4, about 57 minutes at -j 2.
 OFFSET_JOBS ?= 3
 offset-200: all
 	-signoff sim $(CONFIG) comp_offset --samples 200 -j $(OFFSET_JOBS) --out build/offset-200

@@ -30,7 +30,7 @@ def table(run):
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: model_spectrum.py RUN_FOLDER PNG COMMIT")
+        sys.exit("usage: model_spectrum.py RUN_FOLDER PNG RUN_TEXT (the run and its commit, for the title)")
     try:
         rows = table(sys.argv[1])
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -53,7 +53,7 @@ def main():
     ax.axhline(55, color="k", lw=0.8, ls="--", label="limit 55 dB")
     ax.set_xlabel("input frequency, MHz (-1 dBFS, 10 MS/s)")
     ax.set_ylabel("SNDR, dB (worst of 10 seeds)")
-    ax.set_title(f"model (make spectrum, commit {sys.argv[3]}): block parameters per corner,\n"
+    ax.set_title(f"model ({sys.argv[3]}): block parameters per corner,\n"
                  "comparator and switches extracted", fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)

@@ -227,7 +227,8 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - Bench ``eq_leak``: the equaliser's own channel charge between the CDAC's held plates at +FS,
        both switches holding and the comparator converting, from the sampling edge to the MSB step;
        project rows ``eq_leak`` (≤ 0.1 LSB, every corner) and ``eq_leak_ff_lowv`` (ff_hot at
-       1.08 V). A copy of the bench on the old equaliser read 0.79 LSB at ff, 1.08 V.
+       1.08 V): 0.065 LSB at ff_hot and 0.063 LSB at 1.08 V in CI's run of 2e68215. A copy of the
+       bench on the old equaliser read 0.79 LSB at ff, 1.08 V.
    * - R20
      - serious
      - ``logic_setup_slack`` (0.060 ns) is timed with gate-only loads on the ctl outputs; 100–250 µm
@@ -250,9 +251,9 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        and the preamp's loads 2 × 28 µm of the same resistance; the preamp pair unchanged (its
        capacitance sits on the top plates, R27) (``spice/latch.spice``, ``spice/preamp.spice``).
      - Project row ``comparator_offset_margin`` (σ ≤ 1.6 mV over the same 30 fixed samples,
-       extracted comparator); ``make offset-200`` (outside CI): σ over 200 samples with its
-       chi-square interval and an Anderson–Darling normality test, recorded in
-       ``doc/design_notes.md``.
+       extracted comparator): 1.14 mV in CI's run of 2e68215. ``make offset-200`` (outside CI,
+       run at 2e68215): σ 1.27 mV over 200 samples, 95 % interval 1.16–1.41 mV, Anderson–Darling
+       p 0.65 (normality not rejected), recorded in ``doc/design_notes.md``.
    * - R23
      - serious
      - After a track longer than 14.3 ns the first held sample shifted by up to 1.08 LSB (ff_hot):
@@ -260,7 +261,8 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - While tracking, an NMOS follower (4 µm, gate on TRACK) carries the tail current to VDD, so
        the mirror keeps its current and its drain (``spice/preamp.spice``).
      - ``cdac_settle`` prints ``cmp_memory_lsb`` as a magnitude; project row
-       ``comparator_track_memory`` (≤ 0.25 LSB, every corner, extracted comparator).
+       ``comparator_track_memory`` (≤ 0.25 LSB, every corner, extracted comparator): 0.009, 0.008,
+       0.014 and 0.049 LSB at tt, ss_cold, ss_hot and ff_hot in CI's run of 2e68215.
    * - R24
      - minor
      - The drawn comparator decided 1.7 times slower than its schematic (536 fF of wiring, 8981 µm²):
@@ -269,7 +271,8 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        their NMOS rows, each pair's two nets on one shared track, 3904 µm², 324 fF of wiring) and a
        StrongARM tail of 3 µm.
      - ``decision_time`` (locked, in ``signoff/comparator.toml`` and the converter's configuration)
-       and ``decision_time_stretch`` (printed): one recorded attempt, in ``doc/design_notes.md``.
+       and ``decision_time_stretch`` (printed): 0.973 and 0.976 ns at ss_cold and ss_hot against the
+       stretch 1.0 ns in CI's run of 2e68215 (one recorded attempt, in ``doc/design_notes.md``).
    * - R25
      - serious
      - CI's cost: 330 min of CPU and 53 min of wall clock on 8 cores; on 2 cores past CI's 120-minute
@@ -329,4 +332,5 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        296 fF, mbn/mbp 1 µm (``spice/bootsw.spice``), redrawn (``layout/bootsw.py``).
      - The model prints ``hd3_sample_db`` (the held sample's third harmonic below the signal at
        4.9 MHz, −1 dBFS, no mismatch or noise); project row ``hd3_sample_db`` (≥ 66 dB, every
-       corner).
+       corner): 74.1 dB at ss_cold (79.4, 76.7, 83.6 dB at tt, ss_hot, ff_hot), worst-seed SFDR
+       70.6 dB there, in CI's run of 2e68215.

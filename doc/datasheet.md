@@ -92,10 +92,9 @@ Written by `make datasheet` (`python3 doc/datasheet_table.py RUN_FOLDER --comman
 CONFIG]`), which reads CI's folders build/signoff/opampfreesar and build/signoff/bootsw; the
 model's and conv7's figures that no row judges (SFDR, ENOB, INL, DNL, gains, power by pin) and the
 logic's power follow in a second table. The tables below are from CI's run (`.ci/run` on a clean
-clone of commit 4588027). The logic's rows say "schematic" because no analog block is in their run:
-they are the RTL in Icarus and the routed block of the stock flow. Figures quoted further down from
-earlier runs (commits 98387ef and 6142457) are the same to the digits shown in CI's run of 4588027,
-which simulated the same circuits.
+clone of commit 2e68215, 8 cores, all three configurations SIGNOFF PASS). The logic's rows say
+"schematic" because no analog block is in their run: they are the RTL in Icarus and the routed block
+of the stock flow. The figures quoted further down are from the same run unless they name another.
 
 <!-- datasheet_table begin -->
 From `make check (.ci/run on a clean clone)` at commit 2e68215; typ is the tt value (a sample row's statistic).
@@ -167,50 +166,51 @@ the top plates with less capacitance while tracking than while converting (revie
 
 | corner | conv7's fitted gain, × 512 codes/V | code full scale, Vpp | 1 LSB at the input, mV | model's gain | model's full scale, Vpp |
 |---|---|---|---|---|---|
-| tt | 1.065 | 1.878 | 1.834 | 1.0656 | 1.877 |
-| ss_cold | 1.063 | 1.881 | 1.837 | 1.0635 | 1.881 |
-| ss_hot | 1.063 | 1.881 | 1.837 | 1.0635 | 1.881 |
-| ff_hot | 1.068 | 1.873 | 1.829 | 1.0683 | 1.872 |
+| tt | 1.0559 | 1.894 | 1.850 | 1.0563 | 1.893 |
+| ss_cold | 1.0549 | 1.896 | 1.851 | 1.0547 | 1.896 |
+| ss_hot | 1.0549 | 1.896 | 1.851 | 1.0547 | 1.896 |
+| ff_hot | 1.0584 | 1.890 | 1.845 | 1.0585 | 1.890 |
 
-conv7's gains: `make check` (CI's `signoff run signoff/opampfreesar.toml` on a clean clone) at
-commit 98387ef, comparator and switches extracted (README). The model's: the block decks of `make
-spectrum` at commit 6142457, comparator and switches extracted (its `gain` lines). The least range
-is 1.873 Vpp at ff_hot, the greatest 1.881 Vpp at ss_cold and ss_hot, all less than the nominal
-2.0 Vpp; a −1 dBFS sine of the nominal full scale (1.783 Vpp) is not clamped at any corner.
+Both gains from CI's run of 2e68215 (conv7's fit of its seven codes; the model's `gain` line from
+its block decks), comparator and switches extracted. The least range is 1.890 Vpp at ff_hot, the
+greatest 1.896 Vpp at ss_cold and ss_hot, all less than the nominal 2.0 Vpp; a −1 dBFS sine of the
+nominal full scale (1.783 Vpp) is not clamped at any corner. The gain is about 0.01 below the
+previous build's (1.063–1.068); this build changed the equalizer, the switch and the comparator
+together, and which of them moved it was not separated by a run.
 
 ## Power
 
 At 10 MS/s, 140 MHz clock. Analog pins: conv7 (seven conversions, comparator and switches
-extracted, CDAC schematic), `signoff sim signoff/opampfreesar.toml conv7 --corner tt -j 1` at
-commit 9916399 (the same netlists as today's, comments aside). The logic: the routed block of the logic's flow
-(`signoff sim signoff/opampfreesar.toml logic_flow --corner tt -j 1` at commit 65c4179), typical
-Liberty (1.2 V, 25 °C), with the activity of the logic bench's 1000 random conversions.
+extracted, CDAC schematic) in CI's run of 2e68215. The logic: the routed block of the logic's flow
+(`logic_flow` in the same run), typical Liberty (1.2 V, 25 °C), with the activity of the logic
+bench's 1000 random conversions.
 
 | part | pin or source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| analog supply | VDDA (conv7 pvdda_mw) | 0.254 mW | — | — | — |
-| reference | VREF (conv7 pvref_mw) | 0.044 mW | — | — | — |
-| bias | IBIAS (conv7 pbias_mw) | 0.003 mW | — | — | — |
-| analog, total | conv7 power_mw (limit 0.8 mW at tt) | 0.302 mW | 0.258 mW | 0.269 mW | 0.370 mW |
+| analog supply | VDDA (conv7 pvdda_mw) | 0.277 mW | 0.221 mW | 0.234 mW | 0.358 mW |
+| reference | VREF (conv7 pvref_mw) | 0.044 mW | 0.048 mW | 0.048 mW | 0.040 mW |
+| bias | IBIAS (conv7 pbias_mw) | 0.003 mW | 0.004 mW | 0.003 mW | 0.003 mW |
+| analog, total | conv7 power_mw (limit 0.8 mW at tt) | 0.324 mW | 0.273 mW | 0.286 mW | 0.401 mW |
 | logic | logic_flow logic_power_uw, typical Liberty | 1.116 mW | — | — | — |
-| total | | 1.42 mW | — | — | — |
+| total | | 1.44 mW | — | — | — |
 
-The analog totals at the other corners are conv7's power_mw of `make check` at commit 98387ef
-(README); that run did not print the power by pin. The logic's power is only known at typical (one
-Liberty corner); it is more than the analog part's, nearly four times: of its 1.12 mW the clock tree
-takes 0.44 mW and the flip-flops' internal power 0.58 mW ([logic.md](logic.md)). The specification's
-0.8 mW bounds the analog supply only.
+The analog power rose from 0.302 mW at tt (the previous build) by the comparator's preamp tail,
+which now flows to VDD while tracking (review R23; comp_delay's power_uw 269 against 251 µW), and the
+switch's larger devices. The logic's power is only known at typical (one Liberty corner); it is more
+than the analog part's, more than three times: of its 1.12 mW the clock tree takes 0.44 mW and the
+flip-flops' internal power 0.58 mW ([logic.md](logic.md)). The specification's 0.8 mW bounds the
+analog supply only.
 
 ## Area
 
 | cell | area, µm² | source |
 |---|---|---|
-| comparator (preamp + StrongARM + SR) | 8981 (55.98 × 160.44 µm) | `signoff run signoff/comparator.toml`: comparator.area_um2 = 8981.4 (CI at 4588027) |
-| bootsw, one of two | 3229 (38.96 × 82.90 µm) | `signoff run signoff/bootsw.toml`: bootsw.area_um2 = 3229.4 (CI at 4588027) |
-| bootsw, both | 6459 | twice the above |
+| comparator (preamp + StrongARM + SR) | 3904 (40.30 × 96.88 µm) | `signoff run signoff/comparator.toml`: comparator.area_um2 = 3904.3 (CI at 2e68215) |
+| bootsw, one of two | 4109 (44.96 × 91.40 µm) | `signoff run signoff/bootsw.toml`: bootsw.area_um2 = 4108.9 (CI at 2e68215) |
+| bootsw, both | 8218 | twice the above |
 | SAR logic, routed | 6624 core at 51 % utilisation (152.9 × 152.9 µm with the power ring) | the logic's flow at commit 65c4179 ([logic.md](logic.md)) |
 | CDAC | **not known**: not drawn. Lower bound: its 1054 unit capacitors' own area, 1054 × 2.5 × 2.5 µm = 6588 | schematic with estimated wire loads |
-| total | **at least 28 650** (drawn cells, logic core, CDAC lower bound; no wiring between blocks) | sum of the above |
+| total | **at least 25 334** (drawn cells, logic core, CDAC lower bound; no wiring between blocks) | sum of the above |
 
 ## Layouts
 
@@ -219,12 +219,12 @@ PCells (`layout/comparator.py`, `layout/bootsw.py`); the pictures are made by
 `$PYTHON_EXE layout/comparator.py build/gds/comparator.gds doc/comparator_layout.png` and
 `$PYTHON_EXE doc/plot_bootsw_layout.py`. Signoff's DRC (the kit's decks), LVS (Magic and Netgen)
 and extraction (capacitance only) pass on both (`signoff/comparator.toml`, `signoff/bootsw.toml`;
-CI's `make check` on a clean clone of commit 4588027).
+CI's `make check` on a clean clone of commit 2e68215).
 
 | cell | size | extracted wiring | matching and placement |
 |---|---|---|---|
-| comparator | 55.98 × 160.44 µm | 536 fF (all nets, supplies included) | preamp pair ABBA common-centroid (20 devices of 5 µm) with dummies at both ends; rppd loads side by side with dummies; StrongARM input and both cross-coupled pairs mirrored about the cell's axis; each differential pair's wires of equal length with the same neighbours |
-| bootsw (one switch) | 38.96 × 82.90 µm | 170 fF | compact rows; the boosted nets g and cbp serve devices at the right end of the rows, under cb; vout's column on the CDAC's side |
+| comparator | 40.30 × 96.88 µm | 324 fF (all nets, supplies included) | mirror-symmetric about the cell's axis: preamp pair common-centroid with dummies, rppd loads side by side, StrongARM input and cross-coupled pairs mirrored; PMOS rows upside down over their NMOS rows so each latch pair's two inner nets share one short track; each differential pair's wires of equal length with the same neighbours |
+| bootsw (one switch) | 44.96 × 91.40 µm | 181 fF | compact rows; the boosted nets g and cbp serve devices at the right end of the rows, under the 26 µm boot capacitor cb; vout's column on the CDAC's side |
 
 ![comparator layout](comparator_layout.png) ![bootsw layout](bootsw_layout.png)
 
@@ -237,52 +237,58 @@ doc/sar_logic_layout.png` after `make flow`, the run of commit 65c4179):
 
 The model's plots are made by `make plots` (`python3 doc/plot_model.py RUN_FOLDER COMMIT`) from a
 run of the bench model at every corner; each names its run. Today's: CI's run (`make check`) of
-commit 4588027, comparator and switches extracted.
+commit 2e68215, comparator and switches extracted.
 
 FFT of a 4.90 MHz, −1 dBFS sine at the worst corner and mismatch seed (the lowest SNDR of the four
-corners × ten seeds: ff_hot, seed 10; SNDR 59.08 dB, SFDR 79.5 dB, ENOB 9.52):
+corners × ten seeds: ff_hot, seed 8; SNDR 59.63 dB, SFDR 73.0 dB, ENOB 9.61):
 
 ![model FFT](model_fft.png)
 
 INL and DNL of every mismatch seed (thin) and without mismatch (black) at that corner, ff_hot, from
 a noiseless ramp of 16 points an LSB (so DNL reads in steps of 1/16 LSB), end-point line: |DNL| ≤
-0.31 LSB, |INL| ≤ 0.31 LSB:
+0.313 LSB, |INL| ≤ 0.277 LSB:
 
 ![model INL and DNL](model_inl_dnl.png)
 
-SNDR against input frequency, worst of the ten seeds at each corner (`make spectrum` at commit
-6142457, `benches/model_spectrum.py`):
+SNDR against input frequency, worst of the ten seeds at each corner (`python3
+benches/model_spectrum.py RUN doc/sndr_vs_fin.png TEXT` on the model runs of CI's run of 2e68215,
+the same sum as `make spectrum`'s; 59.5–60.5 dB from 76 kHz to 4.90 MHz, flat within 0.3 dB at each
+corner):
 
 ![SNDR against input frequency](sndr_vs_fin.png)
 
 The conversion's residue and the seven codes' errors (`conv7` at tt, comparator and switches
-extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER`):
+extracted, CI's `make check` at commit 2e68215; `python3 doc/plot_conv7.py RUN_FOLDER`):
 
 ![conv7 at tt](conv7.png)
 
 ## Estimates
 
+- Comparator offset: the row's σ is over 30 fixed mismatch samples (1.14 mV). Over 200 fixed
+  samples (`make offset-200` at 2e68215, outside CI): σ 1.27 mV, 95 % interval 1.16–1.41 mV,
+  mean +0.08 mV, normality not rejected (Anderson–Darling p 0.65).
 - Comparator noise (`comp_noise.vn_mv`): ngspice has no periodic noise analysis and its devices are
   silent in a transient, so the figure is an estimate from `.noise` at two operating points, the
   preamp converting and the latch frozen in its integration phase (method in
   [benches.md](benches.md)); it is pessimistic in the preamp's bandwidth and the latch's.
 - The model's SNDR takes that estimate as white noise at each compare. Worst SNDR over the ten
   seeds at 4.90 MHz, −1 dBFS, with the estimate and with the comparator's noise off (the model's
-  other terms unchanged; `make plots` on CI's run of commit 4588027):
+  other terms unchanged; `make plots` on CI's run of commit 2e68215):
 
   | corner | vn_mv (comp_noise) | in LSB at the compare | worst SNDR, dB | the same, noise off |
   |---|---|---|---|---|
-  | tt | 0.238 | 0.135 | 59.99 | 60.87 |
-  | ss_cold | 0.175 | 0.098 | 59.37 | 59.69 |
-  | ss_hot | 0.266 | 0.150 | 59.81 | 60.57 |
-  | ff_hot | 0.425 | 0.242 | 59.08 | 61.23 |
+  | tt | 0.201 | 0.111 | 60.28 | 60.86 |
+  | ss_cold | 0.160 | 0.089 | 60.44 | 60.73 |
+  | ss_hot | 0.236 | 0.131 | 60.21 | 60.90 |
+  | ff_hot | 0.327 | 0.182 | 59.63 | 60.88 |
 
-  The noise estimate costs up to 2.2 dB (ff_hot); ss_cold is set by its held cubic term and lag
-  spread (SFDR 64.8 dB) more than by noise.
+  The noise estimate costs up to 1.25 dB (ff_hot). The held sample's distortion at ss_cold, which
+  set that corner before (SFDR 64.8 dB), is mended (review R31: hd3_sample_db 74.1 dB, SFDR 70.6 dB).
 - The model itself is an estimate: the sampled held curve and lag, the step weights and the per-step
   residues come from block transients at each corner ([design_notes.md](design_notes.md), "Model");
-  its codes agree with conv7's transistor-level codes within 1 code (model_agreement), and `make
-  ramp` found all 32 carry levels equal (commit 6142457).
+  its codes agree with conv7's transistor-level codes (model_agreement: 0 codes apart at every
+  corner in CI's run of 2e68215), and `make ramp` found all 32 carry levels equal (commit 6142457,
+  the previous build's circuits; not rerun).
 - The logic's power: Liberty at one typical corner with the switching activity of the logic bench
   (a VCD of 1000 random conversions), not a simulation of the converter's own activity.
 
@@ -293,27 +299,24 @@ extracted, `make check` at commit 98387ef; `python3 doc/plot_conv7.py RUN_FOLDER
   drawn either; the flow's timing assumes only the receiving gates' loads (1.2–18 fF), and about
   25 fF more on every step output would use up the setup slack (design notes, "Logic flow").
 - `make conv7-mismatch` (conv7 at tt over five mismatch seeds) ran on the schematics of the first
-  build with the new equalizer; it was not rerun on the drawn, extracted blocks.
-- The crossed corners (`make crossings`) were last run at commits e94da18 to 26c277e, the drawn blocks
-  extracted; not rerun on this commit.
+  build with the new equalizer; it was not rerun on the drawn, extracted blocks or on this build.
+- The crossed corners (`make crossings`) were last run at commit f601cbb, this build's circuits with
+  the drawn blocks extracted (README, "Crossed corners"); the bench eq_residue was not in that run.
 - No fine DC ramp through the converter on transistors: `make ramp` checks 32 levels across the
-  major carries against the model (commit 6142457: all 32 equal); the model's INL and DNL above are
-  the model's, not a transistor-level ramp.
+  major carries against the model (commit 6142457, the previous build's circuits: all 32 equal; not
+  rerun on this build); the model's INL and DNL above are the model's, not a transistor-level ramp.
 - The model's sampling deck uses five-clock sample slots; it was checked against six-clock slots only
   (lag 749.2 against 749.5 ps), not against the converter's fourteen.
-- The planted RS fault (`tests/faults/cdac_rs_half.patch`) was checked by hand at tt only
-  (SNDR 34.7 dB); signoff's fault run covers the four corners.
-- The comparator's memory of a long cut-off is not mended (open item, below).
+- The planted RS fault (`tests/faults/cdac_rs_half.patch`) is caught by cdac_dnl at the four corners
+  in signoff's fault run; its effect on the model's SNDR (34.7 dB) was run by hand at tt only.
 - The power by pin and the logic's power at corners other than tt (typical Liberty only).
 - Everything in this datasheet is simulation; no silicon.
 
 ## Unmet rows
 
-Every row of `signoff/pending` with its best figure (CI's run of 4588027 gave the same figures):
+Every row of `signoff/pending` with its best figure:
 
 | key of signoff/pending | best figure | run |
 |---|---|---|
-| stretch-rows (decision_time_stretch; early_errors_corrected is met, 100 % at every corner) | 1.31 ns at ss_cold, 1.37 ns at ss_hot against ≤ 1.0 ns; gates nothing | comp_delay, extracted comparator, `make check` at 4588027 |
-| comparator-track-memory (open design item) | up to −1.08 LSB on the first conversion after a track longer than 14.3 ns (cmp_memory_lsb at ff_hot; −0.77 at tt) | cdac_settle, comparator and switch extracted, `signoff sim ... cdac_settle --corner tt,ss_cold,ss_hot,ff_hot` (design notes) |
-| ramp-inl (in part) | no fine DC ramp on transistors; `make ramp`'s 32 levels across the major carries: ramp_err_lsb 0 against the model at tt; the INL given is the model's (0.26–0.34 LSB, worst seed) | `make ramp` and `make spectrum` at 6142457 |
-| ci-time | `.ci/run` took 66 min on 8 cores against the 30-minute aim | `.ci/run` on a clean clone of 4588027 (3955 s) |
+| ramp-inl (in part) | no fine DC ramp on transistors; `make ramp`'s 32 levels across the major carries: ramp_err_lsb 0 against the model at tt; the INL given is the model's (0.25–0.28 LSB, worst seed) | `make ramp` at 6142457; the model's INL from CI's run of 2e68215 |
+| ci-time | CI_TIME_DATASHEET | CI_RUNS_DATASHEET |

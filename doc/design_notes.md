@@ -1166,16 +1166,55 @@ the four and higher than before (0.064); the switching input of the R8 compare t
   1.302 mV and 1.336 mV on the drawings of 865dc32 and fc058b6: the extracted netlist's devices are
   numbered anew with each drawing, so each drawing draws its mismatch afresh, and a fixed 30-sample
   σ moves by ±0.25 of itself (95 %) between drawings of the same circuit.
-- `make offset-200 OFFSET_JOBS=2` at 1f627cb (the same cell) was stopped before it finished: at
-  about 2.1 minutes of CPU a sample on this machine, 200 samples take
-  3.5 hours at -j 2 (2.3 hours at -j 3). It was stopped with samples 1-159 done (seeds 1-159; its
-  samples 1-30 equal the 30-sample run's above, value for value). benches/offset_stats.py refuses a
-  run with samples missing, so the figures below are its functions applied by hand to the 159
-  values: mean +0.068 mV, σ 1.299 mV, 95 % interval 1.171-1.460 mV (chi-square, 158 degrees of
-  freedom), one-sided 95 % upper bound 1.433 mV; Anderson-Darling A*2 0.369, p 0.43: normality not
-  rejected at 5 %. The true σ therefore lies near the 1.3 mV aimed at, and a reseeded 30-sample run
-  exceeds 1.6 mV in about 4 % of draws at σ = 1.30 mV (chi-square, 29 degrees of freedom). The
-  full 200-sample run is still to be made: `make offset-200` (about 2.3 hours at -j 3).
+- `make offset-200 OFFSET_JOBS=2` at 1f627cb (the same cell) was stopped before it finished, at
+  about 2.1 minutes of CPU a sample (the deck before CI's cost work), with samples 1-159 done:
+  σ 1.299 mV by offset_stats' functions applied to those 159 values.
+- `taskset -c 4-7 make offset-200 OFFSET_JOBS=4` at 2e68215 (the same circuit and drawing; the deck's
+  trials by `alter` at a 200 ps step limit): all 200 fixed-seed samples, 28 minutes of wall clock,
+  about 34 s of CPU a sample. benches/offset_stats.py: mean +0.076 mV, σ 1.271 mV, 95 % interval
+  1.158-1.410 mV (chi-square, 199 degrees of freedom), one-sided 95 % upper bound 1.386 mV;
+  Anderson-Darling A*2 0.279, p 0.65: normality not rejected at 5 %. Its samples 1-30 equal CI's 30
+  (σ 1.1395 mV) value for value; samples 1-159 give σ 1.295 mV against the stopped run's 1.299 (its
+  deck's 10 ps trials: each switching input within 20 µV). The true σ lies near the 1.3 mV aimed at:
+  a reseeded 30-sample run exceeds the 1.6 mV margin row in about 2.4 % of draws at σ = 1.27 mV, and the
+  specification's 2.0 mV in about 0.002 % (chi-square, 29 degrees of freedom).
+
+## Crossed corners after the mends (reviews R19, R22–R24, R28, R31)
+
+What was run: `make crossings` at commit f601cbb (the comparator's and the switch's final circuits
+and layouts, the single-NMOS equalizer), each bench's runs one at a time on one thread,
+`signoff sim crossings/opampfreesar.toml BENCH --corner CROSSING --samples 0 -j 1`; table by
+`python3 crossings/table.py crossings/opampfreesar.toml build/crossings f601cbb`. 0 FAIL. Below, for
+each row, its worst crossing (the full table, 90 judged lines and the measured ones, is printed by
+that command; it is not kept here). The benches changed after f601cbb only in what they cost (the
+comparator's searches from the frame, bootsw_stress's short holds, cdac_settle's phase D, and the
+metastable trials' 50 ps step limit, which the crossings ran at 100 ps), not in their circuits.
+
+| row (figure) | bench | limit | worst crossing | value | margin | crossings run |
+|---|---|---|---|---|---|---|
+| overload_recovery (recovery_ok) | comp_delay | >= 1 | x_ff_lowv_hot | 1 1 = right | +0 | 6 |
+| unresolved_bit_defined (zero_defined) | comp_delay | >= 1 | x_ff_lowv_hot | 1 1 = defined | +0 | 6 |
+| hold_droop (droop_lsb) | bootsw_stress | <= 0.25 | x_ff_lowv_hot | 0.2419 LSB | +0.008077 | 6 |
+| eq_leak (eq_leak_lsb) | eq_leak | <= 0.1 | x_ff_lowv_hot | 0.06279 LSB | +0.03721 | 6 |
+| bootsw_vds (vds_max_v) | bootsw_stress | <= 1.5 | x_ss_highv_cold | 1.418 V | +0.08211 | 6 |
+| bootsw_vds_power_up (vds_first_v) | bootsw_stress | <= 1.5 | x_ss_highv_cold | 1.416 V | +0.08403 | 6 |
+| recovery_margin (recovery_min_lsb) | comp_delay | <= 0.25 | x_ff_wcs_hot | 0.125 LSB | +0.125 | 6 |
+| comparator_track_memory (cmp_memory_lsb) | cdac_settle | <= 0.25 | x_ff_wcs_hot | 0.1102 LSB | +0.1398 | 6 |
+| bootsw_vg (vg_max_v) | bootsw_stress | <= 1.65 | x_ff_wcs_hot | 1.451 V | +0.1992 | 6 |
+| comparator_noise (vn_mv) | comp_noise | <= 0.5 | x_ff_lowv_hot | 0.2867 mV rms | +0.2133 | 6 |
+| preamp_track_charge (qin_nl_lsb) | preamp_qin | <= 0.25 | x_ff_lowv_hot | 0.0354 LSB | +0.2146 | 6 |
+| cdac_dnl (dnl_max_lsb) | cdac_weights | <= 0.25 | x_ff_lowv_hot | 0.01587 LSB | +0.2341 | 6 |
+| bootsw_vg_power_up (vg_first_v) | bootsw_stress | <= 1.65 | x_ss_highv_cold | 1.407 V | +0.2435 | 6 |
+| cdac_settling (err_lsb) | cdac_settle | <= 0.5 | x_ss_bcs_cold | 0.09695 LSB | +0.403 | 6 |
+| decision_time (t_dec_ns) | comp_delay | <= 1.5 | x_ss_bcs_cold | 0.9838 ns | +0.5162 | 6 |
+
+- eq_residue was still a figure of bootsw_stress at f601cbb (its own bench came after): at most
+  34.8 mV at x_ss_bcs_cold against 100 (0.48 mV at x_ff_lowv_hot, under 0.16 mV at the other four).
+  The bench eq_residue itself has not been run at the crossings.
+- overload_recovery and unresolved_bit_defined are pass/fail (margin 0 means met).
+- hold_droop's 0.008 LSB at ff, 1.08 V, 105 °C is the switch's own leak (R28): the thinnest margin of
+  the converter, about where it was before the switch's resizing (margin 0.010 LSB at the previous
+  crossings run, commits e94da18 to 26c277e).
 
 ## CI's cost (reviews R25, R30)
 
