@@ -135,9 +135,10 @@ of today's build; the benches changed since only in what they cost): every row m
 crossing. The smallest margins: hold_droop 0.008 LSB (0.2419 LSB, ff at 1.08 V, 105 °C), eq_leak
 0.037 LSB (0.0628 LSB, the same crossing), bootsw_vds 0.082 V (1.418 V, ss at 1.32 V, 0 °C),
 recovery_margin 0.125 LSB and comparator_track_memory 0.140 LSB (0.110 LSB; both ff with wcs
-passives), decision_time 0.52 ns (0.984 ns, ss with bcs passives). The eq_residue bench was split
-from bootsw_stress after that run; bootsw_stress then still printed it: at most 34.8 mV (ss with bcs
-passives) against 100. The table is in [`doc/design_notes.md`](doc/design_notes.md).
+passives), decision_time 0.52 ns (0.984 ns, ss with bcs passives). The eq_residue bench, split from
+bootsw_stress after that run, and comp_delay with its 50 ps metastable trials were run at the six
+crossings at 402031b: eq_residue at most 34.8 mV (ss with bcs passives) against 100, comp_delay's
+rows as at f601cbb. The table is in [`doc/design_notes.md`](doc/design_notes.md).
 
 ### Mismatch of the whole converter
 

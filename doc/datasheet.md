@@ -301,7 +301,8 @@ extracted, CI's `make check` at commit 2e68215; `python3 doc/plot_conv7.py RUN_F
 - `make conv7-mismatch` (conv7 at tt over five mismatch seeds) ran on the schematics of the first
   build with the new equalizer; it was not rerun on the drawn, extracted blocks or on this build.
 - The crossed corners (`make crossings`) were last run at commit f601cbb, this build's circuits with
-  the drawn blocks extracted (README, "Crossed corners"); the bench eq_residue was not in that run.
+  the drawn blocks extracted, and eq_residue and comp_delay again at 402031b (README, "Crossed
+  corners").
 - No fine DC ramp through the converter on transistors: `make ramp` checks 32 levels across the
   major carries against the model (commit 6142457, the previous build's circuits: all 32 equal; not
   rerun on this build); the model's INL and DNL above are the model's, not a transistor-level ramp.

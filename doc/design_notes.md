@@ -1210,7 +1210,12 @@ metastable trials' 50 ps step limit, which the crossings ran at 100 ps), not in 
 
 - eq_residue was still a figure of bootsw_stress at f601cbb (its own bench came after): at most
   34.8 mV at x_ss_bcs_cold against 100 (0.48 mV at x_ff_lowv_hot, under 0.16 mV at the other four).
-  The bench eq_residue itself has not been run at the crossings.
+  Its own bench and comp_delay with the metastable trials at 50 ps were then run at the six
+  crossings at 402031b (`make build/crossings/eq_residue/X.log build/crossings/comp_delay/X.log`, the
+  Makefile's rule; the same circuits): eq_residue 34.78 mV at x_ss_bcs_cold (0.479 mV at
+  x_ff_lowv_hot, under 0.16 mV elsewhere), the same as bootsw_stress's to 0.06 mV; comp_delay's
+  t_dec_ns, recovery_min_lsb and zero_defined equal to f601cbb's at every crossing, meta_in_uv
+  within 0.32 µV of them (e.g. 9.232 → 9.547 at x_ss_bcs_cold).
 - overload_recovery and unresolved_bit_defined are pass/fail (margin 0 means met).
 - hold_droop's 0.008 LSB at ff, 1.08 V, 105 °C is the switch's own leak (R28): the thinnest margin of
   the converter, about where it was before the switch's resizing (margin 0.010 LSB at the previous
