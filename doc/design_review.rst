@@ -282,8 +282,14 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
        comparator's own configuration on the decision-time frame alone, step limits taken as large
        as each figure's convergence allows, conv7's model decks cut to what its codes need, the
        switch's configuration stopping ``cdac_settle`` after its row's read; every figure checked
-       before and after at tt (``doc/design_notes.md``, "CI's cost").
-     - ``.ci/run``'s CPU and wall time (``/usr/bin/time``) on a clean clone, stated in the README.
+       before and after at tt (first attempt). The comparator's searches started from the frame's
+       decisions, eq_residue in a bench of its own (the planted fault reruns 92 ns, not 520),
+       bootsw_stress's short holds, cdac_settle's phase D one clock after C (second). The project's
+       rows in the order of their benches' cost, so signoff starts the longest runs first; KLU tried
+       and dropped (third). (``doc/design_notes.md``, "CI's cost".)
+     - ``.ci/run``'s CPU and wall time (``/usr/bin/time``) on a clean clone, in the README: 214.7
+       minutes of CPU and 36.6 of wall clock on 8 cores (2e68215), against 150 and 30: missed,
+       open in ``signoff/pending`` (``ci-time``).
    * - R26
      - serious
      - A dither through the RS pair over-ranges the later bits: with D_RS forced, vin = +5 LSB gives
@@ -322,7 +328,8 @@ Benches are in ``benches/``; rows are in ``signoff/opampfreesar.limits.toml`` (l
      - ``make check`` runs the configurations one after the other, each with ``signoff run -j
        $(nproc)`` (nproc follows taskset); conv7 and model run one simulation at a time
        (MODEL_JOBS=1); each long bench's ``minutes`` is at least twice its CPU at tt.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, its wall time stated in the README.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, its wall time in the README:
+       94.3 min at 7c2e59f (budget 110 minutes: met).
    * - R31
      - serious
      - The held sample's distortion at ss_cold: worst-seed SFDR 64.8 dB there (69–76 dB elsewhere),

@@ -186,19 +186,26 @@ The tests (the project's own tests, then `signoff run` on each configuration in 
 
     make check
 
-It took 66 minutes on this project's 8-core machine (`.ci/run` on a clean clone of 4588027 with an
-empty HOME: 3955 s; the three configurations at once, the drawn cells' each about 20 minutes, the
-converter's 54 minutes of benches and 11 of planted faults), over the specification's 30-minute
-aim. What the time goes to: the whole converter on transistors (conv7, startup, startup_stuck at
-four corners, 8-14 minutes each on one thread), conv7 and model each running the model's block
-decks at four corners (about 5 minutes of CPU each), comp_delay's two bisections (10 minutes a
-corner), and the planted faults rerunning model and bootsw_stress at every corner. That run ended
-SIGNOFF PASS on all three configurations. Outside CI: `make crossings` (the crossed
-corners, about 10 minutes on 4 cores), `make conv7-mismatch` (five seeds at tt, two runs at once),
-`make ramp` (32 DC levels across the major carries on transistors at tt against the model, about
-40 minutes on 3 cores), `make spectrum` (the model's SNDR against input frequency at every corner,
-about 15 minutes on 2 cores), `make flow` (the logic's flow by hand, about 4 minutes on 2 cores),
-and `make datasheet` / `make plots` (the datasheet's table and model plots from a run's folder).
+`make check` runs the configurations one after the other, each with `signoff run -j $(nproc)` (the
+cores this process may use; `taskset` narrows them), and conv7 and model run one simulation at a
+time (MODEL_JOBS=1), so no more simulations run at once than there are cores. Measured by
+`/usr/bin/time bash .ci/run` on clean clones with an empty HOME:
+
+| machine | commit | wall clock | CPU (user + system) | verdict |
+|---|---|---|---|---|
+| 8 cores | 2e68215 | 36.6 min | 214.7 min | SIGNOFF PASS on all three configurations |
+| 2 cores (`taskset -c 0,1`) | 7c2e59f | 94.3 min | 184.3 min | SIGNOFF PASS on all three configurations |
+
+The budgets are 150 minutes of CPU and 30 of wall clock on 8 cores, and 110 minutes of wall clock on
+2; CI's own limit is 120 minutes. The CPU and the 8-core wall clock stay over their budgets after three recorded attempts and are open in `signoff/pending` (`ci-time`); the 2-core run, 94.3 min, is within its 110 minutes. What the time goes to, per bench, and what was
+done to cut it (three recorded attempts): [`doc/design_notes.md`](doc/design_notes.md), "CI's cost".
+Outside CI: `make crossings` (the crossed corners: 8 benches at 6 crossings, one thread a run), `make
+conv7-mismatch` (five seeds at tt, two runs at once), `make offset-200` (comp_offset over 200
+fixed seeds, 28 minutes at -j 4), `make ramp` (32 DC levels across the major carries on transistors
+at tt against the model, about 40 minutes on 3 cores), `make spectrum` (the model's SNDR against
+input frequency at every corner, about 20 minutes of CPU), `make flow` (the logic's flow by hand,
+about 4 minutes on 2 cores), and `make datasheet` / `make plots` (the datasheet's table and model
+plots from a run's folder).
 
 Both need the tools of this project's machine: ngspice 45 with d_cosim and Icarus' ivlng, Icarus
 Verilog 13, Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`) for the layout

@@ -320,4 +320,4 @@ Every row of `signoff/pending` with its best figure:
 | key of signoff/pending | best figure | run |
 |---|---|---|
 | ramp-inl (in part) | no fine DC ramp on transistors; `make ramp`'s 32 levels across the major carries: ramp_err_lsb 0 against the model at tt; the INL given is the model's (0.25–0.28 LSB, worst seed) | `make ramp` at 6142457; the model's INL from CI's run of 2e68215 |
-| ci-time | CI_TIME_DATASHEET | CI_RUNS_DATASHEET |
+| ci-time | 214.7 min of CPU and 36.6 min of wall clock on 8 cores against 150 and 30 (missed); 94.3 min of wall clock on 2 cores against 110 (met) | `.ci/run` on clean clones of 2e68215 (8 cores) and 7c2e59f (`taskset -c 0,1`) |

@@ -1576,3 +1576,75 @@ are done here; cdac_settle's phase C was shortened after the comparator's figure
   bootsw_cb_plates_swapped.patch after the boot capacitor went from 20 to 26 µm. Both patches were
   made again against the current sources; `git apply --check` passes for all four, and signoff's
   faults check of bootsw.toml passes again (LVS fails on the patched copy).
+
+### The whole CI, measured, and a third attempt (R25, R30)
+
+What was run: `env -u TERM HOME=EMPTY /usr/bin/time -v bash .ci/run` on clean clones, nothing else
+on the machine unless said.
+- 8 cores, 2e68215: exit 0, SIGNOFF PASS on bootsw, comparator and opampfreesar (the planted faults
+  all caught); 12,784 s user + 99 s system = 12,884 s, 214.7 minutes of CPU; 36 min 33 s of wall
+  clock (pytest 1.7 min, bootsw 4.3, comparator 1.5, the converter's benches 28.6 and its faults 1.7).
+- 2 cores (`taskset -c 0,1`), 2e68215: 10,854 s of CPU (180.9 min), 93 min 17 s of wall clock, but
+  not a whole run: two conv7 decks (tt and ss_cold) were ended by a SIGTERM meant for a scratch copy
+  of the deck (`pkill -f "ngspice -b conv7.sp"` matches CI's runs too), so their rows gave no value
+  (SIGNOFF FAIL opampfreesar, exit 2) and about 15 minutes of their CPU were never spent. Parts of
+  it shared the machine with `make offset-200` (28 minutes on cores 4-7) and the crossings' reruns
+  (8 minutes on cores 2-7). Repeated at 7c2e59f, below.
+- 2 cores (`taskset -c 0,1`), 7c2e59f: exit 0, SIGNOFF PASS on all three configurations; 10975.8 s user + 83.2 s system = 184.3 min of CPU; 1:34:20 of wall clock; nothing else ran on the machine.
+
+Each run folder's wall time, from its deck's first file to its log's last write (`signoff run` gives
+no CPU a run). On 8 cores eight simulations share the machine and each takes longer than on 2
+(conv7 at ff_hot 13.6 against 11.7 minutes, ss_hot 12.1 against 9.9, the 2-core run of 7c2e59f): the CPU of the same work is lower on 2 cores.
+
+| bench (configuration opampfreesar) | runs | 8 cores, 2e68215: minutes, all runs | longest run | 2 cores, 7c2e59f: minutes, all runs | longest run |
+|---|---|---|---|---|---|
+| conv7 | 4 | 51.3 | 13.6 | 44.4 | 11.8 |
+| comp_delay | 4 | 24.4 | 6.4 | 20.1 | 5.6 |
+| startup | 4 | 23.1 | 6.2 | 17.5 | 5.0 |
+| model | 4 | 19.2 | 5.1 | 16.0 | 4.4 |
+| comp_offset (samples) | 30 | 18.0 | 0.7 | 11.8 | 0.5 |
+| cdac_settle | 4 | 17.0 | 4.5 | 11.2 | 3.0 |
+| startup_stuck | 4 | 16.8 | 4.8 | 14.8 | 4.0 |
+| bootsw_stress | 4 | 12.6 | 3.3 | 11.8 | 3.2 |
+| cdac_weights (samples) | 30 | 7.4 | 0.3 | 6.5 | 0.2 |
+| logic_flow | 1 | 4.8 | 4.8 | 4.2 | 4.2 |
+| eq_residue | 4 | 3.9 | 1.1 | 3.2 | 0.8 |
+| eq_leak | 5 | 3.5 | 0.7 | 2.7 | 0.6 |
+| fault eq_undersized: eq_residue | 4 | 3.2 | 0.8 | 4.8 | 2.0 |
+| fault cdac_rs_half: cdac_weights | 4 | 1.0 | 0.3 | 1.7 | 0.6 |
+| cdac_weights | 4 | 0.8 | 0.2 | 0.8 | 0.2 |
+| comp_noise | 4 | 0.7 | 0.2 | 0.6 | 0.2 |
+| fault rs_weight_16: logic_bench | 1 | 0.3 | 0.3 | 0.2 | 0.2 |
+| preamp_qin | 4 | 0.2 | 0.1 | 0.2 | 0.1 |
+| logic_bench | 1 | 0.2 | 0.2 | 0.2 | 0.2 |
+| bootsw_stuck | 4 | 0.2 | 0.1 | 0.2 | 0.1 |
+| bootsw.toml: cdac_settle (cdac_settle_err.sp) | 4 | 12.9 | 3.3 | 11.3 | 3.0 |
+| comparator.toml: comp_delay (comp_delay_tdec.sp) | 2 | 1.3 | 0.7 | 1.4 | 0.7 |
+
+Against the budgets: 215 minutes of CPU against 150 and 36.6 minutes of wall clock against 30 on
+8 cores, both missed; on 2 cores, 94.3 min against 110: met.
+
+The third attempt (after 2e68215):
+- The order of the runs. signoff starts a bench's runs in the order of the rows that first need
+  them, the locked rows' before the project's (read off the run folders' times): in 2e68215's run
+  comp_delay at tt and ff_hot (6 minutes each, first needed by the project's overload_recovery)
+  started 22 minutes into the converter's 28.5 and ended last, after the short benches. The
+  project's rows now stand in the order of their benches' cost (signoff/opampfreesar.toml): the
+  comp_delay rows, startup_from_stuck, bootsw_stress's, then the short ones. Placing 2e68215's
+  measured runs greedily on 8 cores in the two orders: 28.5 minutes (the old order; the run itself
+  took 28.5) against 25.6 (the new), about 3 minutes of wall clock; nothing on 2 cores (102.2 both),
+  nothing of CPU. Not measured by a whole 8-core run.
+- KLU, ngspice's other sparse solver (`.option klu`), on conv7's deck at tt (a copy of 2e68215's run
+  folder, one thread): its operating point failed (gmin and source stepping, 15 times in 5 minutes,
+  against the default solver's one transient operating point), and the run was stopped. Dropped.
+- The smoke test of the logic with a vvp that cannot be loaded waits for a hang: its time-out is
+  10 s instead of 30 (a good run takes 3 s; either way the test expects the run to fail).
+
+What is left, largest first (none done: each weakens a check or needs signoff's help):
+- conv7 and model each run the model's block decks at every corner (conv7 4.8 minutes a corner of
+  its 13.3, model 5): about 19 minutes of CPU twice. Both benches' names and figures are locked
+  (conv7.model_err_lsb, model.sndr_db) and signoff runs each in a folder of its own, so neither can
+  take the other's parameters.
+- comp_delay's trials repeat the frame from t = 0 (85-88 % of each trial; above, second pass).
+- The whole-converter decks (conv7, startup, startup_stuck: 91 minutes on 8 cores) take their time
+  points from the truncation error at reltol 1e-4, the project's accuracy.
