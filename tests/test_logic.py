@@ -198,8 +198,9 @@ def test_cosim_smoke(tmp_path):
 
 def test_cosim_smoke_fails_without_vvp(tmp_path):
     # d_cosim does not stop on a vvp file it cannot load: the run goes on with the outputs at 0
-    # (or hangs: a good run takes about 3 s, so 10 s is a time-out), and the checks must catch it.
-    # Either way the run fails, so the time-out only bounds what a hang costs CI (30 s before).
-    rc, log = run_smoke(tmp_path, vvp_path=str(tmp_path / "build" / "missing.vvp"), timeout=10)
+    # (or hangs: a good run takes about 3 s, so 30 s is a time-out), and the checks must catch it.
+    # 30 s, not less: a run that goes on with the outputs at 0 must end inside it on a loaded
+    # machine, so that the checks catch the outputs and not only the time-out.
+    rc, log = run_smoke(tmp_path, vvp_path=str(tmp_path / "build" / "missing.vvp"), timeout=30)
     with pytest.raises(AssertionError):
         check_smoke(rc, log)

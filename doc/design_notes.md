@@ -1637,8 +1637,10 @@ The third attempt (after 2e68215):
 - KLU, ngspice's other sparse solver (`.option klu`), on conv7's deck at tt (a copy of 2e68215's run
   folder, one thread): its operating point failed (gmin and source stepping, 15 times in 5 minutes,
   against the default solver's one transient operating point), and the run was stopped. Dropped.
-- The smoke test of the logic with a vvp that cannot be loaded waits for a hang: its time-out is
-  10 s instead of 30 (a good run takes 3 s; either way the test expects the run to fail).
+- The smoke test of the logic with a vvp that cannot be loaded waits for a hang (30 s, 0.5 minute of
+  CI's wall clock when it hangs). Its time-out was cut to 10 s in 7c2e59f's run and set back to 30 s
+  after it: on a loaded machine a run that goes on with the outputs at 0 could then end by the
+  time-out, and the test would pass without its checks having read those outputs.
 
 What is left, largest first (none done: each weakens a check or needs signoff's help):
 - conv7 and model each run the model's block decks at every corner (conv7 4.8 minutes a corner of
