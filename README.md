@@ -194,6 +194,7 @@ time (MODEL_JOBS=1), so no more simulations run at once than there are cores. Me
 | machine | commit | wall clock | CPU (user + system) | verdict |
 |---|---|---|---|---|
 | 8 cores | 2e68215 | 36.6 min | 214.7 min | SIGNOFF PASS on all three configurations |
+| 8 cores | cfbd845 (the rows ordered by cost) | 31.3 min | 200.4 min | SIGNOFF PASS on all three configurations |
 | 2 cores (`taskset -c 0,1`) | 7c2e59f | 94.3 min | 184.3 min | SIGNOFF PASS on all three configurations |
 
 The budgets are 150 minutes of CPU and 30 of wall clock on 8 cores, and 110 minutes of wall clock on

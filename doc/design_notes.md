@@ -1590,6 +1590,7 @@ on the machine unless said.
   (SIGNOFF FAIL opampfreesar, exit 2) and about 15 minutes of their CPU were never spent. Parts of
   it shared the machine with `make offset-200` (28 minutes on cores 4-7) and the crossings' reruns
   (8 minutes on cores 2-7). Repeated at 7c2e59f, below.
+- 8 cores, cfbd845 (the third attempt's order of rows; the same circuits and benches): SIGNOFF PASS on all three configurations; 200.4 min of CPU, 31:16 of wall clock.
 - 2 cores (`taskset -c 0,1`), 7c2e59f: exit 0, SIGNOFF PASS on all three configurations; 10975.8 s user + 83.2 s system = 184.3 min of CPU; 1:34:20 of wall clock; nothing else ran on the machine.
 
 Each run folder's wall time, from its deck's first file to its log's last write (`signoff run` gives
